@@ -1,0 +1,344 @@
+# ==============================================================================
+# arcs.py    arc runs: NLDM, CCS, receiver capacitance, power
+# ==============================================================================
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure
+from ..cells import get_cell, subckt_ports
+from ..spice import SimulationError, read_values, read_wrdata, render, run_deck
+
+MIN_LOAD = 1e-15
+T0 = 20e-12
+SETTLE_BAND = 0.0005
+TAIL_WINDOW = 40e-9
+TSTEP = 1e-12
+MAX_STEP = 5e-12
+POINTS_PER_DECK = 24
+STEP_HALVINGS = 4
+PICO = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Units and indices
+# ------------------------------------------------------------------------------
+
+def time_scale(header):
+    unit = header["time_unit"]
+    return unit["scale"] * PICO[unit["unit"].lower()[-2:]]
+
+
+def cap_scale(header):
+    unit = header["capacitive_load_unit"]
+    return unit["scale"] * PICO[unit["unit"].lower()]
+
+
+def load_index(template_loads, max_capacitance, extra=0.0, minimum=0.001):
+    """Kit convention: first point kept, the rest scaled by the cell's max_capacitance."""
+    template_loads = [float(x) for x in template_loads]
+    if len(template_loads) < 2 or template_loads != sorted(template_loads):
+        raise CharacterisationError("template load index must rise and hold two points")
+    if max_capacitance <= 0:
+        raise CharacterisationError("max_capacitance must be positive")
+    top = template_loads[-1]
+    index = [template_loads[0]] + [x * max_capacitance / top for x in template_loads[1:]]
+    index = [x + extra for x in index]
+    if min(index) < minimum - 1e-15:
+        raise CharacterisationError(
+            f"load index point {min(index):.6g} is below the smallest simulated load {minimum}")
+    return index
+
+
+def thresholds(header, rising):
+    suffix = "rise" if rising else "fall"
+    return {
+        "input": header[f"input_threshold_pct_{suffix}"],
+        "output": header[f"output_threshold_pct_{suffix}"],
+        "lower": header[f"slew_lower_threshold_pct_{suffix}"],
+        "upper": header[f"slew_upper_threshold_pct_{suffix}"],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    state: int
+    input_rising: bool
+    slew: float          # s, threshold to threshold
+    load: float          # F
+    key: tuple
+    max_step: float = MAX_STEP
+
+    def output_rising(self, sense):
+        return self.input_rising == (sense == "positive_unate")
+
+
+def make_points(cell, pin, slews, loads, keys=None):
+    related = cell.related_pin(pin)
+    points = []
+    for state_index, _ in enumerate(related.states):
+        for input_rising in (True, False):
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    key = (state_index, input_rising, i, j) if keys is None else keys(i, j)
+                    points.append(Point(state_index, input_rising, slew, load,
+                                        (state_index, input_rising) + tuple(key[-2:])))
+    return points
+
+
+def point_params(point, state, corner, header, switch):
+    vdd = corner["vdd"]
+    limits = thresholds(header, point.input_rising)
+    ramp = measure.full_ramp(point.slew, (limits["lower"] / 100, limits["upper"] / 100),
+                             header["slew_derate_from_library"])
+    rising_out = point.output_rising(state.sense)
+    params = {
+        "v0": 0.0 if point.input_rising else vdd,
+        "v1": vdd if point.input_rising else 0.0,
+        "tr": ramp,
+        "cload": point.load,
+        "vfinal": vdd if rising_out else 0.0,
+        "tend": T0 + ramp,
+    }
+    for side, level in state.sides:
+        params[f"lvl_{side.lower()}"] = vdd if level else 0.0
+    return params, ramp
+
+
+# ------------------------------------------------------------------------------
+# Running the decks
+# ------------------------------------------------------------------------------
+
+def _chunks(items, size):
+    return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+def run_points(pool, conventions, corner_name, cell, pin, points, task, load_lines=None,
+               settle_node=None, saves_extra=()):
+    """Simulate points and return their waveforms, in order."""
+    corner = conventions["corners"][corner_name]
+    header = corner["header"]
+    netlist = conventions["paths"]["netlist"]
+    ports = [p.lower() for p in subckt_ports(netlist, cell.name)]
+    related = cell.related_pin(pin)
+    saves = [f"v({pin.lower()})", f"v({cell.output.lower()})", "i(vsense)", "i(vdd)",
+             "i(vin)"] + list(saves_extra)
+
+    def run_chunk(job, folder):
+        index, chunk = job
+        deck_points = []
+        for k, point in enumerate(chunk):
+            params, ramp = point_params(point, related.states[point.state], corner, header, pin)
+            deck_points.append({"params": params, "file": f"p{k}.dat",
+                                "tmax": T0 + ramp + TAIL_WINDOW, "maxstep": point.max_step})
+        text = render("transient.sp.j2", task=task, cell=cell.name, corner=corner,
+                      t0=T0, band=SETTLE_BAND * corner["vdd"], inputs=cell.inputs,
+                      switch=pin, ports=ports, output=cell.output,
+                      load_lines=load_lines or [], settle_node=settle_node or cell.output.lower(),
+                      points=deck_points, tstep=TSTEP, saves=saves)
+        name = f"{task}_{cell.name}_{pin}_{corner_name}_{index:03d}"
+        log = run_deck(text, name, folder, conventions["paths"]["spiceinit"])
+        if "deck complete" not in log:
+            raise SimulationError(f"deck {folder / name}.sp stopped before its end (run folder {folder})")
+        waves = []
+        for k, point in enumerate(chunk):
+            wave = read_wrdata(folder / f"p{k}.dat", f"{name}.sp", folder)
+            if wave["v(done)"][-1] < 0.5:
+                raise SimulationError(
+                    f"output did not settle within {TAIL_WINDOW * 1e9:.0f} ns after the ramp "
+                    f"(point {k} of deck {folder / name}.sp, run folder {folder})")
+            waves.append(wave)
+        return waves
+
+    jobs = list(enumerate(_chunks(points, POINTS_PER_DECK)))
+    results = pool.map(run_chunk, jobs)
+    return [wave for chunk in results for wave in chunk]
+
+
+# ------------------------------------------------------------------------------
+# Measuring one point
+# ------------------------------------------------------------------------------
+
+def measure_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
+    vdd = corner["vdd"]
+    time = wave["time"]
+    rising_out = point.output_rising(state.sense)
+    in_limits = thresholds(header, point.input_rising)
+    out_limits = thresholds(header, rising_out)
+    derate = header["slew_derate_from_library"]
+    ramp = measure.full_ramp(point.slew, (in_limits["lower"] / 100, in_limits["upper"] / 100),
+                             derate)
+    t_in = T0 + ramp * (in_limits["input"] / 100 if point.input_rising
+                        else 1 - in_limits["input"] / 100)
+    v_out = wave[f"v({cell.output.lower()})"]
+    delay, slew = measure.delay_and_slew(
+        time, v_out, t_in, 0.0, vdd, rising_out, out_limits["output"], out_limits["lower"],
+        out_limits["upper"], derate)
+    result = {"delay": delay, "slew": slew, "reference_time": t_in}
+
+    if with_ccs:
+        current = wave["i(vsense)"]
+        v_start, v_final = (0.0, vdd) if rising_out else (vdd, 0.0)
+        vector = measure.ccs_vector(time, current, v_out, v_start, v_final, point.load)
+        result["ccs_time"] = vector["time"].tolist()
+        result["ccs_current"] = vector["current"].tolist()
+        result["ccs_charge_error"] = vector["charge_error"]
+
+    supply = -vdd * wave["i(vdd)"]
+    energy = measure.integrate(time, supply)
+    leak_before, leak_after = supply[0], supply[-1]
+    energy -= leak_before * t_in + leak_after * (time[-1] - t_in)
+    if rising_out:
+        energy -= point.load * vdd * vdd
+    result["energy"] = energy
+
+    pin_current = -wave["i(vin)"]
+    c1, c2 = measure.receiver_capacitances(
+        time, pin_current, vdd, point.input_rising, in_limits["input"], in_limits["lower"],
+        in_limits["upper"], T0, ramp)
+    total = measure.integrate(time, pin_current)
+    result["receiver"] = [c1, c2]
+    result["pin_capacitance"] = total / (vdd if point.input_rising else -vdd)
+    return result
+
+
+def measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs=True):
+    """Run and measure points; a CCS charge miss is run again with half the time step."""
+    corner = conventions["corners"][corner_name]
+    header = corner["header"]
+    related = cell.related_pin(pin)
+    results = [None] * len(points)
+    pending = list(range(len(points)))
+    for attempt in range(STEP_HALVINGS + 1):
+        waves = run_points(pool, conventions, corner_name, cell, pin,
+                           [points[k] for k in pending], task)
+        retry = []
+        for k, wave in zip(pending, waves):
+            point = points[k]
+            try:
+                results[k] = measure_point(point, wave, related.states[point.state], corner,
+                                           header, cell, pin, with_ccs)
+            except measure.ChargeError as error:
+                if attempt == STEP_HALVINGS:
+                    raise CharacterisationError(
+                        f"{cell.name} {pin} at {corner_name}, slew {point.slew:.4g} s, load "
+                        f"{point.load:.4g} F, step {point.max_step:.3g} s: {error}") from None
+                point.max_step /= 2
+                retry.append(k)
+            except measure.MeasurementError as error:
+                raise CharacterisationError(
+                    f"{cell.name} {pin} at {corner_name}, slew {point.slew:.4g} s, "
+                    f"load {point.load:.4g} F: {error}") from None
+        if not retry:
+            return results
+        pending = retry
+    return results
+
+
+# ------------------------------------------------------------------------------
+# One related pin over its grid
+# ------------------------------------------------------------------------------
+
+def characterise_pin(pool, conventions, corner_name, cell_name, pin, slews, loads, with_ccs=True,
+                     task="arcs"):
+    """slews in s and loads in F; returns per state, per output edge, tables of [slew][load]."""
+    cell = get_cell(cell_name)
+    corner = conventions["corners"][corner_name]
+    header = corner["header"]
+    related = cell.related_pin(pin)
+    if min(loads) < MIN_LOAD * (1 - 1e-9):
+        raise CharacterisationError(f"{cell_name}: load {min(loads):.3e} F is below 1 fF")
+    points = make_points(cell, pin, slews, loads)
+    results = measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs)
+
+    shape = (len(slews), len(loads))
+    states = []
+    for state in related.states:
+        states.append({"when": state.when, "sense": state.sense, "sides": list(state.sides),
+                       "rise": _empty(shape), "fall": _empty(shape)})
+    for point, result in zip(points, results):
+        state = related.states[point.state]
+        edge = "rise" if point.output_rising(state.sense) else "fall"
+        _, _, i, j = point.key
+        slot = states[point.state][edge]
+        slot["delay"][i][j] = result["delay"]
+        slot["slew"][i][j] = result["slew"]
+        slot["energy"][i][j] = result["energy"]
+        slot["input_rising"] = point.input_rising
+        slot["receiver"][i][j] = result["receiver"]
+        slot["pin_capacitance"][i][j] = result["pin_capacitance"]
+        if with_ccs:
+            slot["ccs"][i][j] = {"reference_time": result["reference_time"],
+                                 "time": result["ccs_time"], "current": result["ccs_current"],
+                                 "charge_error": result["ccs_charge_error"]}
+    return {"cell": cell_name, "pin": pin, "corner": corner_name, "slews": list(slews),
+            "loads": list(loads), "states": states}
+
+
+def _empty(shape):
+    rows, cols = shape
+    return {"delay": [[None] * cols for _ in range(rows)],
+            "slew": [[None] * cols for _ in range(rows)],
+            "energy": [[None] * cols for _ in range(rows)],
+            "receiver": [[None] * cols for _ in range(rows)],
+            "pin_capacitance": [[None] * cols for _ in range(rows)],
+            "ccs": [[None] * cols for _ in range(rows)]}
+
+
+# ------------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------------
+
+def leakage(pool, conventions, corner_name, cell_name):
+    """Power from all sources at every input vector, in W."""
+    cell = get_cell(cell_name)
+    corner = conventions["corners"][corner_name]
+    netlist = conventions["paths"]["netlist"]
+    ports = [p.lower() for p in subckt_ports(netlist, cell.name)]
+    vectors = []
+    for code in range(2 ** len(cell.inputs)):
+        levels = {pin: (code >> k) & 1 for k, pin in enumerate(cell.inputs)}
+        vectors.append(levels)
+
+    def run_vector(job, folder):
+        index, levels = job
+        text = render("leakage.sp.j2", cell=cell.name, corner=corner, ports=ports,
+                      inputs=cell.inputs, levels=levels)
+        name = f"leakage_{cell.name}_{corner_name}_{index}"
+        log = run_deck(text, name, folder, conventions["paths"]["spiceinit"])
+        values = read_values(log, ["leakage_power"], f"{name}.sp", folder)
+        return values["leakage_power"]
+
+    powers = pool.map(run_vector, list(enumerate(vectors)))
+    states = []
+    for levels, power in zip(vectors, powers):
+        from ..cells import evaluate
+        out = evaluate(cell.function, levels)
+        when = "&".join((p if levels[p] else f"!{p}") for p in cell.inputs)
+        when += "&" + (cell.output if out else f"!{cell.output}")
+        states.append({"levels": levels, "when": when, "power": power})
+    return {"cell": cell_name, "corner": corner_name, "states": states}
+
+
+def save(data, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"characterisation result {path} not found")
+    return json.loads(path.read_text())

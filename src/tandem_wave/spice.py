@@ -1,0 +1,149 @@
+# ==============================================================================
+# spice.py    deck rendering and the ngspice worker pool
+# ==============================================================================
+
+import io
+import os
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+DECKS = Path(__file__).parent / "decks"
+KIT_ENV = "ihp-sg13g2"
+ERROR_PATTERNS = [
+    re.compile(p, re.I) for p in (
+        r"^\s*error", r"\berror:", r"timestep too small", r"simulation\(s\) aborted",
+        r"singular matrix", r"gmin stepping failed", r"source stepping failed",
+        r"no such vector", r"fatal", r"cannot\s+(open|find)", r"not found",
+        r"iteration limit reached", r"unknown (parameter|subckt|model)",
+    )
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck rendering
+# ------------------------------------------------------------------------------
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(DECKS)),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+
+def spice_number(value):
+    return f"{float(value):.9g}"
+
+
+_environment.filters["sn"] = spice_number
+
+
+def render(template, **context):
+    return _environment.get_template(template).render(**context)
+
+
+# ------------------------------------------------------------------------------
+# One ngspice run
+# ------------------------------------------------------------------------------
+
+def check_output(text, deck, folder):
+    for line in text.splitlines():
+        if line.startswith("tran simulation interrupted"):
+            continue
+        for pattern in ERROR_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(
+                    f"ngspice reported '{line.strip()}' in deck {deck} (run folder {folder})")
+
+
+def run_deck(deck_text, name, folder, spiceinit, timeout_runs=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").exists():
+        shutil.copy(spiceinit, folder / ".spiceinit")
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, PDK=KIT_ENV, OMP_NUM_THREADS="1")
+    if "PDK_ROOT" not in environment:
+        raise SimulationError("PDK_ROOT is not set")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on deck {deck} "
+                              f"(run folder {folder}): {log.strip().splitlines()[-1:]}")
+    check_output(log, deck, folder)
+    return log
+
+
+def read_values(log, names, deck, folder):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [n for n in names if n.lower() not in values]
+    if missing:
+        raise SimulationError(f"measurement {missing[0]} missing in deck {deck} (run folder {folder})")
+    return {n: values[n.lower()] for n in names}
+
+
+def read_wrdata(path, deck="", folder=""):
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"waveform {path.name} missing from deck {deck} (run folder {folder})")
+    text = path.read_text()
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"waveform {path.name} is empty in deck {deck} (run folder {folder})")
+    names = lines[0].split()
+    data = np.loadtxt(io.StringIO("\n".join(lines[1:])), ndmin=2)
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform {path.name} is garbled in deck {deck} (run folder {folder})")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+# Worker pool
+# ------------------------------------------------------------------------------
+
+class Pool:
+    """Threads that each own one run folder and start one ngspice at a time."""
+
+    def __init__(self, build, spiceinit, jobs=None):
+        self.build = Path(build)
+        self.spiceinit = Path(spiceinit)
+        self.jobs = max(1, int(jobs or os.cpu_count() or 1))
+        self._local = threading.local()
+        self._count = 0
+        self._lock = threading.Lock()
+
+    def folder(self):
+        if not hasattr(self._local, "folder"):
+            with self._lock:
+                index = self._count
+                self._count += 1
+            self._local.folder = self.build / "runs" / f"w{index:02d}"
+        return self._local.folder
+
+    def map(self, function, tasks):
+        """function(task, folder) for each task; results in task order."""
+        def call(task):
+            return function(task, self.folder())
+        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
+            return list(executor.map(call, tasks))

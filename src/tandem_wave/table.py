@@ -1,0 +1,47 @@
+# ==============================================================================
+# table.py    Liberty table lookup and entry-wise maxima
+# ==============================================================================
+
+import numpy as np
+
+
+class TableError(ValueError):
+    pass
+
+
+def _bracket(index, x, axis):
+    index = np.asarray(index, float)
+    if index.size < 2 or np.any(np.diff(index) <= 0):
+        raise TableError(f"index_{axis} must rise strictly and hold two points")
+    k = int(np.clip(np.searchsorted(index, x) - 1, 0, index.size - 2))
+    return k, (x - index[k]) / (index[k + 1] - index[k])
+
+
+def bilinear(index_1, index_2, values, x1, x2):
+    """Bilinear lookup as a timing tool does it, extrapolating linearly past the edges."""
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise TableError(f"table is {values.shape}, indices give {(len(index_1), len(index_2))}")
+    i, u = _bracket(index_1, x1, 1)
+    j, w = _bracket(index_2, x2, 2)
+    v00, v01 = values[i, j], values[i, j + 1]
+    v10, v11 = values[i + 1, j], values[i + 1, j + 1]
+    return float((1 - u) * (1 - w) * v00 + (1 - u) * w * v01 + u * (1 - w) * v10 + u * w * v11)
+
+
+def linear(index, values, x):
+    values = np.asarray(values, float)
+    if values.shape != (len(index),):
+        raise TableError("table and index lengths differ")
+    k, u = _bracket(index, x, 1)
+    return float((1 - u) * values[k] + u * values[k + 1])
+
+
+def entrywise_max(tables):
+    """Greatest value entry by entry, and which table gave it."""
+    if not tables:
+        raise TableError("no table to take a maximum of")
+    stack = np.asarray(tables, float)
+    if stack.ndim != 3 or np.isnan(stack).any():
+        raise TableError("tables differ in shape or hold a missing entry")
+    return stack.max(axis=0), stack.argmax(axis=0)
