@@ -33,6 +33,10 @@ run: install
 
 # ------------------------------------------------------------------------------
 # Test: unit tests, library on committed indices, own gates, signoff
+#
+# signoff runs twice: first on the candidate libraries, whose tables it checks
+# against ngspice and the kit even where an arc is left out of the written
+# library, then on the written libraries, whose verdict is the last line.
 # ------------------------------------------------------------------------------
 
 test: install
@@ -40,4 +44,5 @@ test: install
 	$(BIN)/pytest -q
 	$(BIN)/tandem-wave lib $(JOBS_FLAG)
 	$(BIN)/tandem-wave gates $(JOBS_FLAG)
+	signoff run signoff/tandem_wave.toml -D libs=build/lib/candidate
 	signoff run signoff/tandem_wave.toml

@@ -31,6 +31,11 @@ def library_path(build, corner):
     return Path(build) / "lib" / corner / f"{writer.PROJECT}_{corner}.lib"
 
 
+def candidate_path(build, corner):
+    """Every characterised arc, listed or not: what the accuracy gates judge."""
+    return Path(build) / "lib" / "candidate" / corner / f"{writer.PROJECT}_{corner}.lib"
+
+
 def sample_path(build, corner, cell):
     return Path(build) / "lib" / "samples" / f"{writer.PROJECT}_{corner}_{cell}.lib"
 
@@ -86,17 +91,24 @@ def write_libraries(conventions, build, cells, corners, pending, log):
     written = []
     for corner in corners:
         library = library_path(build, corner)
-        if library.exists():
-            library.unlink()
+        candidate = candidate_path(build, corner)
+        for old in (library, candidate):
+            if old.exists():
+                old.unlink()
         if pending.covers(f"{writer.PROJECT}:liberty:{corner}/present"):
             log(f"{corner}: listed as not present, no library written")
             continue
         kept = [c for c in cells if present(pending, c, corner)]
         results = stored_results(build, corner, kept)
+        writer.write_library(candidate, writer.library_text(conventions, corner, kept, results,
+                                                            Pending([])))
         text = writer.library_text(conventions, corner, kept, results, pending)
         writer.write_library(library, text)
         written.append(library)
-        log(f"wrote {library} ({len(kept)} cells)")
+        left_out = [f"{c}/{r.pin}" for c in kept for r in get_cell(c).related
+                    if pending.covers(f"arc:{c}/{r.pin}/{corner}")]
+        log(f"wrote {library} ({len(kept)} cells"
+            + (f", arcs left out as listed: {', '.join(left_out)})" if left_out else ")"))
         if corner == SAMPLE[0] and SAMPLE[1] in kept:
             sample = writer.library_text(conventions, corner, [SAMPLE[1]],
                                          {SAMPLE[1]: results[SAMPLE[1]]}, pending)

@@ -80,7 +80,10 @@ def read_corners(limits_file=LIMITS_FILE):
     path = Path(limits_file)
     if not path.is_file():
         raise KitError(f"limits file not found: {path}")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: limits file cannot be read ({error})") from None
     if data.get("kit") != KIT_NAME:
         raise KitError(f"{path}: kit is '{data.get('kit')}', expected {KIT_NAME}")
     corners = {}
@@ -186,6 +189,8 @@ def read_liberty_header(path, cells=()):
 # ------------------------------------------------------------------------------
 
 def read_lef_areas(path, cells):
+    if not Path(path).is_file():
+        raise KitError(f"kit LEF not found: {path}")
     text = Path(path).read_text()
     areas = {}
     for cell in cells:

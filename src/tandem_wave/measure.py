@@ -21,6 +21,12 @@ class ChargeError(MeasurementError):
     pass
 
 
+def require_finite(what, *arrays):
+    for array in arrays:
+        if not np.all(np.isfinite(np.asarray(array, float))):
+            raise MeasurementError(f"{what}: waveform holds a non-finite sample")
+
+
 # ------------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------------
@@ -31,6 +37,7 @@ def crossing(time, value, level, rising, after=None, what="signal"):
     value = np.asarray(value, float)
     if time.size < 2 or time.size != value.size:
         raise MeasurementError(f"{what}: waveform too short to find a crossing")
+    require_finite(what, time, value)
     above = value >= level if rising else value <= level
     start = 0 if after is None else int(np.searchsorted(time, after))
     for index in range(max(start, 1), time.size):
@@ -80,6 +87,7 @@ def delay_and_slew(time, v_out, t_in_delay, v_low, v_high, rising, delay_pct, lo
 def integrate(time, value, t_from=None, t_to=None):
     time = np.asarray(time, float)
     value = np.asarray(value, float)
+    require_finite("integral", time, value)
     t_from = time[0] if t_from is None else t_from
     t_to = time[-1] if t_to is None else t_to
     if t_to < t_from:
@@ -106,6 +114,8 @@ def receiver_capacitances(time, current, vdd, rising, delay_pct, lower_pct, uppe
     current is the current into the pin. On a falling edge the first threshold crossed
     is the upper one, so C1 takes the charge between upper and delay thresholds.
     """
+    if ramp <= 0:
+        raise MeasurementError(f"input ramp time {ramp:.4g} s is not positive")
     if rising:
         first, last = lower_pct, upper_pct
     else:
@@ -124,12 +134,18 @@ def receiver_capacitances(time, current, vdd, rising, delay_pct, lower_pct, uppe
 # ------------------------------------------------------------------------------
 
 def ccs_span(time, current, v_out, v_start, v_final):
-    """Indices of the raw samples that bound the vector."""
-    magnitude = np.abs(current)
-    peak = magnitude.max()
+    """Indices of the raw samples that bound the vector.
+
+    The current is taken in the switching direction, so the input's coupling kick at the
+    start of the ramp, which flows the other way, does not open the vector.
+    """
+    require_finite("CCS span", time, current, v_out)
+    sense = 1.0 if v_final > v_start else -1.0
+    signed = sense * np.asarray(current, float)
+    peak = signed.max()
     if peak <= 0:
-        raise MeasurementError("output current never flows")
-    first_over = int(np.argmax(magnitude > CCS_START_FRACTION * peak))
+        raise MeasurementError("output current never flows in the switching direction")
+    first_over = int(np.argmax(signed > CCS_START_FRACTION * peak))
     start = max(first_over - 1, 0)
     target = v_start + CCS_END_SWING * (v_final - v_start)
     passed = (v_out >= target) if v_final > v_start else (v_out <= target)
@@ -146,9 +162,12 @@ def resample_vector(time, current):
     """Pick raw samples so that charge and peak stay within the CCS limits."""
     time = np.asarray(time, float)
     current = np.asarray(current, float)
+    require_finite("CCS vector", time, current)
     total = np.trapezoid(current, time)
     peak_index = int(np.argmax(np.abs(current)))
     peak = abs(current[peak_index])
+    if total == 0 or peak == 0:
+        raise MeasurementError("CCS vector carries no charge")
     chosen = sorted({0, peak_index, time.size - 1})
     while True:
         picked_t, picked_i = time[chosen], current[chosen]
@@ -186,6 +205,7 @@ def resample_vector(time, current):
 
 def check_vector_charge(time, current, capacitance, v_begin, v_end):
     """The vector's charge equals C times its own voltage change."""
+    require_finite("CCS charge check", time, current)
     charge = np.trapezoid(current, time)
     expected = capacitance * (v_end - v_begin)
     if expected == 0:

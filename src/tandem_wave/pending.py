@@ -12,7 +12,7 @@ PENDING_FILE = Path("signoff/pending")
 GATE_PATTERNS = [
     (re.compile(r"^[^:\s]+:arcs(:|$)"), "signoff's arcs delay or slew"),
     (re.compile(r"^[^:\s]+:reference(:|$)"), "signoff's kit median (reference)"),
-    (re.compile(r"unseen", re.I), "the unseen-points gate"),
+    (re.compile(r"unseen[_ -]?point", re.I), "the unseen-points gate"),
     (re.compile(r"timed[_ ]?path", re.I), "the timed-paths gate"),
     (re.compile(r"^gate:", re.I), "a project accuracy gate"),
 ]

@@ -112,8 +112,11 @@ def read_wrdata(path, deck="", folder=""):
     if len(lines) < 3:
         raise SimulationError(f"waveform {path.name} is empty in deck {deck} (run folder {folder})")
     names = lines[0].split()
-    data = np.loadtxt(io.StringIO("\n".join(lines[1:])), ndmin=2)
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+    try:
+        data = np.loadtxt(io.StringIO("\n".join(lines[1:])), ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise SimulationError(f"waveform {path.name} is garbled in deck {deck} (run folder {folder})")
     return {name: data[:, i] for i, name in enumerate(names)}
 

@@ -41,7 +41,10 @@ def entrywise_max(tables):
     """Greatest value entry by entry, and which table gave it."""
     if not tables:
         raise TableError("no table to take a maximum of")
-    stack = np.asarray(tables, float)
+    try:
+        stack = np.asarray(tables, float)
+    except (TypeError, ValueError):
+        raise TableError("tables differ in shape or hold a missing entry") from None
     if stack.ndim != 3 or np.isnan(stack).any():
         raise TableError("tables differ in shape or hold a missing entry")
     return stack.max(axis=0), stack.argmax(axis=0)

@@ -20,6 +20,8 @@ TSTEP = 1e-12
 MAX_STEP = 5e-12
 POINTS_PER_DECK = 24
 STEP_HALVINGS = 4
+STEPS_PER_EDGE = 25
+MIN_STEP = 0.2e-12
 PICO = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
 
 
@@ -44,7 +46,7 @@ def cap_scale(header):
 def load_index(template_loads, max_capacitance, extra=0.0, minimum=0.001):
     """Kit convention: first point kept, the rest scaled by the cell's max_capacitance."""
     template_loads = [float(x) for x in template_loads]
-    if len(template_loads) < 2 or template_loads != sorted(template_loads):
+    if len(template_loads) < 2 or any(b <= a for a, b in zip(template_loads, template_loads[1:])):
         raise CharacterisationError("template load index must rise and hold two points")
     if max_capacitance <= 0:
         raise CharacterisationError("max_capacitance must be positive")
@@ -79,6 +81,7 @@ class Point:
     load: float          # F
     key: tuple
     max_step: float = MAX_STEP
+    edge_checked: bool = False
 
     def output_rising(self, sense):
         return self.input_rising == (sense == "positive_unate")
@@ -214,36 +217,47 @@ def measure_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
 
 
 def measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs=True):
-    """Run and measure points; a CCS charge miss is run again with half the time step."""
+    """Run and measure points, running again where the time step was too coarse.
+
+    A point whose output edge is fast runs again with a step of 1/25 of its measured slew,
+    and a CCS charge miss runs again with half the step.
+    """
     corner = conventions["corners"][corner_name]
     header = corner["header"]
     related = cell.related_pin(pin)
     results = [None] * len(points)
     pending = list(range(len(points)))
-    for attempt in range(STEP_HALVINGS + 1):
+    for attempt in range(STEP_HALVINGS + 2):
         waves = run_points(pool, conventions, corner_name, cell, pin,
                            [points[k] for k in pending], task)
         retry = []
         for k, wave in zip(pending, waves):
             point = points[k]
+            where = (f"{cell.name} {pin} at {corner_name}, slew {point.slew:.4g} s, "
+                     f"load {point.load:.4g} F, step {point.max_step:.3g} s")
             try:
-                results[k] = measure_point(point, wave, related.states[point.state], corner,
-                                           header, cell, pin, with_ccs)
+                result = measure_point(point, wave, related.states[point.state], corner,
+                                       header, cell, pin, with_ccs)
             except measure.ChargeError as error:
-                if attempt == STEP_HALVINGS:
-                    raise CharacterisationError(
-                        f"{cell.name} {pin} at {corner_name}, slew {point.slew:.4g} s, load "
-                        f"{point.load:.4g} F, step {point.max_step:.3g} s: {error}") from None
+                if attempt >= STEP_HALVINGS:
+                    raise CharacterisationError(f"{where}: {error}") from None
                 point.max_step /= 2
                 retry.append(k)
+                continue
             except measure.MeasurementError as error:
-                raise CharacterisationError(
-                    f"{cell.name} {pin} at {corner_name}, slew {point.slew:.4g} s, "
-                    f"load {point.load:.4g} F: {error}") from None
+                raise CharacterisationError(f"{where}: {error}") from None
+            fine = max(result["slew"] / STEPS_PER_EDGE, MIN_STEP)
+            if fine < point.max_step * 0.999 and not point.edge_checked:
+                point.max_step = fine
+                point.edge_checked = True
+                retry.append(k)
+                continue
+            results[k] = result
         if not retry:
             return results
         pending = retry
-    return results
+    raise CharacterisationError(f"{cell.name} {pin} at {corner_name}: time step search "
+                                f"did not end after {STEP_HALVINGS + 2} runs")
 
 
 # ------------------------------------------------------------------------------

@@ -84,12 +84,17 @@ def pin_grid(conventions, corner_name, cell_name, pin, directory=GRID_DIR):
 # Refinement
 # ------------------------------------------------------------------------------
 
-def misses(simulated, interpolated, percent=REFINE_PERCENT, picoseconds=REFINE_PS):
-    """True where interpolation misses both the relative and the absolute bound."""
+def miss_ratio(simulated, interpolated, percent=REFINE_PERCENT, picoseconds=REFINE_PS):
+    """Interpolation error over the larger of the two bounds; above 1 is a miss."""
     simulated = np.asarray(simulated, float)
     interpolated = np.asarray(interpolated, float)
-    error = np.abs(interpolated - simulated)
-    return error > np.maximum(np.abs(simulated) * percent / 100.0, picoseconds * 1e-12)
+    bound = np.maximum(np.abs(simulated) * percent / 100.0, picoseconds * 1e-12)
+    return np.abs(interpolated - simulated) / bound
+
+
+def misses(simulated, interpolated, percent=REFINE_PERCENT, picoseconds=REFINE_PS):
+    """True where interpolation misses both the relative and the absolute bound."""
+    return miss_ratio(simulated, interpolated, percent, picoseconds) > 1
 
 
 def midpoints(index):
@@ -103,8 +108,8 @@ def _interpolate(base, slews, loads, state, edge, quantity, at_slews, at_loads):
 
 
 def compare(base, probe, slews, loads):
-    """Worst relative error and a miss map over the probe's grid, all states and edges."""
-    missed = np.zeros((len(probe["slews"]), len(probe["loads"])), bool)
+    """Worst miss ratio over states, edges, delay and slew, and the worst relative error."""
+    ratio = np.zeros((len(probe["slews"]), len(probe["loads"])))
     worst = 0.0
     for state in range(len(base["states"])):
         for edge in ("rise", "fall"):
@@ -112,10 +117,48 @@ def compare(base, probe, slews, loads):
                 simulated = np.asarray(probe["states"][state][edge][quantity], float)
                 interpolated = _interpolate(base, slews, loads, state, edge, quantity,
                                             probe["slews"], probe["loads"])
-                missed |= misses(simulated, interpolated)
+                ratio = np.maximum(ratio, miss_ratio(simulated, interpolated))
                 worst = max(worst, float(np.max(np.abs(interpolated - simulated)
                                                 / np.abs(simulated))))
-    return missed, worst
+    return ratio, worst
+
+
+def candidates(centre, along_slew, along_load, slew_full=False, load_full=False):
+    """Scores of the slew and load intervals whose centres miss.
+
+    along_slew holds the slew midpoints on every grid load and along_load the load
+    midpoints on every grid slew. They only decide which axis a missing centre splits: the
+    axis whose edges miss, both where both miss, else the one closer to missing, or the
+    other one when that axis already holds its last point.
+    """
+    slew_score = np.zeros(centre.shape[0])
+    load_score = np.zeros(centre.shape[1])
+    for i, j in zip(*np.nonzero(centre > 1)):
+        slew_side = max(along_slew[i, j], along_slew[i, j + 1])
+        load_side = max(along_load[i, j], along_load[i + 1, j])
+        if slew_side > 1 and load_side > 1:
+            to_slew, to_load = True, True
+        else:
+            to_slew = slew_side >= load_side
+            if to_slew and slew_full and not load_full:
+                to_slew = False
+            elif not to_slew and load_full and not slew_full:
+                to_slew = True
+            to_load = not to_slew
+        if to_slew:
+            slew_score[i] = max(slew_score[i], centre[i, j])
+        if to_load:
+            load_score[j] = max(load_score[j], centre[i, j])
+    return slew_score, load_score
+
+
+def add_midpoints(index, scores, limit=MAX_POINTS):
+    """Midpoints of the worst intervals first, up to the point limit."""
+    centres = midpoints(index)
+    order = [k for k in np.argsort(-np.asarray(scores), kind="stable") if scores[k] > 0]
+    room = max(limit - len(index), 0)
+    chosen = [centres[k] for k in order[:room]]
+    return sorted(set(index) | set(chosen))
 
 
 def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
@@ -131,30 +174,24 @@ def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
         slews, loads = [x * t_unit for x in index_1], [x * c_unit for x in index_2]
         base = run(index_1, index_2)
         centre_s, centre_c = midpoints(index_1), midpoints(index_2)
-        centres, worst_centre = compare(base, run(centre_s, centre_c), slews, loads)
+        centre, worst_centre = compare(base, run(centre_s, centre_c), slews, loads)
         along_slew, worst_slew = compare(base, run(centre_s, index_2), slews, loads)
         along_load, worst_load = compare(base, run(index_1, centre_c), slews, loads)
         worst = max(worst_centre, worst_slew, worst_load)
+        missed = int((centre > 1).sum())
         log(f"  {cell_name}/{pin} at {corner_name}: {len(index_1)} by {len(index_2)}, "
-            f"worst interpolation error {worst:.2%}, {int(centres.sum())} centres miss")
-        report.update(worst_percent=round(100 * worst, 3), misses=int(centres.sum()))
-        if not (centres.any() or along_slew.any() or along_load.any()):
+            f"worst centre error {worst_centre:.2%}, {missed} centres miss")
+        report.update(worst_percent=round(100 * worst, 3), misses=missed,
+                      worst_centre_percent=round(100 * worst_centre, 3))
+        if missed == 0:
             report["converged"] = True
             return index_1, index_2, report
         if round_number > MAX_ROUNDS:
             break
-        add_slew = set(np.nonzero(along_slew.any(axis=1))[0])
-        add_load = set(np.nonzero(along_load.any(axis=0))[0])
-        for i, j in zip(*np.nonzero(centres)):
-            if i not in add_slew and j not in add_load:
-                add_slew.add(i)
-                add_load.add(j)
-        new_1 = sorted(set(index_1) | {centre_s[i] for i in add_slew})
-        new_2 = sorted(set(index_2) | {centre_c[j] for j in add_load})
-        if len(new_1) > MAX_POINTS:
-            new_1 = index_1
-        if len(new_2) > MAX_POINTS:
-            new_2 = index_2
+        slew_score, load_score = candidates(centre, along_slew, along_load,
+                                            len(index_1) >= MAX_POINTS, len(index_2) >= MAX_POINTS)
+        new_1 = add_midpoints(index_1, slew_score)
+        new_2 = add_midpoints(index_2, load_score)
         if new_1 == index_1 and new_2 == index_2:
             break
         index_1, index_2 = new_1, new_2

@@ -73,6 +73,51 @@ class Units:
         self.energy = ENERGY_SCALE
 
 
+class Templates:
+    """One template per distinct grid, so every table's indices match its template."""
+
+    def __init__(self, units):
+        self.units = units
+        self.grids = {}
+        self.slews = {}
+
+    def _axes(self, pin_data):
+        slews = tuple(number(x / self.units.time) for x in pin_data["slews"])
+        loads = tuple(number(x / self.units.cap) for x in pin_data["loads"])
+        return slews, loads
+
+    def delay(self, pin_data):
+        key = self._axes(pin_data)
+        if key not in self.grids:
+            self.grids[key] = f"{len(key[0])}x{len(key[1])}_{len(self.grids) + 1}"
+        return self.grids[key]
+
+    def receiver(self, pin_data):
+        key = self._axes(pin_data)[0]
+        if key not in self.slews:
+            self.slews[key] = f"{len(key)}_{len(self.slews) + 1}"
+        return self.slews[key]
+
+    def lines(self):
+        lines = []
+        for (slews, loads), name in self.grids.items():
+            for group, kind, variable in (("lu_table_template", "delay", "input_net_transition"),
+                                          ("power_lut_template", "energy",
+                                           "input_transition_time")):
+                lines += [f"  {group} ({kind}_{name}) {{",
+                          f"    variable_1 : {variable};",
+                          "    variable_2 : total_output_net_capacitance;",
+                          f'    index_1 ("{", ".join(slews)}");',
+                          f'    index_2 ("{", ".join(loads)}");',
+                          "  }"]
+        for slews, name in self.slews.items():
+            lines += [f"  lu_table_template (receiver_{name}) {{",
+                      "    variable_1 : input_net_transition;",
+                      f'    index_1 ("{", ".join(slews)}");',
+                      "  }"]
+        return lines
+
+
 def default_group(states, edge, quantity):
     tables = [state[edge][quantity] for state in states]
     return entrywise_max(tables)
@@ -95,8 +140,9 @@ def sdf_cond(when):
 # Groups
 # ------------------------------------------------------------------------------
 
-def timing_group(pin_data, state_tables, sense, when, units, indent):
+def timing_group(pin_data, state_tables, sense, when, units, templates, indent):
     pad = " " * indent
+    template = "delay_" + templates.delay(pin_data)
     slews = np.asarray(pin_data["slews"]) / units.time
     loads = np.asarray(pin_data["loads"]) / units.cap
     lines = [f"{pad}timing () {{",
@@ -108,9 +154,8 @@ def timing_group(pin_data, state_tables, sense, when, units, indent):
     for edge in ("rise", "fall"):
         delay = np.asarray(state_tables[edge]["delay"], float) / units.time
         slew = np.asarray(state_tables[edge]["slew"], float) / units.time
-        lines += table_lines(f"cell_{edge}", "delay_template", slews, loads, delay, indent + 2)
-        lines += table_lines(f"{edge}_transition", "delay_template", slews, loads, slew,
-                             indent + 2)
+        lines += table_lines(f"cell_{edge}", template, slews, loads, delay, indent + 2)
+        lines += table_lines(f"{edge}_transition", template, slews, loads, slew, indent + 2)
     for edge in ("rise", "fall"):
         lines.append(f"{pad}  output_current_{edge} () {{")
         for i, slew in enumerate(slews):
@@ -132,8 +177,9 @@ def timing_group(pin_data, state_tables, sense, when, units, indent):
     return lines
 
 
-def power_group(pin_data, tables, when, units, indent):
+def power_group(pin_data, tables, when, units, templates, indent):
     pad = " " * indent
+    template = "energy_" + templates.delay(pin_data)
     slews = np.asarray(pin_data["slews"]) / units.time
     loads = np.asarray(pin_data["loads"]) / units.cap
     lines = [f"{pad}internal_power () {{", f'{pad}  related_pin : "{pin_data["pin"]}";']
@@ -141,14 +187,15 @@ def power_group(pin_data, tables, when, units, indent):
         lines.append(f'{pad}  when : "{when}";')
     for edge in ("rise", "fall"):
         energy = np.asarray(tables[edge]["energy"], float) / units.energy
-        lines += table_lines(f"{edge}_power", "energy_template", slews, loads, energy, indent + 2)
+        lines += table_lines(f"{edge}_power", template, slews, loads, energy, indent + 2)
     lines.append(f"{pad}}}")
     return lines
 
 
-def receiver_group(pin_data, units, indent):
+def receiver_group(pin_data, units, templates, indent):
     """Pin-level receiver capacitance over input slew, from the first side state."""
     pad = " " * indent
+    template = "receiver_" + templates.receiver(pin_data)
     state = pin_data["states"][0]
     loads = pin_data["loads"]
     column = len(loads) // 2
@@ -159,8 +206,8 @@ def receiver_group(pin_data, units, indent):
             edge_out = _output_edge(state, edge_in)
             values = [state[edge_out]["receiver"][i][column][part] / units.cap
                       for i in range(len(slews))]
-            lines += table_lines(f"receiver_capacitance{part + 1}_{edge_in}", "receiver_template",
-                                 slews, None, values, indent + 2)
+            lines += table_lines(f"receiver_capacitance{part + 1}_{edge_in}", template, slews,
+                                 None, values, indent + 2)
     lines.append(f"{pad}}}")
     return lines
 
@@ -184,7 +231,7 @@ def pin_capacitance(pin_data, units):
 # Cell and library
 # ------------------------------------------------------------------------------
 
-def cell_lines(cell_name, conventions, corner_name, pins, leakage, units, pending):
+def cell_lines(cell_name, conventions, corner_name, pins, leakage, units, templates, pending):
     cell = get_cell(cell_name)
     header = conventions["corners"][corner_name]["header"]
     pin_info = header["cells"][cell_name]["pins"]
@@ -208,7 +255,7 @@ def cell_lines(cell_name, conventions, corner_name, pins, leakage, units, pendin
         lines += [f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};"]
-        lines += receiver_group(data, units, 6)
+        lines += receiver_group(data, units, templates, 6)
         lines.append("    }")
 
     output = pin_info[cell.output]
@@ -222,14 +269,16 @@ def cell_lines(cell_name, conventions, corner_name, pins, leakage, units, pendin
         data = pins[related.pin]
         states = data["states"]
         if len(states) == 1:
-            lines += timing_group(data, states[0], states[0]["sense"], "", units, 6)
+            lines += timing_group(data, states[0], states[0]["sense"], "", units, templates, 6)
         else:
             for state in states:
-                lines += timing_group(data, state, state["sense"], state["when"], units, 6)
+                lines += timing_group(data, state, state["sense"], state["when"], units,
+                                      templates, 6)
             lines += timing_group(data, default_tables(states), group_sense(
-                [s["sense"] for s in states]), "", units, 6)
+                [s["sense"] for s in states]), "", units, templates, 6)
         for state in states:
-            lines += power_group(data, state, state["when"] if len(states) > 1 else "", units, 6)
+            lines += power_group(data, state, state["when"] if len(states) > 1 else "", units,
+                                 templates, 6)
     lines += ["    }", "  }"]
     return lines
 
@@ -285,31 +334,18 @@ def library_text(conventions, corner_name, cells, results, pending, name=None):
         f"    voltage : {number(corner['vdd'])};",
         "  }",
         f"  default_operating_conditions : {corner_name};",
-        "  lu_table_template (delay_template) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{row(template["index_1"])}");',
-        f'    index_2 ("{row(template["index_2"])}");',
-        "  }",
-        "  power_lut_template (energy_template) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{row(template["index_1"])}");',
-        f'    index_2 ("{row(template["index_2"])}");',
-        "  }",
         "  output_current_template (ccs_template) {",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         "    variable_3 : time;",
         "  }",
-        "  lu_table_template (receiver_template) {",
-        "    variable_1 : input_net_transition;",
-        f'    index_1 ("{row(template["index_1"])}");',
-        "  }",
     ]
+    templates = Templates(units)
+    body = []
     for cell_name in cells:
-        lines += cell_lines(cell_name, conventions, corner_name, results[cell_name]["pins"],
-                            results[cell_name]["leakage"], units, pending)
+        body += cell_lines(cell_name, conventions, corner_name, results[cell_name]["pins"],
+                           results[cell_name]["leakage"], units, templates, pending)
+    lines += templates.lines() + body
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -2,6 +2,292 @@
 # gates.py    unseen-points and timed-paths accuracy gates
 # ==============================================================================
 
+import csv
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from .. import kit
+from ..cells import built_cells
+from ..kit import KitError
+from ..liberty.arcs import CharacterisationError
+from ..measure import MeasurementError
+from ..spice import Pool, SimulationError
+from . import drive, paths, unseen, verdict
+from .compare import worst
+from .design import DesignError
+from .mapping import MappingError
+from .opensta import StaError
+from .spef import SpefError
+
+TOOLS   = ("ngspice", "sta", "yosys")
+PENDING = "signoff/pending"
+ERRORS  = (KitError, SimulationError, MeasurementError, StaError, SpefError, DesignError,
+           CharacterisationError, drive.DriveError, unseen.UnseenError, paths.PathError,
+           MappingError, verdict.VerdictError)
+UNSEEN_COLUMNS = ["cell", "arc", "edge", "corner", "case", "kind", "slew_ps", "c1_fF", "r_ohm",
+                  "c2_fF", "quantity", "sta_ps", "spice_ps", "error_ps", "error_pct", "limit_ps",
+                  "result"]
+ARC_COLUMNS = ["cell", "pin", "corner", "delay_pct", "delay_ps", "delay_limit_ps", "delay_edge",
+               "delay_case", "slew_pct", "slew_ps", "slew_limit_ps", "slew_edge", "slew_case",
+               "verdict"]
+PATH_COLUMNS = ["corner", "path", "input_edge", "output_edge", "sta_ps", "spice_ps", "error_ps",
+                "error_pct", "limit_ps", "result"]
+
+
+class GateError(RuntimeError):
+    pass
+
+
+def say(text=""):
+    print(text, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def write_csv(path, rows, columns):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v)
+                             for k, v in row.items()})
+
+
+def print_unseen(rows):
+    say(f"{'cell':<13} {'arc':<5} {'edge':<4} {'corner':<6} {'case':<22} {'':<5} "
+        f"{'STA ps':>9} {'ngspice ps':>10} {'error ps':>8} {'error %':>7} {'limit ps':>8}  result")
+    for row in rows:
+        say(f"{row['cell']:<13} {row['arc']:<5} {row['edge']:<4} {row['corner']:<6} "
+            f"{row['case']:<22} {row['quantity']:<5} {row['sta_ps']:>9.3f} "
+            f"{row['spice_ps']:>10.3f} {row['error_ps']:>8.3f} {row['error_pct']:>7.2f} "
+            f"{row['limit_ps']:>8.3f}  {row['result']}")
+
+
+def worst_by_group(rows, keys):
+    groups = {}
+    for row in rows:
+        groups.setdefault(tuple(row[k] for k in keys), []).append(row)
+    return {group: worst(members) for group, members in groups.items()}
+
+
+def print_worst(rows):
+    say()
+    say("worst error per cell and corner, as a share of its limit")
+    for (cell, corner, quantity), row in worst_by_group(rows, ("cell", "corner",
+                                                              "quantity")).items():
+        say(f"  {cell:<13} {corner:<3} {quantity:<5} {row['error_pct']:6.2f} % "
+            f"{row['error_ps']:7.3f} ps, limit {row['limit_ps']:6.3f} ps  {row['edge']:<4} "
+            f"{row['case']:<22} {row['result']}")
+
+
+def arc_rows(verdicts):
+    rows = []
+    for item in verdicts:
+        row = {"cell": item.cell, "pin": item.pin, "corner": item.corner,
+               "verdict": item.verdict}
+        for quantity, worst_row in (("delay", item.delay), ("slew", item.slew)):
+            row.update({f"{quantity}_pct": worst_row["error_pct"],
+                        f"{quantity}_ps": worst_row["error_ps"],
+                        f"{quantity}_limit_ps": worst_row["limit_ps"],
+                        f"{quantity}_edge": worst_row["edge"],
+                        f"{quantity}_case": worst_row["case"]})
+        rows.append(row)
+    return rows
+
+
+def print_arcs(rows):
+    say()
+    say("worst error per arc, both output edges, every case")
+    say(f"{'cell':<13} {'pin':<4} {'corner':<6} {'delay %':>7}  {'case':<27} "
+        f"{'slew %':>7}  {'case':<27} verdict")
+    for row in rows:
+        say(f"{row['cell']:<13} {row['pin']:<4} {row['corner']:<6} {row['delay_pct']:>7.2f}  "
+            f"{row['delay_edge'] + ' ' + row['delay_case']:<27} {row['slew_pct']:>7.2f}  "
+            f"{row['slew_edge'] + ' ' + row['slew_case']:<27} {row['verdict']}")
+
+
+def print_paths(rows):
+    say(f"{'corner':<6} {'path':<10} {'in':<4} {'out':<4} {'STA ps':>9} {'ngspice ps':>10} "
+        f"{'error ps':>8} {'error %':>7} {'limit ps':>8}  result")
+    for row in rows:
+        say(f"{row['corner']:<6} {row['path']:<10} {row['input_edge']:<4} "
+            f"{row['output_edge']:<4} {row['sta_ps']:>9.3f} {row['spice_ps']:>10.3f} "
+            f"{row['error_ps']:>8.3f} {row['error_pct']:>7.2f} {row['limit_ps']:>8.3f}  "
+            f"{row['result']}")
+
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+def check_tools():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise GateError(f"required tools not on PATH: {', '.join(missing)}")
+
+
+def resistance_stage(pool, conventions, cells):
+    values = pool.map(lambda cell, folder: drive.output_resistance(conventions, cell, folder),
+                      cells)
+    resistances = dict(zip(cells, values))
+    for cell, value in resistances.items():
+        say(f"R_fixture {cell}: {value:g} ohm (mid-swing, {drive.TYPICAL})")
+    return resistances
+
+
+def unseen_stage(pool, conventions, build, cells, corners, resistances, pending,
+                 pending_path, notes):
+    rows = unseen.run(pool, conventions, build, cells, corners, resistances)
+    print_unseen(rows)
+    print_worst(rows)
+    write_csv(Path(build) / "gates" / "unseen.csv", rows, UNSEEN_COLUMNS)
+
+    verdicts = verdict.judge_arcs(rows, pending)
+    table = arc_rows(verdicts)
+    print_arcs(table)
+    write_csv(Path(build) / "gates" / "unseen_arcs.csv", table, ARC_COLUMNS)
+    say()
+    for item in verdicts:
+        if item.verdict != verdict.PASS:
+            say(item.message(pending_path))
+    for key in verdict.unjudged_rows(pending, verdicts):
+        say(f"{key} is listed in {pending_path} but no such arc was judged in this run")
+
+    missed = [v for v in verdicts if v.verdict == verdict.MISS]
+    stale = [v for v in verdicts if v.verdict == verdict.LISTED_PASS]
+    listed = [v for v in verdicts if v.verdict == verdict.LISTED_MISS]
+    if listed:
+        notes["unseen points"] = f"{len(listed)} listed arcs miss, as {pending_path} records"
+    problems = []
+    if missed:
+        problems.append(f"{len(missed)} of {len(verdicts)} arcs miss and are not listed in "
+                        f"{pending_path}")
+    if stale:
+        problems.append(f"{len(stale)} listed arcs pass every case and their rows must be "
+                        f"removed from {pending_path}")
+    return "; ".join(problems) or None
+
+
+def readback_stage(pool, build, corners, cases, timed):
+    # the candidate goes first, so that a written library that fails to read back
+    # still leaves the candidate's path delays to the timed-paths gate
+    for kind in ("candidate", "written"):
+        results = paths.run_sta(pool, build, corners, cases, kind)
+        for corner, entry in results.items():
+            sdf = Path(entry["sdf"]).name
+            if entry["iopaths"]:
+                iopaths = f"{entry['iopaths']} IOPATH"
+            else:
+                iopaths = (f"no IOPATH, as the library holds none of the design's "
+                           f"{entry['design_arcs']} cell arcs")
+            say(f"{kind:<9} {corner}: Liberty, SPEF and {sdf} ({iopaths}) read without "
+                f"warnings, {entry['annotated']} arcs annotated from SDF, report_dcalc on "
+                f"{entry['arcs']} of {entry['design_arcs']} arcs under dmp_ceff_elmore")
+        if kind == "candidate":
+            timed.update(results)
+
+
+def paths_stage(pool, conventions, build, corners, cases, timed):
+    if not timed:
+        raise GateError("no OpenSTA path results to compare")
+    rows = paths.run(pool, conventions, corners, timed, cases)
+    print_paths(rows)
+    write_csv(Path(build) / "gates" / "paths.csv", rows, PATH_COLUMNS)
+    misses = [row for row in rows if row["result"] != "pass"]
+    return f"{len(misses)} of {len(rows)} paths miss" if misses else None
+
+
+def yosys_stage(pool, build, corners, cases):
+    problems = []
+    for corner, outcome in paths.run_yosys(pool, build, corners, cases).items():
+        if isinstance(outcome, Exception):
+            say(f"yosys {corner}: {outcome}")
+            problems.append(corner)
+        else:
+            counts = {t: outcome.types.count(t) for t in sorted(set(outcome.types))}
+            say(f"yosys {corner}: {outcome.flow} path, because {outcome.reason}")
+            say(f"yosys {corner}: mapped to "
+                + ", ".join(f"{n} x {t}" for t, n in counts.items())
+                + ", every cell from the written library")
+    return f"mapping failed at {', '.join(problems)}" if problems else None
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def command_gates(args):
+    build = Path(args.build)
+    started = time.time()
+    outcomes = []
+
+    def stage(name, function, *arguments):
+        say()
+        say(f"== {name}")
+        begin = time.time()
+        try:
+            problem = function(*arguments)
+        except ERRORS + (GateError,) as error:
+            problem = f"could not run: {error}"
+            say(f"{name}: {problem}")
+        outcomes.append((name, problem))
+        say(f"{name}: {'pass' if problem is None else 'FAIL'} ({time.time() - begin:.1f} s)")
+        return problem
+
+    try:
+        pending = verdict.read_pending(args.pending)
+        check_tools()
+        conventions = kit.load_conventions(build / "kit.json")
+    except (GateError, KitError, verdict.VerdictError) as error:
+        print(f"tandem-wave: error: {error}", file=sys.stderr)
+        return 1
+    cells = args.cells or built_cells()
+    corners = args.corners or list(conventions["corners"])
+    pool = Pool(build / "gates", conventions["paths"]["spiceinit"], args.jobs)
+
+    resistances = {}
+    notes = {}
+
+    def resistance():
+        resistances.update(resistance_stage(pool, conventions, cells))
+
+    stage("output resistance", resistance)
+    if resistances:
+        stage("unseen points", unseen_stage, pool, conventions, build, cells, corners,
+              resistances, pending, args.pending, notes)
+    else:
+        outcomes.append(("unseen points", "could not run without R_fixture"))
+    timed = {}
+    stage("OpenSTA read-back", readback_stage, pool, build, corners, Path(args.cases), timed)
+    stage("timed paths", paths_stage, pool, conventions, build, corners, Path(args.cases),
+          timed)
+    stage("yosys mapping", yosys_stage, pool, build, corners, Path(args.cases))
+
+    say()
+    say(f"{'gate':<28} result")
+    for name, problem in outcomes:
+        result = "pass" if problem is None else "FAIL: " + problem
+        if problem is None and name in notes:
+            result += f" ({notes[name]})"
+        say(f"{name:<28} {result}")
+    say(f"gates took {time.time() - started:.1f} s")
+    return 0 if all(problem is None for _, problem in outcomes) else 1
+
 
 def add_commands(commands):
-    pass
+    gates = commands.add_parser("gates", help="compare STA with ngspice on unseen points "
+                                "and timed paths")
+    gates.add_argument("--cells", nargs="*")
+    gates.add_argument("--corners", nargs="*")
+    gates.add_argument("--jobs", type=int, default=None)
+    gates.add_argument("--build", default="build")
+    gates.add_argument("--cases", default=str(paths.CASES))
+    gates.add_argument("--pending", default=PENDING,
+                       help="pending list whose arc rows excuse listed misses")
+    gates.set_defaults(run=command_gates)

@@ -1,0 +1,190 @@
+==============================
+tandem-wave design review table
+==============================
+
+The plan was reviewed twice before it was built. The first review gave nine
+findings (R1 to R9), and a second reading of the plan gave four cases (S1 to
+S4). The table below restates each finding in the project's terms and names
+the test or run that covers it. A finding on a part that is not built yet says
+so and names the row of ``signoff/pending`` that holds the part.
+
+1 First review
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Scaling the whole template load index by max_capacitance put the first
+       point of sg13g2_ebufn_2 Z below zero once Z's own capacitance was taken
+       off.
+     - high
+     - The first index point stays at the template's first, the others are
+       scaled by the cell's max_capacitance, an extra capacitance (Z's
+       off-state value) is added to every point, and a simulated load below
+       0.001 pF is an error.
+     - ``tests/test_load_index.py`` (every case, including the extra
+       capacitance just past the limit both ways). The Z pin itself is not
+       built yet (``liberty:three_state:sg13g2_ebufn_2``).
+   * - R2
+     - The CI budget was priced on the two-transistor inverter.
+     - high
+     - Characterisation uses gear, trtol 0.15, reltol 1e-3 and KLU with a
+       5 ps maximum step, refined indices are committed, and CI runs no
+       centre runs.
+     - ``.ci/run`` timed under ``taskset -c 0,1``; the figure is in the
+       datasheet, section 7.
+   * - R3
+     - Six of nine study points had no model file of their own.
+     - high
+     - One IBIS file and one capture-slew CCS library per study point.
+     - Not built yet (``study:temperatures``, ``ibis:file:*``).
+   * - R4
+     - CCS playback froze the curve before a two-stage cell had switched.
+     - high
+     - Freeze only after the lightest load's vector ends (see S2 for the
+       input ramp).
+     - Not built yet (``playback:ccs``).
+   * - R5
+     - The disable arc measured the decay of the fixture, not the driver's
+       turn-off.
+     - high
+     - See S4, which supersedes the weak-pull method.
+     - Not built yet (``liberty:three_state:sg13g2_ebufn_2``).
+   * - R6
+     - A CCS vector cut at 99% of the swing lost up to 1% of its charge, and
+       the charge check sat in the writer, where the unit fault is planted.
+     - medium
+     - Vectors end past 99.9% of the swing, resampling keeps the charge within
+       0.2% and the peak within 0.3%, and the charge is checked against the
+       vector's own voltage change on the stored SI results.
+     - ``tests/test_linear_circuits.py::test_rc_ccs_vector_charge_equals_c_times_dv``
+       and ``test_rc_ccs_vector_wrong_capacitance_fails_charge_check`` (a
+       linear RC in ngspice), and the limit cases in ``tests/test_measure.py``
+       (``test_check_vector_charge_just_inside_and_just_past_one_percent``,
+       ``test_ccs_span_start_and_end_just_past_limits_rising``). The unit fault
+       is not built yet (``fault:ccs_current_unit_x1000``).
+   * - R7
+     - Coarse refinement left too little of the 5% bound for the delay
+       calculator.
+     - medium
+     - Refinement to 1.5% or 0.6 ps, CCS peak within 0.3% and charge within
+       0.2%, pi loads of 0.3 and 1 R_fixture in the gate.
+     - ``tests/test_grid.py`` (``test_misses_relative_bound_governs_long_delays``,
+       ``test_misses_absolute_bound_governs_short_delays``,
+       ``test_misses_needs_both_bounds_exceeded``) and the unseen-points gate.
+       The gate shows that this fix is not enough on its own: see F2 below.
+   * - R8
+     - The default group of a pin whose side states lie on different grids
+       needs a union grid or interpolation.
+     - medium
+     - Every state and both edges of a related pin share one grid, and the
+       default group takes the slowest state entry by entry.
+     - ``tests/test_table.py::test_entrywise_max_takes_slowest_entry_in_either_order``
+       and ``tests/test_writer.py::test_default_tables_take_slowest_state_and_its_ccs_vector``.
+       No cell of this release has more than one side state.
+   * - R9
+     - A timed path compared the default group with one sensitised state.
+     - medium
+     - Side inputs are tied and set with set_case_analysis, and ngspice runs
+       the slowest state where OpenSTA keeps the default group.
+     - Not exercised yet: sg13g2_inv_1 and sg13g2_buf_8 have one state each.
+       The timed path through sg13g2_xnor2_1 and sg13g2_a21oi_2 comes with
+       those cells (``tandem_wave:liberty:sg13g2_xnor2_1/*/present``,
+       ``tandem_wave:liberty:sg13g2_a21oi_2/*/present``).
+
+2 Second review
+===============
+
+Each case was run in the shortest simulation that shows it, where the part
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan took C1 as the charge from the lower slew threshold to the
+       delay threshold on both edges, which exchanges receiver_capacitance1
+       and 2 on a falling input. sg13g2_inv_1 at tt with a falling input
+       showed it: at the slowest slew and the middle load, the 80% to 50%
+       part gives 2.96 fF and the 50% to 20% part 5.59 fF, because the
+       output's Miller charge arrives late in the edge.
+     - high
+     - C1 is the charge from the first slew threshold crossed to the delay
+       threshold, and C2 from there to the last one crossed, in time order.
+     - ``tests/test_linear_circuits.py::test_receiver_capacitance_falling_edge_time_order_in_ngspice``
+       (a voltage-dependent capacitor with unequal halves on both edges) and
+       ``tests/test_measure.py::test_receiver_capacitance_falling_edge_time_order``.
+   * - S2
+     - CCS playback froze sg13g2_inv_1's curve before its input ramp had
+       ended, so heavy loads played back too slowly.
+     - high
+     - Freeze at the later of the lightest vector's end and the input ramp's
+       end, and require playback on a heavy grid load to reproduce that load's
+       own CCS vector.
+     - Not built yet. The rule stands in the row ``playback:ccs``.
+   * - S3
+     - The plan let an accuracy gate be widened to twice the specification's
+       bound for a class of arcs.
+     - high
+     - The gates hold the specification's bounds (5% or 2 ps for unseen
+       points, 10% for timed paths) and have no option to widen them. An arc
+       that misses is left out of the written library and listed as
+       ``arc:CELL/PIN/CORNER`` with its measured error.
+     - ``tests/test_gates.py::test_gate_bound_is_five_percent_or_two_ps``,
+       ``test_five_percent_edge``, ``test_two_ps_edge`` and
+       ``test_path_bound_is_ten_percent``.
+   * - S4
+     - The disable delay of sg13g2_ebufn_2 through a weak pull measures the
+       pull charging the pin's own C_Z at light loads.
+     - high
+     - Hold Z with a DC source a small fixed step inside the driven rail and
+       time the driver current's fall to 10%, repeated at a second step.
+     - Not built yet. The rule stands in the row
+       ``liberty:three_state:sg13g2_ebufn_2``.
+
+3 Findings of the first build
+=============================
+
+Two faults were found while the first two cells were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A CCS vector began at the input's coupling kick, which flows against
+       the switching direction, so it opened up to the whole input ramp
+       before the output moved.
+     - medium
+     - The vector opens on the current in the switching direction.
+     - ``tests/test_measure.py::test_ccs_span_falling_output_with_negative_current``.
+   * - F2
+     - OpenSTA 3.1.0's ccs_ceff overstates the effective capacitance of a
+       resistively shielded load. On sg13g2_inv_1 at ff with 30 fF, R_fixture
+       and 90 fF, it gives 111.6 ps against 77.6 ps in ngspice. Its Elmore
+       response of the far node uses 2 to the power of minus t over tau in
+       place of the exponential.
+     - high
+     - No fix is possible in the library. The arcs that miss the
+       unseen-points gate are left out of the written library and listed with
+       their measured errors and this cause.
+     - The unseen-points gate (``tandem-wave gates``) and the ``arc:`` rows of
+       ``signoff/pending``.

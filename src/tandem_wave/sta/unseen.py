@@ -1,0 +1,314 @@
+# ==============================================================================
+# unseen.py    STA against ngspice at points off the grid
+# ==============================================================================
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import measure
+from ..cells import get_cell, subckt_ports
+from ..liberty import writer
+from ..liberty.arcs import MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, thresholds
+from ..spice import SimulationError, read_wrdata, render, run_deck
+from . import opensta
+from .compare import compare
+from .spef import Connection, Net, write_spef
+
+LOAD_FRACTIONS = {"c1": 0.1, "c2": 0.3}
+R_FACTORS      = (0.3, 1.0)
+EDGES          = ("rise", "fall")
+STA_EDGE       = {"rise": "^", "fall": "v"}
+PERCENT        = 5.0
+FLOOR          = 2e-12
+LIBRARY_KINDS  = ("written", "candidate")
+
+
+class UnseenError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Case:
+    label: str
+    kind: str               # lumped or pi
+    slew: float             # s
+    c1: float               # F, at the driver pin
+    r: float = 0.0          # ohm
+    c2: float = 0.0         # F, at the far end
+
+
+def one_third_in(low, high):
+    return math.exp(math.log(low) + (math.log(high) - math.log(low)) / 3)
+
+
+def unseen_values(index, what="index"):
+    """One third of the way, in log, into the first and the last interval."""
+    index = [float(x) for x in index]
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
+        raise UnseenError(f"{what} {index} must be positive and rise, with two points")
+    return one_third_in(index[0], index[1]), one_third_in(index[-2], index[-1])
+
+
+def make_cases(slews, loads, r_fixture):
+    unseen_slews = unseen_values(slews, "slew index")
+    unseen_loads = unseen_values(loads, "load index")
+    c_max = max(loads)
+    cases = []
+    for slew in unseen_slews:
+        for load in unseen_loads:
+            cases.append(Case(f"C={load * 1e15:.4g}f S={slew * 1e12:.4g}p", "lumped", slew,
+                              load))
+    for slew in unseen_slews:
+        for factor in R_FACTORS:
+            cases.append(Case(f"pi R={factor:g}Rf S={slew * 1e12:.4g}p", "pi", slew,
+                              LOAD_FRACTIONS["c1"] * c_max, factor * r_fixture,
+                              LOAD_FRACTIONS["c2"] * c_max))
+    return cases
+
+
+def read_indices(build, corner, cell, pin):
+    path = Path(build) / "char" / corner / cell / f"{pin}.json"
+    if not path.is_file():
+        raise UnseenError(f"characterisation result {path} not found")
+    try:
+        data = json.loads(path.read_text())
+        return [float(x) for x in data["slews"]], [float(x) for x in data["loads"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise UnseenError(f"{path}: no readable slews and loads ({error})") from None
+
+
+# ------------------------------------------------------------------------------
+# Edges and measurement
+# ------------------------------------------------------------------------------
+
+def only_state(cell, pin):
+    states = cell.related_pin(pin).states
+    if len(states) != 1:
+        raise UnseenError(f"{cell.name}/{pin}: {len(states)} side states, the gate runs one")
+    return states[0]
+
+
+def input_rising(state, edge):
+    """Input edge that gives the output edge through the arc's sense."""
+    output_rising = edge == "rise"
+    return output_rising == (state.sense == "positive_unate")
+
+
+def ramp_and_reference(slew, rising, header):
+    limits = thresholds(header, rising)
+    ramp = measure.full_ramp(slew, (limits["lower"] / 100, limits["upper"] / 100),
+                             header["slew_derate_from_library"])
+    fraction = limits["input"] / 100 if rising else 1 - limits["input"] / 100
+    return ramp, T0 + ramp * fraction
+
+
+def edge_delay_and_slew(time, voltage, t_in, vdd, output_rising, header):
+    """Delay from t_in to the output threshold and slew, with the library's thresholds."""
+    limits = thresholds(header, output_rising)
+    return measure.delay_and_slew(time, voltage, t_in, 0.0, vdd, output_rising,
+                                  limits["output"], limits["lower"], limits["upper"],
+                                  header["slew_derate_from_library"])
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def spice_job(conventions, cell_name, corner_name, kind, items):
+    """items: [(case, edge)] of one kind; returns a function for Pool.map."""
+    cell = get_cell(cell_name)
+    pin = cell.related[0].pin
+    state = only_state(cell, pin)
+    corner = conventions["corners"][corner_name]
+    header = corner["header"]
+    vdd = corner["vdd"]
+    ports = [p.lower() for p in subckt_ports(conventions["paths"]["netlist"], cell_name)]
+    output = cell.output.lower()
+    settle = "far" if kind == "pi" else output
+
+    points = []
+    for k, (case, edge) in enumerate(items):
+        rising = input_rising(state, edge)
+        ramp, _ = ramp_and_reference(case.slew, rising, header)
+        params = {"v0": 0.0 if rising else vdd, "v1": vdd if rising else 0.0, "tr": ramp,
+                  "c1": case.c1, "vfinal": vdd if edge == "rise" else 0.0, "tend": T0 + ramp}
+        if kind == "pi":
+            params.update(rpi=case.r, c2=case.c2)
+        for side, level in state.sides:
+            params[f"lvl_{side.lower()}"] = vdd if level else 0.0
+        points.append({"params": params, "file": f"p{k}.dat", "tmax": T0 + ramp + TAIL_WINDOW,
+                       "maxstep": MAX_STEP})
+    saves = [f"v({pin.lower()})", f"v({output})"] + (["v(far)"] if kind == "pi" else [])
+    task = f"unseen_{kind}"
+    text = render("rcload.sp.j2", task=task, cell=cell_name, corner=corner, t0=T0,
+                  band=SETTLE_BAND * vdd, pi=kind == "pi", sides=list(state.sides),
+                  switch=pin, ports=ports, output=cell.output, settle_node=settle,
+                  points=points, tstep=TSTEP, saves=saves)
+
+    def run(folder):
+        name = f"{task}_{cell_name}_{corner_name}"
+        log = run_deck(text, name, folder, conventions["paths"]["spiceinit"])
+        if "deck complete" not in log:
+            raise SimulationError(f"deck {folder / name}.sp stopped before its end "
+                                  f"(run folder {folder})")
+        results = []
+        for k, (case, edge) in enumerate(items):
+            wave = read_wrdata(folder / f"p{k}.dat", f"{name}.sp", folder)
+            if wave["v(done)"][-1] < 0.5:
+                raise SimulationError(f"{settle} did not settle within "
+                                      f"{TAIL_WINDOW * 1e9:.0f} ns after the ramp (point {k} "
+                                      f"of deck {folder / name}.sp, run folder {folder})")
+            _, t_in = ramp_and_reference(case.slew, input_rising(state, edge), header)
+            try:
+                delay, slew = edge_delay_and_slew(wave["time"], wave[f"v({output})"], t_in, vdd,
+                                                  edge == "rise", header)
+            except measure.MeasurementError as error:
+                raise SimulationError(f"point {k} of deck {folder / name}.sp: {error} "
+                                      f"(run folder {folder})") from None
+            results.append((delay, slew))
+        return results
+
+    return run
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------------------
+
+def sta_design(cell_name, cases):
+    cell = get_cell(cell_name)
+    pin = cell.related[0].pin
+    top = f"unseen_{cell_name}"
+    ports, nets, lines = [], [], []
+    for k, case in enumerate(cases):
+        ports += [(f"in{k}", "I"), (f"out{k}", "O")]
+        driver = f"u{k}:{cell.output}"
+        connections = [Connection(driver, "O"), Connection(f"out{k}", "O")]
+        if case.kind == "pi":
+            nets.append(Net(f"out{k}", connections, [(driver, case.c1), (f"out{k}", case.c2)],
+                            [(driver, f"out{k}", case.r)]))
+        else:
+            nets.append(Net(f"out{k}", connections, [(driver, case.c1)]))
+        lines.append(f"  {cell_name} u{k} (.{pin}(in{k}), .{cell.output}(out{k}));")
+    names = [name for name, _ in ports]
+    declarations = [f"  {'input' if d == 'I' else 'output'} {name};" for name, d in ports]
+    verilog = "\n".join([f"module {top} ({', '.join(names)});"] + declarations + lines
+                        + ["endmodule", ""])
+    return top, ports, nets, verilog
+
+
+def sta_script(liberty, verilog, top, spef, cases):
+    lines = [f"source {opensta.tcl_word(opensta.TCL)}",
+             f"tw_load {opensta.tcl_word(liberty)} {opensta.tcl_word(verilog)} {top} "
+             f"{opensta.tcl_word(spef)}",
+             "tw_calculator ccs_ceff"]
+    for k, case in enumerate(cases):
+        lines.append(f"set_input_transition {case.slew / 1e-12:.6f} [get_ports in{k}]")
+    for k, _ in enumerate(cases):
+        for edge in EDGES:
+            lines.append(f"tw_path k{k}_{edge} in{k} any out{k} {edge}")
+    lines.append("tw_done")
+    return "\n".join(lines) + "\n"
+
+
+def sta_job(build, cell_name, corner_name, cases, liberty):
+    cell = get_cell(cell_name)
+    folder = Path(build) / "gates" / "unseen" / corner_name / cell_name
+
+    def run():
+        top, ports, nets, verilog = sta_design(cell_name, cases)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "unseen.v").write_text(verilog)
+        write_spef(folder / "unseen.spef", top, ports, nets)
+        log = opensta.run_sta(sta_script(Path(liberty).resolve(), "unseen.v", top,
+                                         "unseen.spef", cases), "unseen", folder)
+        if "ccs_ceff" not in opensta.calculators(log):
+            raise opensta.StaError(f"{folder}/unseen.log does not name ccs_ceff")
+        scale = opensta.time_unit(log)
+        reports = opensta.sections(log, "path")
+        results = {}
+        for k, case in enumerate(cases):
+            for edge in EDGES:
+                label = f"k{k}_{edge}"
+                if label not in reports:
+                    raise opensta.StaError(f"{folder}/unseen.log: path {label} not reported")
+                results[(case, edge)] = opensta.driver_delay_and_slew(
+                    reports[label], scale, f"in{k}", f"u{k}/{cell.output}", STA_EDGE[edge],
+                    f"{folder}/unseen.log {label}")
+        return results
+
+    return run
+
+
+# ------------------------------------------------------------------------------
+# Gate
+# ------------------------------------------------------------------------------
+
+def library_path(build, corner_name, kind="written"):
+    """The written library leaves listed arcs out, the candidate holds every arc."""
+    if kind not in LIBRARY_KINDS:
+        raise UnseenError(f"library kind {kind} is neither of {LIBRARY_KINDS}")
+    folder = Path(build) / "lib"
+    if kind == "candidate":
+        folder = folder / "candidate"
+    path = folder / corner_name / f"{writer.PROJECT}_{corner_name}.lib"
+    if not path.is_file():
+        raise UnseenError(f"{kind} library {path} not found: run tandem-wave lib first")
+    return path
+
+
+def run(pool, conventions, build, cells, corners, resistances):
+    """Rows of compared delay and slew for every case, edge, cell and corner."""
+    plans = []
+    for corner_name in corners:
+        liberty = library_path(build, corner_name, "candidate")
+        for cell_name in cells:
+            cell = get_cell(cell_name)
+            pin = cell.related[0].pin
+            only_state(cell, pin)
+            slews, loads = read_indices(build, corner_name, cell_name, pin)
+            cases = make_cases(slews, loads, resistances[cell_name])
+            plans.append((cell_name, corner_name, pin, cases, liberty))
+
+    spice_jobs, keys = [], []
+    for cell_name, corner_name, _, cases, _ in plans:
+        for kind in ("lumped", "pi"):
+            items = [(c, e) for c in cases if c.kind == kind for e in EDGES]
+            spice_jobs.append(spice_job(conventions, cell_name, corner_name, kind, items))
+            keys.append((cell_name, corner_name, items))
+    sta_jobs = [sta_job(build, cell_name, corner_name, cases, liberty)
+                for cell_name, corner_name, _, cases, liberty in plans]
+
+    spice_results = pool.map(lambda job, folder: job(folder), spice_jobs)
+    sta_results = pool.map(lambda job, folder: job(), sta_jobs)
+
+    simulated = {}
+    for (cell_name, corner_name, items), values in zip(keys, spice_results):
+        for item, value in zip(items, values):
+            simulated[(cell_name, corner_name) + item] = value
+
+    rows = []
+    for (cell_name, corner_name, pin, cases, _), timed in zip(plans, sta_results):
+        output = get_cell(cell_name).output
+        for case in cases:
+            for edge in EDGES:
+                sta_values = timed[(case, edge)]
+                spice_values = simulated[(cell_name, corner_name, case, edge)]
+                for quantity, sta, spice in zip(("delay", "slew"), sta_values, spice_values):
+                    result = compare(sta, spice, PERCENT, FLOOR)
+                    rows.append({
+                        "cell": cell_name, "pin": pin, "arc": f"{pin}->{output}", "edge": edge,
+                        "corner": corner_name, "case": case.label, "kind": case.kind,
+                        "slew_ps": case.slew * 1e12, "c1_fF": case.c1 * 1e15,
+                        "r_ohm": case.r, "c2_fF": case.c2 * 1e15, "quantity": quantity,
+                        "sta_ps": sta * 1e12, "spice_ps": spice * 1e12,
+                        "error_ps": result.error * 1e12, "error_pct": result.percent,
+                        "limit_ps": result.limit * 1e12, "ratio": result.ratio,
+                        "result": "pass" if result.passed else "miss"})
+    return rows

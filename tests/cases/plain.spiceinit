@@ -1,0 +1,1 @@
+* plain.spiceinit: linear test decks need no kit models or OSDI
