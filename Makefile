@@ -10,7 +10,10 @@ export PDK_ROOT ?= /opt/pdk
 
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: run test install lib gates signoff
+.PHONY: run test install rewrite gates
+
+# the copy's own sources come first, so a fault planted in a copy is what runs
+TANDEM := PYTHONPATH=src $(BIN)/python -m tandem_wave.cli
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -29,20 +32,31 @@ install: $(BIN)/tandem-wave
 # ------------------------------------------------------------------------------
 
 run: install
-	$(BIN)/tandem-wave lib --refine $(JOBS_FLAG)
+	$(TANDEM) lib --refine $(JOBS_FLAG)
+
+# ------------------------------------------------------------------------------
+# Libraries rewritten from stored results, and the accuracy gates
+# ------------------------------------------------------------------------------
+
+rewrite: install
+	$(TANDEM) lib --write-only
+
+gates: install
+	$(TANDEM) gates $(JOBS_FLAG)
 
 # ------------------------------------------------------------------------------
 # Test: unit tests, library on committed indices, own gates, signoff
 #
-# signoff runs twice: first on the candidate libraries, whose tables it checks
-# against ngspice and the kit even where an arc is left out of the written
-# library, then on the written libraries, whose verdict is the last line.
+# signoff runs twice: first its model checks on the candidate libraries, whose
+# tables it checks against ngspice and the kit even where an arc is left out of
+# the written library, then whole on the written libraries, whose verdict is
+# the last line.
 # ------------------------------------------------------------------------------
 
 test: install
-	$(BIN)/tandem-wave pending-guard
-	$(BIN)/pytest -q
-	$(BIN)/tandem-wave lib $(JOBS_FLAG)
-	$(BIN)/tandem-wave gates $(JOBS_FLAG)
-	signoff run signoff/tandem_wave.toml -D libs=build/lib/candidate
+	$(TANDEM) pending-guard
+	PYTHONPATH=src $(BIN)/pytest -q
+	$(TANDEM) lib $(JOBS_FLAG)
+	$(TANDEM) gates $(JOBS_FLAG)
+	signoff run signoff/tandem_wave.toml -D libs=build/lib/candidate --only logic,liberty,arcs,reference
 	signoff run signoff/tandem_wave.toml

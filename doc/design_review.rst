@@ -69,7 +69,9 @@ so and names the row of ``signoff/pending`` that holds the part.
        linear RC in ngspice), and the limit cases in ``tests/test_measure.py``
        (``test_check_vector_charge_just_inside_and_just_past_one_percent``,
        ``test_ccs_span_start_and_end_just_past_limits_rising``). The unit fault
-       is not built yet (``fault:ccs_current_unit_x1000``).
+       ``ccs_current_unit_x1000`` is planted by ``signoff run`` and caught by
+       the timed-paths gate, because every arc stands listed as a miss of the
+       unseen-points gate.
    * - R7
      - Coarse refinement left too little of the 5% bound for the delay
        calculator.
