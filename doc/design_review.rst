@@ -1,8 +1,8 @@
-==============================
+===============================
 tandem-wave design review table
-==============================
+===============================
 
-The plan was reviewed twice before it was built. The first review gave nine
+Two design reviews of the plan came before the build. The first gave nine
 findings (R1 to R9), and a second reading of the plan gave four cases (S1 to
 S4). The table below restates each finding in the project's terms and names
 the test or run that covers it. A finding on a part that is not built yet says
