@@ -4,9 +4,10 @@ tandem-wave datasheet
 
 tandem-wave characterises cells of the ihp-sg13g2 kit's sg13g2_stdcell
 library in ngspice and writes a CCS/NLDM Liberty library per corner. Every
-figure below names the run that made it. Runs marked *b7885a1* were made on
-that commit on 2026-12-19 on an 8-core machine. The IBIS-style driver tables
-and the playback study are not built yet.
+figure below names the run that made it, by the commit it ran on. All runs
+were made on 2026-12-19, on an 8-core machine unless the table says
+otherwise. The IBIS-style driver tables and the playback study are not built
+yet.
 
 1 The library
 =============
@@ -113,9 +114,10 @@ Every table converged within four rounds, as the table below shows.
 =================
 
 ``make test`` runs ``signoff run signoff/tandem_wave.toml`` twice (run
-*b7885a1*). The candidate libraries are judged first, so that the left-out
-tables are still checked against ngspice and the kit. The written libraries
-are judged last, and that verdict is the one that counts.
+*6d7c151*). The candidate libraries are judged first, by the model checks
+alone, so that the left-out tables are still checked against ngspice and the
+kit. The written libraries are judged last and whole, and that verdict is the
+one that counts.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +138,11 @@ are judged last, and that verdict is the one that counts.
    * - reference
      - pass
      - not applicable (no timing table)
+   * - faults
+     - not run
+     - pass, 2 of 2 (section 5)
    * - verdict
-     - SIGNOFF OPEN
+     - SIGNOFF PARTIAL (model checks only)
      - SIGNOFF OPEN
 
 The written library is not signed off. Its open items are the rows of
@@ -246,17 +251,42 @@ a library of fewer than three cell classes, so the mapping goes through a
 techmap generated from the library's own function attributes. OpenSTA reads
 every written and candidate Liberty, SPEF and SDF with no warning.
 
+Two faults are planted by ``signoff run`` in a copy of the project. One
+writes the CCS currents 1000 times too large, and the other writes the
+rising and falling CCS vectors of sg13g2_buf_8 in place of each other. While
+every arc stands listed, no item of the unseen-points gate can turn from pass
+to miss, so both are caught by the timed-paths gate, where all 18 paths miss
+under each fault.
+
 6 Speed
 =======
 
-The figures below were timed on the committed indices.
+Speed was measured with benchmarks, not with timed tests. The core-seconds
+per grid point come from ``benchmarks/grid_point.py``, which characterises one
+related pin on its committed grid with one worker. Each figure is the median
+process CPU time (ngspice included) of three runs, divided by the grid
+points. A grid point holds a rising and a falling input edge.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
+     - Target
      - Run
-   * - .ci/run on 2 cores (taskset -c 0,1), empty HOME
-     - see below
-     - clean clone of *b7885a1*
+   * - sg13g2_inv_1 at ss, 15 by 14 grid
+     - 0.098 core-s per grid point (20.6 s for 210 points)
+     - at most 0.3
+     - *1f5db6c*, three runs
+   * - sg13g2_buf_8 at ss, 12 by 11 grid
+     - 0.178 core-s per grid point (23.6 s for 132 points)
+     - at most 0.3
+     - *1f5db6c*, three runs
+   * - ``make run`` on 8 cores, from a fresh clone (install, refinement, library)
+     - 436 s
+     -
+     - *1f5db6c*, one run
+   * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
+     - 157 s
+     - at most 45 minutes
+     - *6d7c151*, one run
