@@ -248,3 +248,27 @@ def test_library_without_input_results_raises():
     results["pins"] = {}
     with pytest.raises(WriterError, match="no results for input A at tt"):
         write(["sg13g2_inv_1"], {"sg13g2_inv_1": results})
+
+
+# ------------------------------------------------------------------------------
+# Arcs left out by the pending list
+# ------------------------------------------------------------------------------
+
+def related_pins(cell, output):
+    pin = cell.get_group("pin", output)
+    timing = [str(g["related_pin"]).strip('"') for g in pin.get_groups("timing")]
+    power = [str(g["related_pin"]).strip('"') for g in pin.get_groups("internal_power")]
+    return sorted(set(timing)), sorted(set(power))
+
+
+def test_listed_arc_is_left_out_and_others_stay():
+    results = {"sg13g2_xnor2_1": xnor_results()}
+    for rows, kept in (([("arc:sg13g2_xnor2_1/A/tt", "left out")], ["B"]),
+                       ([("arc:sg13g2_xnor2_1/B/tt", "left out")], ["A"]),
+                       ([("arc:sg13g2_xnor2_1/A/ss", "other corner")], ["A", "B"]),
+                       ([("arc:sg13g2_xnor2_1/*/tt", "both")], [])):
+        text = writer.library_text(synthetic.conventions(), "tt", ["sg13g2_xnor2_1"], results,
+                                   Pending(rows))
+        cell = parse_liberty(text).get_group("cell", "sg13g2_xnor2_1")
+        assert related_pins(cell, "Y") == (kept, kept)
+        assert len(cell.get_groups("pin")) == 3
