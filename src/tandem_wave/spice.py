@@ -121,6 +121,28 @@ def read_wrdata(path, deck="", folder=""):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
+def run_settled_points(deck_text, name, folder, spiceinit, count, window):
+    """Run a deck of count points, each ending in wrdata pK.dat with a v(done) flag.
+
+    The deck must echo "deck complete" at its end, and every point must have
+    raised its settle flag before the run window of window seconds ran out.
+    """
+    folder = Path(folder)
+    log = run_deck(deck_text, name, folder, spiceinit)
+    if "deck complete" not in log:
+        raise SimulationError(f"deck {folder / name}.sp stopped before its end "
+                              f"(run folder {folder})")
+    waves = []
+    for k in range(count):
+        wave = read_wrdata(folder / f"p{k}.dat", f"{name}.sp", folder)
+        if wave["v(done)"][-1] < 0.5:
+            raise SimulationError(
+                f"point {k} did not settle within {window * 1e9:.0f} ns after the ramp "
+                f"(deck {folder / name}.sp, run folder {folder})")
+        waves.append(wave)
+    return waves
+
+
 # ------------------------------------------------------------------------------
 # Worker pool
 # ------------------------------------------------------------------------------

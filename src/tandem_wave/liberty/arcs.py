@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import measure
 from ..cells import get_cell, subckt_ports
-from ..spice import SimulationError, read_values, read_wrdata, render, run_deck
+from ..spice import read_values, render, run_deck, run_settled_points
 
 MIN_LOAD = 1e-15
 T0 = 20e-12
@@ -151,18 +151,8 @@ def run_points(pool, conventions, corner_name, cell, pin, points, task, load_lin
                       load_lines=load_lines or [], settle_node=settle_node or cell.output.lower(),
                       points=deck_points, tstep=TSTEP, saves=saves)
         name = f"{task}_{cell.name}_{pin}_{corner_name}_{index:03d}"
-        log = run_deck(text, name, folder, conventions["paths"]["spiceinit"])
-        if "deck complete" not in log:
-            raise SimulationError(f"deck {folder / name}.sp stopped before its end (run folder {folder})")
-        waves = []
-        for k, point in enumerate(chunk):
-            wave = read_wrdata(folder / f"p{k}.dat", f"{name}.sp", folder)
-            if wave["v(done)"][-1] < 0.5:
-                raise SimulationError(
-                    f"output did not settle within {TAIL_WINDOW * 1e9:.0f} ns after the ramp "
-                    f"(point {k} of deck {folder / name}.sp, run folder {folder})")
-            waves.append(wave)
-        return waves
+        return run_settled_points(text, name, folder, conventions["paths"]["spiceinit"],
+                                  len(chunk), TAIL_WINDOW)
 
     jobs = list(enumerate(_chunks(points, POINTS_PER_DECK)))
     results = pool.map(run_chunk, jobs)

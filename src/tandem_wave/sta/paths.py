@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import measure
 from ..cells import CELLS, subckt_ports
 from ..liberty.arcs import MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, thresholds
-from ..spice import SimulationError, read_wrdata, render, run_deck
+from ..spice import SimulationError, render, run_settled_points
 from . import opensta
 from .compare import compare
 from .design import logic_levels, read_parasitics, read_structural
@@ -117,16 +117,10 @@ def spice_job(conventions, corner_name, design, nets):
 
     def run(folder):
         name = f"paths_{design.name}_{corner_name}"
-        log = run_deck(text, name, folder, conventions["paths"]["spiceinit"])
-        if "deck complete" not in log:
-            raise SimulationError(f"deck {folder / name}.sp stopped before its end "
-                                  f"(run folder {folder})")
+        waves = run_settled_points(text, name, folder, conventions["paths"]["spiceinit"],
+                                   len(EDGES), TAIL_WINDOW)
         delays = {}
-        for k, edge in enumerate(EDGES):
-            wave = read_wrdata(folder / f"p{k}.dat", f"{name}.sp", folder)
-            if wave["v(done)"][-1] < 0.5:
-                raise SimulationError(f"outputs did not settle within {TAIL_WINDOW * 1e9:.0f} ns "
-                                      f"(point {k} of deck {folder / name}.sp, run folder {folder})")
+        for k, (edge, wave) in enumerate(zip(EDGES, waves)):
             t_in, finals = expected[k]
             for port, rising_out in finals.items():
                 level = vdd * thresholds(header, rising_out)["output"] / 100

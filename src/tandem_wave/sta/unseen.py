@@ -11,7 +11,7 @@ from .. import measure
 from ..cells import get_cell, subckt_ports
 from ..liberty import writer
 from ..liberty.arcs import MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, thresholds
-from ..spice import SimulationError, read_wrdata, render, run_deck
+from ..spice import SimulationError, render, run_settled_points
 from . import opensta
 from .compare import compare
 from .spef import Connection, Net, write_spef
@@ -153,17 +153,10 @@ def spice_job(conventions, cell_name, corner_name, kind, items):
 
     def run(folder):
         name = f"{task}_{cell_name}_{corner_name}"
-        log = run_deck(text, name, folder, conventions["paths"]["spiceinit"])
-        if "deck complete" not in log:
-            raise SimulationError(f"deck {folder / name}.sp stopped before its end "
-                                  f"(run folder {folder})")
+        waves = run_settled_points(text, name, folder, conventions["paths"]["spiceinit"],
+                                   len(items), TAIL_WINDOW)
         results = []
-        for k, (case, edge) in enumerate(items):
-            wave = read_wrdata(folder / f"p{k}.dat", f"{name}.sp", folder)
-            if wave["v(done)"][-1] < 0.5:
-                raise SimulationError(f"{settle} did not settle within "
-                                      f"{TAIL_WINDOW * 1e9:.0f} ns after the ramp (point {k} "
-                                      f"of deck {folder / name}.sp, run folder {folder})")
+        for k, ((case, edge), wave) in enumerate(zip(items, waves)):
             _, t_in = ramp_and_reference(case.slew, input_rising(state, edge), header)
             try:
                 delay, slew = edge_delay_and_slew(wave["time"], wave[f"v({output})"], t_in, vdd,
