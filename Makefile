@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: run test install rewrite gates
+.PHONY: run test install rewrite gates ibis
 
 # the copy's own sources come first, so a fault planted in a copy is what runs
 TANDEM := PYTHONPATH=src $(BIN)/python -m tandem_wave.cli
@@ -33,6 +33,7 @@ install: $(BIN)/tandem-wave
 
 run: install
 	$(TANDEM) lib --refine $(JOBS_FLAG)
+	$(TANDEM) ibis $(JOBS_FLAG)
 
 # ------------------------------------------------------------------------------
 # Libraries rewritten from stored results, and the accuracy gates
@@ -45,7 +46,14 @@ gates: install
 	$(TANDEM) gates $(JOBS_FLAG)
 
 # ------------------------------------------------------------------------------
-# Test: unit tests, library on committed indices, own gates, signoff
+# IBIS tables, fixture waveforms and .ibs files of every cell and study point
+# ------------------------------------------------------------------------------
+
+ibis: install
+	$(TANDEM) ibis $(JOBS_FLAG)
+
+# ------------------------------------------------------------------------------
+# Test: unit tests, library on committed indices, own gates, IBIS files, signoff
 #
 # signoff runs twice: first its model checks on the candidate libraries, whose
 # tables it checks against ngspice and the kit even where an arc is left out of
@@ -58,5 +66,6 @@ test: install
 	PYTHONPATH=src $(BIN)/pytest -q
 	$(TANDEM) lib $(JOBS_FLAG)
 	$(TANDEM) gates $(JOBS_FLAG)
+	$(TANDEM) ibis $(JOBS_FLAG)
 	signoff run signoff/tandem_wave.toml -D libs=build/lib/candidate --only logic,liberty,arcs,reference
 	signoff run signoff/tandem_wave.toml

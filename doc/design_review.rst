@@ -44,7 +44,13 @@ so and names the row of ``signoff/pending`` that holds the part.
      - Six of nine study points had no model file of their own.
      - high
      - One IBIS file and one capture-slew CCS library per study point.
-     - Not built yet (``study:temperatures``, ``ibis:file:*``).
+     - The IBIS half is built: ``tandem-wave ibis`` writes
+       ``build/ibis/POINT/CELL.ibs`` for each of the nine points, with that
+       point as the typ column, and reads every file back
+       (``tests/test_ibis_build.py`` checks the nine points and the
+       columns). The capture-slew CCS library and the playback's refusal of a
+       point without its own file are not built yet
+       (``study:temperatures``).
    * - R4
      - CCS playback froze the curve before a two-stage cell had switched.
      - high

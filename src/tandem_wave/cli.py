@@ -168,8 +168,10 @@ def parser():
     guard.add_argument("--pending", default="signoff/pending")
     guard.set_defaults(run=command_pending_guard)
 
+    from .ibis import command
     from .sta import gates
     gates.add_commands(commands)
+    command.add_commands(commands)
     return top
 
 
