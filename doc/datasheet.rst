@@ -6,8 +6,8 @@ tandem-wave characterises cells of the ihp-sg13g2 kit's sg13g2_stdcell
 library in ngspice and writes a CCS/NLDM Liberty library per corner. Every
 figure below names the run that made it, by the commit it ran on. All runs
 were made on 2026-12-19, on an 8-core machine unless the table says
-otherwise. The IBIS-style driver tables and the playback study are not built
-yet.
+otherwise. The IBIS-style driver tables of all six cells are written
+(section 6). Their playback and the study are not built yet.
 
 1 The library
 =============
@@ -258,7 +258,227 @@ every arc stands listed, no item of the unseen-points gate can turn from pass
 to miss, so both are caught by the timed-paths gate, where all 18 paths miss
 under each fault.
 
-6 Speed
+6 IBIS driver tables
+====================
+
+``tandem-wave ibis`` (run *490664d*, 8 cores, 42 s) writes one IBIS 3.2
+file per cell for all six cells of the set, with the typ, min and max columns
+of section 2, and one file per cell at each of the nine study points (the
+three corners' process and VDD at -40 C, 25 C and 125 C), with that point as
+the typ column. Each of the 60 files is read back by the project's own reader
+and compared with the tables it was written from. The samples of
+sg13g2_inv_1 and sg13g2_ebufn_2 in ``ibis/samples/`` are compared by
+signoff's rebuilt check.
+
+The I-V tables share one voltage column of 98 rows from -1.32 V to 2.64 V
+(-VDD to 2 VDD of the highest corner), in 25 mV steps between -0.3 V and
+1.625 V and about 0.1 V beyond. Pull-up and POWER clamp voltages are taken
+from VDD, and currents are positive into the pin. The five cells without an
+enable are Output models, whose junction currents stay in their pull-up and
+pull-down tables. sg13g2_ebufn_2 is a 3-state model. Its off-state current
+(TE_B = 1) is split by the supply it leaves through into the GND and POWER
+clamp tables, each referred to zero at its own rail, and both are taken off
+the raw pull-up and pull-down tables.
+
+C_comp comes from an AC analysis of the pin at 100 MHz with the driver high
+(pin at VDD), low (pin at 0 V) and, for sg13g2_ebufn_2, off (pin at VDD/2).
+The mean of high and low is written. On sg13g2_inv_1 at typ the AC values
+differ from a transient charge measurement of a 10 mV trapezoid by 0.09%
+(driver low) and 0.06% (driver high), against the 1% bound of its test in
+``tests/test_ccomp.py`` (run *490664d*).
+R_fixture is the mean of the two mid-swing output resistances at typ, to three
+figures. It serves every column, both fixtures, R_load of [Ramp] and Rref.
+
+The waveforms are driven by a straight input ramp whose 20% to 80% time is the
+kit's second slew index (96.6 ps), with time zero at the input's 50%
+crossing. Each run ends when the output has settled within 0.1% of its swing.
+The tables hold 29 to 57 rows, placed so that linear interpolation stays
+within 0.2% of each column's swing, and their first and last rows lie within
+1% of the swing of the DC levels that the I-V tables give for the same
+fixture. [Ramp] is the 20% to 80% voltage over its time, unreduced, rising
+into R_fixture to ground and falling into R_fixture to VDD. The table below
+gives the figures of each cell and column from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Column
+     - R_fixture (ohm)
+     - C_comp high (fF)
+     - C_comp low (fF)
+     - C_comp off (fF)
+     - C_comp written (fF)
+     - dV/dt_r (unreduced)
+     - dV/dt_f (unreduced)
+   * - sg13g2_inv_1
+     - typ
+     - 2730
+     - 1.883
+     - 1.718
+     - -
+     - 1.801
+     - 0.3271/47.41p
+     - 0.4017/44.33p
+   * - sg13g2_inv_1
+     - min
+     - 2730
+     - 1.950
+     - 1.785
+     - -
+     - 1.867
+     - 0.2022/44.97p
+     - 0.2351/43.23p
+   * - sg13g2_inv_1
+     - max
+     - 2730
+     - 1.844
+     - 1.675
+     - -
+     - 1.760
+     - 0.4853/47.01p
+     - 0.5535/43.03p
+   * - sg13g2_buf_8
+     - typ
+     - 342
+     - 10.884
+     - 9.681
+     - -
+     - 10.283
+     - 0.3276/19.86p
+     - 0.4023/29.08p
+   * - sg13g2_buf_8
+     - min
+     - 342
+     - 11.051
+     - 9.862
+     - -
+     - 10.457
+     - 0.2026/26.15p
+     - 0.2355/39.24p
+   * - sg13g2_buf_8
+     - max
+     - 342
+     - 10.835
+     - 9.588
+     - -
+     - 10.211
+     - 0.4858/18.13p
+     - 0.5539/21.70p
+   * - sg13g2_a21oi_2
+     - typ
+     - 1750
+     - 4.687
+     - 3.713
+     - -
+     - 4.200
+     - 0.2869/50.00p
+     - 0.4749/43.47p
+   * - sg13g2_a21oi_2
+     - min
+     - 1750
+     - 4.762
+     - 3.785
+     - -
+     - 4.274
+     - 0.1717/47.63p
+     - 0.2925/43.46p
+   * - sg13g2_a21oi_2
+     - max
+     - 1750
+     - 4.655
+     - 3.683
+     - -
+     - 4.169
+     - 0.4465/49.25p
+     - 0.6106/39.91p
+   * - sg13g2_mux2_1
+     - typ
+     - 2730
+     - 1.883
+     - 1.718
+     - -
+     - 1.801
+     - 0.3270/28.09p
+     - 0.4016/73.49p
+   * - sg13g2_mux2_1
+     - min
+     - 2730
+     - 1.950
+     - 1.785
+     - -
+     - 1.867
+     - 0.2022/44.50p
+     - 0.2351/114.71p
+   * - sg13g2_mux2_1
+     - max
+     - 2730
+     - 1.844
+     - 1.675
+     - -
+     - 1.760
+     - 0.4852/21.39p
+     - 0.5534/41.32p
+   * - sg13g2_xnor2_1
+     - typ
+     - 3700
+     - 2.850
+     - 3.233
+     - -
+     - 3.042
+     - 0.4058/26.62p
+     - 0.3161/26.56p
+   * - sg13g2_xnor2_1
+     - min
+     - 3700
+     - 2.969
+     - 3.358
+     - -
+     - 3.164
+     - 0.2629/41.33p
+     - 0.1775/34.05p
+   * - sg13g2_xnor2_1
+     - max
+     - 3700
+     - 2.784
+     - 3.151
+     - -
+     - 2.968
+     - 0.5597/20.22p
+     - 0.4662/21.48p
+   * - sg13g2_ebufn_2
+     - typ
+     - 2620
+     - 4.275
+     - 3.647
+     - 5.273
+     - 3.961
+     - 0.3135/20.07p
+     - 0.4211/27.24p
+   * - sg13g2_ebufn_2
+     - min
+     - 2620
+     - 4.327
+     - 3.688
+     - 5.087
+     - 4.008
+     - 0.1875/24.71p
+     - 0.2461/35.42p
+   * - sg13g2_ebufn_2
+     - max
+     - 2620
+     - 4.271
+     - 3.640
+     - 5.478
+     - 3.956
+     - 0.4800/18.61p
+     - 0.5636/20.34p
+
+sg13g2_mux2_1 has the output stage of sg13g2_inv_1, so its R_fixture and
+C_comp are the same to three figures, while its slower internal stages give a
+falling ramp of 73 ps at typ and 115 ps at min.
+
+7 Speed
 =======
 
 Speed was measured with benchmarks, not with timed tests. The core-seconds
