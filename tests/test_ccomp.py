@@ -8,16 +8,11 @@ import numpy as np
 import pytest
 
 from synthetic import CASES, deck_parameters
-from tandem_wave import kit, spice
+from tandem_wave import spice
 from tandem_wave.cells import get_cell
 from tandem_wave.ibis import ccomp, points
 from tandem_wave.ibis.ccomp import CcompError
 from tandem_wave.ibis.device import DeviceError, state_levels
-
-
-@pytest.fixture(scope="module")
-def conventions():
-    return kit.build_conventions(["sg13g2_inv_1", "sg13g2_ebufn_2"])
 
 
 @pytest.fixture(scope="module")

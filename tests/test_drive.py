@@ -5,14 +5,8 @@
 import pytest
 
 from synthetic import CASES
-from tandem_wave import kit
 from tandem_wave.spice import read_values, run_deck
 from tandem_wave.sta import drive
-
-
-@pytest.fixture(scope="module")
-def kit_conventions():
-    return kit.build_conventions(["sg13g2_inv_1"])
 
 
 def test_mid_swing_currents_match_a_dc_sweep(kit_conventions, tmp_path):

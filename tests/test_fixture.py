@@ -8,18 +8,13 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from tandem_wave import kit
+from tandem_wave import edges
 from tandem_wave.ibis import fixture, points
 from tandem_wave.ibis.fixture import FixtureError
 
 VDD = 1.2
 R_SOURCE, R_FIXTURE, C_PIN = 1e3, 3e3, 20e-15
 RAMP = 160e-12
-
-
-@pytest.fixture(scope="module")
-def conventions():
-    return kit.build_conventions(["sg13g2_inv_1"])
 
 
 # ------------------------------------------------------------------------------
@@ -72,7 +67,7 @@ def test_rc_fixture_dc_levels_and_settled_end(rc_waves, wave):
     final = wave["v1"] * share + wave["v_fixture"] * (1 - share)
     assert raw["initial"] == pytest.approx(initial, abs=1e-5)
     assert raw["final"] == pytest.approx(final, abs=1e-5)
-    assert abs(raw["voltage"][-1] - final) <= fixture.SETTLE * abs(final - initial) + 1e-5
+    assert abs(raw["voltage"][-1] - final) <= edges.SETTLE * abs(final - initial) + 1e-5
 
 
 def test_rc_ramp_against_the_closed_form(rc_waves):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from synthetic import REPOSITORY
-from tandem_wave import cli, kit
+from tandem_wave import cli
 from tandem_wave.ibis import build, ibs, points
 from tandem_wave.ibis.build import BuildError
 from tandem_wave.sta import drive
@@ -16,11 +16,6 @@ from tandem_wave.sta import drive
 SAMPLE = REPOSITORY / "ibis" / "samples" / "sg13g2_inv_1.ibs"
 CELL = "sg13g2_inv_1"
 TYPICAL = "tt_25C"
-
-
-@pytest.fixture(scope="module")
-def conventions():
-    return kit.build_conventions([CELL])
 
 
 @pytest.fixture(scope="module")

@@ -5,16 +5,11 @@
 import numpy as np
 import pytest
 
-from tandem_wave import kit, spice, table
+from tandem_wave import spice, table
 from tandem_wave.ibis import iv, points
 from tandem_wave.ibis.iv import IVError
 
 VDD = 1.2
-
-
-@pytest.fixture(scope="module")
-def conventions():
-    return kit.build_conventions(["sg13g2_inv_1"])
 
 
 @pytest.fixture(scope="module")

@@ -168,10 +168,12 @@ def parser():
     guard.add_argument("--pending", default="signoff/pending")
     guard.set_defaults(run=command_pending_guard)
 
-    from .ibis import command
+    from .ibis import command as ibis_command
     from .sta import gates
+    from .study import command as study_command
     gates.add_commands(commands)
-    command.add_commands(commands)
+    ibis_command.add_commands(commands)
+    study_command.add_commands(commands)
     return top
 
 

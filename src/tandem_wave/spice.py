@@ -84,7 +84,10 @@ def run_deck(deck_text, name, folder, spiceinit, timeout_runs=None):
                             capture_output=True, text=True)
     log = result.stdout + "\n" + result.stderr
     (folder / f"{name}.log").write_text(log)
+
+    # the log names the cause where ngspice gave one, so it is read before the exit code
     if result.returncode != 0:
+        check_output(log, deck, folder)
         raise SimulationError(f"ngspice exited {result.returncode} on deck {deck} "
                               f"(run folder {folder}): {log.strip().splitlines()[-1:]}")
     check_output(log, deck, folder)

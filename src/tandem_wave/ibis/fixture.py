@@ -6,18 +6,15 @@ import numpy as np
 
 from .. import measure
 from ..cells import get_cell
+from ..edges import Edge, run_edges
 from ..liberty.arcs import thresholds
-from ..spice import read_values, read_wrdata, render, run_deck
+from ..spice import SimulationError, spice_number
 from . import device, iv
 from .points import fixture_slew
 
 EDGES          = ("rising", "falling")
 FIXTURES       = ("gnd", "vdd")
 T0             = 20e-12
-TAIL_WINDOW    = 40e-9
-TSTEP          = 1e-12
-MAX_STEP       = 1e-12
-SETTLE         = 0.001      # of the swing, where a run ends
 RESAMPLE_LIMIT = 0.002      # of the swing, linear interpolation of the rows
 END_ROW_LIMIT  = 0.01       # of the swing, first and last rows against the I-V tables
 MAX_ROWS       = 100
@@ -53,27 +50,29 @@ def input_edge(conventions, point, input_rising):
 # ------------------------------------------------------------------------------
 
 def run_waves(point, lines, waves, r_fixture, ramp, folder, spiceinit, name):
-    """Run each wave (label, v0, v1, v_fixture) of one device; raw waveforms and DC levels."""
-    text = render("fixture.sp.j2", title=name, point=point, lines=lines, waves=waves,
-                  r_fixture=r_fixture, t0=T0, ramp=ramp, tend=T0 + ramp, settle=SETTLE,
-                  tstep=TSTEP, tmax=T0 + ramp + TAIL_WINDOW, maxstep=MAX_STEP)
-    log = run_deck(text, name, folder, spiceinit)
-    if "deck complete" not in log:
-        raise FixtureError(f"deck {folder}/{name}.sp stopped before its end "
-                           f"(run folder {folder})")
-    names = [f"{kind}_{k}" for k in range(len(waves)) for kind in ("initial", "final")]
-    levels = read_values(log, names, f"{name}.sp", folder)
-    results = {}
-    for k, wave in enumerate(waves):
-        data = read_wrdata(folder / f"w{k}.dat", f"{name}.sp", folder)
-        if data["v(done)"][-1] < 0.5:
-            raise FixtureError(f"{wave['label']} did not settle within {SETTLE:.1%} of its swing "
-                               f"{TAIL_WINDOW * 1e9:.0f} ns after the ramp (deck {folder}/{name}.sp, "
-                               f"run folder {folder})")
-        results[wave["label"]] = {"time": data["time"], "voltage": data["v(pin_dut)"],
-                                  "initial": levels[f"initial_{k}"],
-                                  "final": levels[f"final_{k}"]}
-    return results
+    """Run each wave (label, v0, v1, v_fixture) of one device; raw waveforms and DC levels.
+
+    The device lines must take the switching input on node in_dut and drive pin_dut.
+    """
+    circuit = list(lines) + [
+        "VIN in_dut 0 pwl(0 {v0} {t0} {v0} {t0+tr} {v1})",
+        f"RFIX pin_dut fix {spice_number(r_fixture)}",
+        "VFIX fix 0 {vfix}",
+    ]
+    edges = [Edge(wave["label"],
+                  initial={"vfix": wave["v_fixture"], "v0": wave["v0"], "v1": wave["v0"]},
+                  final={"v0": wave["v1"], "v1": wave["v1"]},
+                  edge={"v0": wave["v0"]})
+             for wave in waves]
+    params = {"v0": 0.0, "v1": 0.0, "t0": T0, "tr": ramp, "vfix": 0.0}
+    try:
+        raw = run_edges(point, circuit, params, edges, folder, spiceinit, name, T0 + ramp,
+                        "fixture")
+    except SimulationError as error:
+        raise FixtureError(str(error)) from None
+    return {label: {"time": data["time"], "voltage": data["v(pin_dut)"],
+                    "initial": data["initial"], "final": data["final"]}
+            for label, data in raw.items()}
 
 
 def measure_cell(conventions, cell_name, point, r_fixture, folder):

@@ -1,23 +1,17 @@
-* tandem-wave fixture: {{ title }} at {{ point.name }}
+* tandem-wave {{ task }}: {{ title }} at {{ point.name }}
 * ==============================================================================
-* fixture.sp.j2    V-t waveforms into R_fixture to a rail
+* edge.sp.j2    one output edge per run, settled on its own DC level
 * ==============================================================================
 .lib cornerMOSlv.lib {{ point.mos }}
 .include sg13g2_stdcell.spice
-.param v0=0 v1=0 t0={{ t0|sn }} tr={{ ramp|sn }} vfix=0 vfinal=0 band=1m tend={{ tend|sn }}
+.param{% for name, value in params.items() %} {{ name }}={{ value|sn }}{% endfor %} vfinal=0 band=1m tend={{ tend|sn }}
 .temp {{ point.temp|sn }}
 .option method=gear trtol=0.15 reltol=1e-3 klu
 
-* ---- device
 {% for line in lines %}
 {{ line }}
 {% endfor %}
-
-* ---- switching input and fixture
-VIN in_dut 0 pwl(0 {v0} {t0} {v0} {t0+tr} {v1})
-RFIX pin_dut fix {{ r_fixture|sn }}
-VFIX fix 0 {vfix}
-BDONE done 0 V = (abs(v(pin_dut)-{vfinal}) < {band}) && (time > {tend}) ? 1 : 0
+BDONE done 0 V = (abs(v({{ settle_node }})-{vfinal}) < {band}) && (time > {tend}) ? 1 : 0
 
 .control
 set num_threads=1
@@ -26,28 +20,31 @@ set wr_vecnames
 option noinit
 {% for wave in waves %}
 * ---- {{ wave.label }}: DC levels before and after, then the edge
-alterparam vfix={{ wave.v_fixture|sn }}
-alterparam v0={{ wave.v0|sn }}
-alterparam v1={{ wave.v0|sn }}
+{% for name, value in wave.initial.items() %}
+alterparam {{ name }}={{ value|sn }}
+{% endfor %}
 reset
 op
-let level = v(pin_dut)
+let level = v({{ settle_node }})
 set initial = "$&level"
 echo "initial_{{ loop.index0 }} = $&level"
-alterparam v0={{ wave.v1|sn }}
-alterparam v1={{ wave.v1|sn }}
+{% for name, value in wave.final.items() %}
+alterparam {{ name }}={{ value|sn }}
+{% endfor %}
 reset
 op
-let level = v(pin_dut)
+let level = v({{ settle_node }})
 echo "final_{{ loop.index0 }} = $&level"
 let width = {{ settle|sn }} * abs(level - $initial)
 alterparam vfinal=$&level
 alterparam band=$&width
-alterparam v0={{ wave.v0|sn }}
+{% for name, value in wave.edge.items() %}
+alterparam {{ name }}={{ value|sn }}
+{% endfor %}
 reset
 stop when v(done) > 0.5
 tran {{ tstep|sn }} {{ tmax|sn }} 0 {{ maxstep|sn }}
-wrdata w{{ loop.index0 }}.dat v(pin_dut) v(in_dut) v(done)
+wrdata w{{ loop.index0 }}.dat {{ saves|join(' ') }} v(done)
 destroy all
 delete all
 {% endfor %}
