@@ -7,7 +7,8 @@ library in ngspice and writes a CCS/NLDM Liberty library per corner. Every
 figure below names the run that made it, by the commit it ran on. All runs
 were made on 2026-12-19, on an 8-core machine unless the table says
 otherwise. The IBIS-style driver tables of all six cells are written
-(section 6). Their playback and the study are not built yet.
+(section 6), and their playback runs on the study's check set (section 7).
+The study over all loads, cells and points is not run yet.
 
 1 The library
 =============
@@ -478,7 +479,115 @@ sg13g2_mux2_1 has the output stage of sg13g2_inv_1, so its R_fixture and
 C_comp are the same to three figures, while its slower internal stages give a
 falling ramp of 73 ps at typ and 115 ps at min.
 
-7 Speed
+7 IBIS playback on the check set
+================================
+
+Every IBIS-style method plays back one die model in ngspice 45, not in a
+board simulator. The current into the pin is a(t) I_low(V) + b(t) I_high(V)
++ I_clamp(V), with C_comp from the pin to ground. The tables enter as
+``pwl()`` functions inside B sources, which interpolate linearly and carry the
+end slopes beyond the last rows, and a(t) and b(t) are PWL voltage sources.
+The model is read back from the study point's own file
+(``build/ibis/tt_25C/CELL.ibs`` for typ), and a point without its own file
+is refused. The methods differ only in a(t) and b(t), as the following table
+shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - a(t) and b(t)
+   * - ramp
+     - Straight from one state to the other over dt/0.6, where dt is the
+       20% to 80% time of [Ramp].
+   * - smoothed_ramp
+     - The same slope between parabolic corners over its first and last 10%,
+       so that its 20% to 80% time is still dt.
+   * - single_waveform
+     - b = 1 - a, solved on a 1 ps grid from the waveform whose fixture
+       opposes the edge (rising into R_fixture to ground, falling into
+       R_fixture to VDD), with C_comp de-embedded.
+   * - single_waveform_other_fixture
+     - As single_waveform, from the other fixture's waveform.
+   * - dual_waveform
+     - a and b solved independently from both waveforms of the edge. Where
+       the 2 by 2 system's condition number passes 1e6, the previous values
+       are held and counted.
+
+Both ramps start where their own 50% crossing into the fixture meets that of
+the fixture waveform, found by one playback into the fixture. No point was
+held by either solver on the check set. The check set is sg13g2_inv_1 and
+sg13g2_buf_8 at typ, each on one load of every class that no fit saw: 0.44
+C_max, a pi load of 0.1 C_max, R_fixture and 0.3 C_max, and R_fixture to
+VDD/2. The same loads are run on the transistor netlist with the fixture's
+input ramp. Delay runs from the input's 50% crossing to 50% of the output's
+actual swing, and slew from 20% to 80% of it. Errors are model minus
+transistor.
+
+``tandem-wave study --record`` (run *190a6d0*) wrote the 60 cases to
+``reports/findings.csv``. The table below gives, for each method, the share
+of its 24 delay and slew figures within 5% of the transistor netlist, and
+per load class the delay error of largest magnitude with its share and the
+slew error of largest magnitude, over both cells and edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Within 5%
+     - 0.44 C_max: delay / slew
+     - Pi: delay / slew
+     - R_fixture to VDD/2: delay / slew
+   * - ramp
+     - 58%
+     - -15.8 ps (-3.8%) / -1.3%
+     - -13.2 ps (-6.2%) / -2.3%
+     - +34.9 ps / -51.2%
+   * - smoothed_ramp
+     - 58%
+     - -15.7 ps (-3.8%) / -1.3%
+     - -13.1 ps (-6.2%) / -2.3%
+     - +34.9 ps / -51.2%
+   * - single_waveform
+     - 67%
+     - -12.2 ps (-2.9%) / -1.2%
+     - -8.2 ps (-3.6%) / -1.6%
+     - +32.4 ps / -53.9%
+   * - single_waveform_other_fixture
+     - 33%
+     - -70.0 ps (-16.8%) / -0.9%
+     - -61.8 ps (-27.3%) / -1.7%
+     - -31.2 ps / -41.2%
+   * - dual_waveform
+     - 79%
+     - -2.3 ps (-0.6%) / -1.2%
+     - -1.8 ps (-0.7%) / -1.7%
+     - +2.4 ps / -9.7%
+
+The dual waveform is the only method within 3 ps of the transistor netlist
+on every capacitive and pi case. The ramps lose the cell's own edge shape,
+and the corners change almost nothing on these loads. The resistor to mid-rail
+is the hardest load for every method. Into it sg13g2_inv_1 switches while its
+input is still crossing the inverter's threshold, so its rising delay is only
+0.76 ps on the transistor netlist, and percent errors of delay are not given
+for that class. Every method but the dual waveform gives that load a slew
+20% to 54% shorter than the transistor netlist, and the dual waveform lies
+within 10%. These are findings on
+two cells at one point. They gate nothing, and the study over all loads,
+cells and the nine points is not run yet (``signoff/pending``).
+
+CI replays the check set on every landing (``make study``) and compares each
+delay and slew error with the record, within 0.5 ps or 1% of the transistor
+delay, whichever is larger. The check states no accuracy. It detects a change
+in what the methods produce. Two faults are planted in ``ibis/solve.py``. With
+the ground-load and VDD-load waveforms swapped in the dual solve, a and b of
+sg13g2_inv_1 come out between -3.1 and -1.5, and every one of the 12 dual-waveform playbacks
+fails to converge, which is recorded as a miss of that case. With C_comp
+doubled in de-embedding only, 40 figures leave their bound. Both were tried
+in a copy of the tree of run *190a6d0* before they went into
+``signoff/tandem_wave.toml``.
+
+8 Speed
 =======
 
 Speed was measured with benchmarks, not with timed tests. The core-seconds

@@ -48,9 +48,10 @@ so and names the row of ``signoff/pending`` that holds the part.
        ``build/ibis/POINT/CELL.ibs`` for each of the nine points, with that
        point as the typ column, and reads every file back
        (``tests/test_ibis_build.py`` checks the nine points and the
-       columns). The capture-slew CCS library and the playback's refusal of a
-       point without its own file are not built yet
-       (``study:temperatures``).
+       columns). The playback reads a point's model from that point's own
+       file and refuses a point without one
+       (``tests/test_playback.py``). The capture-slew CCS library is not
+       built yet (``study:temperatures``).
    * - R4
      - CCS playback froze the curve before a two-stage cell had switched.
      - high
