@@ -2,7 +2,6 @@
 # command.py    tandem-wave ibis: tables, fixtures and .ibs files
 # ==============================================================================
 
-import csv
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,7 @@ from .. import kit
 from ..cells import CELLS
 from ..kit import KitError
 from ..measure import MeasurementError
+from ..records import write_rows
 from ..spice import Pool, SimulationError
 from ..sta.drive import DriveError
 from . import build, ccomp, fixture, ibs, iv, plot
@@ -59,17 +59,6 @@ def print_summary(rows):
             f"{row['c_comp_high_fF']:9.4g} {row['c_comp_low_fF']:9.4g} {off} "
             f"{row['ramp_rise_v']:7.4f}/{row['ramp_rise_ps']:6.2f}p "
             f"{row['ramp_fall_v']:7.4f}/{row['ramp_fall_ps']:6.2f}p")
-
-
-def write_summary(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=SUMMARY_COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v)
-                             for k, v in row.items()})
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +110,7 @@ def command_ibis(args):
         return 1
 
     print_summary(rows)
-    write_summary(build_folder / "ibis" / "summary.csv", rows)
+    write_rows(build_folder / "ibis" / "summary.csv", rows, SUMMARY_COLUMNS)
     say(f"ibis took {time.time() - started:.1f} s")
     return 0
 

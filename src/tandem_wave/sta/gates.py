@@ -2,13 +2,13 @@
 # gates.py    unseen-points and timed-paths accuracy gates
 # ==============================================================================
 
-import csv
 import shutil
 import sys
 import time
 from pathlib import Path
 
 from .. import kit
+from ..records import write_rows
 from ..cells import built_cells
 from ..kit import KitError
 from ..liberty.arcs import CharacterisationError
@@ -47,17 +47,6 @@ def say(text=""):
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
-
-def write_csv(path, rows, columns):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v)
-                             for k, v in row.items()})
-
 
 def print_unseen(rows):
     say(f"{'cell':<13} {'arc':<5} {'edge':<4} {'corner':<6} {'case':<22} {'':<5} "
@@ -146,12 +135,12 @@ def unseen_stage(pool, conventions, build, cells, corners, resistances, pending,
     rows = unseen.run(pool, conventions, build, cells, corners, resistances)
     print_unseen(rows)
     print_worst(rows)
-    write_csv(Path(build) / "gates" / "unseen.csv", rows, UNSEEN_COLUMNS)
+    write_rows(Path(build) / "gates" / "unseen.csv", rows, UNSEEN_COLUMNS)
 
     verdicts = verdict.judge_arcs(rows, pending)
     table = arc_rows(verdicts)
     print_arcs(table)
-    write_csv(Path(build) / "gates" / "unseen_arcs.csv", table, ARC_COLUMNS)
+    write_rows(Path(build) / "gates" / "unseen_arcs.csv", table, ARC_COLUMNS)
     say()
     for item in verdicts:
         if item.verdict != verdict.PASS:
@@ -198,7 +187,7 @@ def paths_stage(pool, conventions, build, corners, cases, timed):
         raise GateError("no OpenSTA path results to compare")
     rows = paths.run(pool, conventions, corners, timed, cases)
     print_paths(rows)
-    write_csv(Path(build) / "gates" / "paths.csv", rows, PATH_COLUMNS)
+    write_rows(Path(build) / "gates" / "paths.csv", rows, PATH_COLUMNS)
     misses = [row for row in rows if row["result"] != "pass"]
     return f"{len(misses)} of {len(rows)} paths miss" if misses else None
 

@@ -11,6 +11,7 @@ import numpy as np
 from ..ibis import solve
 from ..ibis.points import column_points, get_point
 from ..playback import die
+from ..records import write_rows
 from ..spice import SimulationError, spice_number
 from . import loads as study_loads
 
@@ -200,15 +201,7 @@ def finding(cell, point_name, load_label, coefficients, spice, model):
 # ------------------------------------------------------------------------------
 
 def write_findings(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v)
-                             for k, v in row.items()})
-    return path
+    return write_rows(path, rows, COLUMNS)
 
 
 def read_findings(path):
