@@ -320,11 +320,11 @@ ARC = ("sg13g2_inv_1", "A", "tt")
 OTHER = ("sg13g2_buf_8", "A", "tt")
 
 
-def compared(arc, quantity, edge, case, sta_ps, spice_ps):
-    result = compare(sta_ps * 1e-12, spice_ps * 1e-12, unseen.PERCENT, unseen.FLOOR)
+def compared(arc, quantity, edge, case, model_ps, spice_ps, model="playback"):
+    result = compare(model_ps * 1e-12, spice_ps * 1e-12, unseen.PERCENT, unseen.FLOOR)
     cell, pin, corner = arc
     return {"cell": cell, "pin": pin, "corner": corner, "quantity": quantity, "edge": edge,
-            "case": case, "sta_ps": sta_ps, "spice_ps": spice_ps,
+            "case": case, "model": model, "model_ps": model_ps, "spice_ps": spice_ps,
             "error_ps": result.error * 1e12, "error_pct": result.percent,
             "limit_ps": result.limit * 1e12, "ratio": result.ratio,
             "result": "pass" if result.passed else "miss"}
@@ -350,7 +350,8 @@ def test_miss_just_past_bound_listed_is_reported_and_passes():
     assert judged.verdict == verdict.LISTED_MISS
     assert not judged.fails
     message = judged.message("pending")
-    assert "worst delay error 1.00 % (2.000 ps, limit 10.000 ps) on rise, C=1f S=10p" in message
+    assert ("worst delay error 1.00 % (2.000 ps, limit 10.000 ps) on rise, C=1f S=10p "
+            "(playback)") in message
     assert "worst slew error 5.01 %" in message and "on fall, pi R=1Rf S=10p" in message
 
 
@@ -494,3 +495,27 @@ def test_rtl_maps_to_inverters_and_buffers(tmp_path, cells, flow):
     assert mapped.flow == flow
     assert mapped.types == ["buf_small"] * 2 + ["inv_small"] * 5
     assert (tmp_path / "yosys" / "map.ys").read_text().startswith(f"# {flow}: ")
+
+
+# ------------------------------------------------------------------------------
+# A playback that never crosses is a measured miss
+# ------------------------------------------------------------------------------
+
+def test_playback_miss_is_a_failing_row_without_a_figure():
+    from tandem_wave.playback.ccs import CcsMiss
+    base = {"cell": "sg13g2_inv_1", "pin": "A", "corner": "tt", "edge": "rise",
+            "case": "pi R=1Rf S=10p"}
+    row = unseen.compared_row(base, "delay", "playback", CcsMiss("never crosses 50%"), 100e-12)
+    assert row["result"] == "miss" and math.isinf(row["ratio"]) and math.isnan(row["model_ps"])
+    assert row["limit_ps"] == pytest.approx(5.0)
+    judged = verdict.judge_arc([row, dict(row, quantity="slew")], listed=False)
+    assert judged.verdict == verdict.MISS
+
+
+def test_playback_figure_row_is_compared_like_opensta():
+    base = {"cell": "sg13g2_inv_1", "pin": "A", "corner": "tt", "edge": "fall",
+            "case": "C=1f S=10p"}
+    row = unseen.compared_row(base, "slew", "playback", 105.1e-12, 100e-12)
+    assert row["result"] == "miss" and row["error_pct"] == pytest.approx(5.1)
+    row = unseen.compared_row(base, "slew", "playback", 104.9e-12, 100e-12)
+    assert row["result"] == "pass"

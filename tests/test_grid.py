@@ -169,3 +169,59 @@ def test_add_midpoints_takes_worst_first_up_to_the_limit():
     assert grid.add_midpoints(index, [3.0, 0.0, 1.2], limit=5) == [0.0, 0.5, 1.0, 2.0, 3.0]
     assert grid.add_midpoints(index, [3.0, 0.0, 1.2], limit=6) == [0.0, 0.5, 1.0, 2.0, 2.5, 3.0]
     assert grid.add_midpoints(index, [3.0, 2.0, 1.2], limit=4) == index
+
+
+# ------------------------------------------------------------------------------
+# Playback at the probe points
+# ------------------------------------------------------------------------------
+
+class SerialPool:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def map(self, function, tasks):
+        return [function(task, self.folder) for task in tasks]
+
+
+def probe_results(delay_ps, slew_ps):
+    edge = {"delay": [[delay_ps * 1e-12]], "slew": [[slew_ps * 1e-12]]}
+    return {"slews": [30e-12], "loads": [10e-15], "states": [{"rise": edge, "fall": edge}]}
+
+
+def played_ratio(tmp_path, monkeypatch, delay_ps, slew_ps, probe_delay, probe_slew):
+    monkeypatch.setattr(grid.ccs, "stored_vectors", lambda base, state, edge: None)
+    monkeypatch.setattr(grid.ccs, "prepare", lambda *args, **kw: None)
+    monkeypatch.setattr(grid.ccs, "input_end", lambda slew, header: 0.0)
+
+    def measure(prepared, vectors, slew, load, corner, rising, folder, spiceinit, name):
+        if delay_ps is None:
+            raise grid.ccs.CcsMiss("never crosses")
+        return delay_ps * 1e-12, slew_ps * 1e-12
+
+    monkeypatch.setattr(grid.ccs, "measure_prepared", measure)
+    conventions = {"corners": {"tt": {"vdd": 1.2, "header": {}}},
+                   "paths": {"spiceinit": "unused"}}
+    base = {"states": [{}]}
+    return grid.playback_compare(SerialPool(tmp_path), conventions, "tt", base,
+                                 probe_results(probe_delay, probe_slew), "probe")
+
+
+@pytest.mark.parametrize("played, ratio_above_one", [(101.51, True), (101.49, False),
+                                                     (98.49, True), (98.51, False)])
+def test_playback_miss_just_past_one_and_a_half_percent(tmp_path, monkeypatch, played,
+                                                        ratio_above_one):
+    ratio = played_ratio(tmp_path, monkeypatch, played, 200.0, 100.0, 200.0)
+    assert (ratio[0, 0] > 1) == ratio_above_one
+
+
+@pytest.mark.parametrize("played, ratio_above_one", [(20.61, True), (20.59, False),
+                                                     (19.39, True), (19.41, False)])
+def test_playback_miss_just_past_0_6_ps(tmp_path, monkeypatch, played, ratio_above_one):
+    # 1.5% of a 20 ps slew is 0.3 ps, so 0.6 ps is the bound
+    ratio = played_ratio(tmp_path, monkeypatch, 100.0, played, 100.0, 20.0)
+    assert (ratio[0, 0] > 1) == ratio_above_one
+
+
+def test_playback_that_never_crosses_misses_without_bound(tmp_path, monkeypatch):
+    ratio = played_ratio(tmp_path, monkeypatch, None, None, 100.0, 20.0)
+    assert np.isinf(ratio[0, 0])

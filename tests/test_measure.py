@@ -257,16 +257,26 @@ def test_ccs_span_falling_output_with_negative_current():
     assert measure.ccs_span(SPAN_TIME, -SPAN_CURRENT, volts, VDD, 0.0) == (1, 10)
 
 
-def test_ccs_span_opens_after_coupling_kick_against_the_edge():
+def test_ccs_span_keeps_the_coupled_dip_in_both_senses():
     # input coupling pushes 2% of peak the wrong way before the output moves
     time = np.arange(12) * PS
     current = np.array([0, -2, -1, 0, 0, 1, 40, 100, 60, 20, 2, 0], float) * 1e-6
     volts = np.concatenate([[0.0], np.cumsum(current[1:] * PS / 1e-15)])
     final = volts[-1]
     start, end = measure.ccs_span(time, current, volts, 0.0, final)
-    assert start == 4
+    assert start == 0
     start, end = measure.ccs_span(time, -current, final - volts, final, 0.0)
-    assert start == 4
+    assert start == 0
+
+
+def test_ccs_span_opens_on_a_dip_just_past_half_a_percent():
+    time = np.arange(12) * PS
+    current = np.array([0, 0, -0.51, -0.3, 0, 1, 40, 100, 60, 20, 2, 0], float) * 1e-6
+    volts = np.concatenate([[0.0], np.cumsum(current[1:] * PS / 1e-15)])
+    assert measure.ccs_span(time, current, volts, 0.0, volts[-1])[0] == 1
+    current[2] = -0.49e-6
+    volts = np.concatenate([[0.0], np.cumsum(current[1:] * PS / 1e-15)])
+    assert measure.ccs_span(time, current, volts, 0.0, volts[-1])[0] == 4
 
 
 def test_ccs_span_without_current_raises():
@@ -372,3 +382,20 @@ def test_ccs_vector_rejects_wrong_load():
     assert charge == pytest.approx(capacitance * (vector["v_end"] - vector["v_begin"]), rel=0.01)
     with pytest.raises(ChargeError):
         measure.ccs_vector(time, current, volts, 0.0, VDD, capacitance * 1.02)
+
+
+def test_ccs_vector_with_a_dip_integrates_from_the_starting_rail():
+    # the output first dips 20 mV below the rail, then rises to VDD
+    time = np.linspace(0.0, 2 * NS, 4001)
+    capacitance = 1e-13
+    tau = 1e-10
+    dip = -0.02 * np.exp(-(((time - 1e-10) / 3e-11) ** 2))
+    rise = VDD * (1 - np.exp(-np.clip(time - 2e-10, 0, None) / tau))
+    volts = dip + rise
+    current = capacitance * np.gradient(volts, time)
+    vector = measure.ccs_vector(time, current, volts, 0.0, VDD, capacitance)
+    assert vector["v_begin"] == 0.0
+    assert vector["time"][0] < 5e-11
+    assert min(vector["current"]) < 0
+    charge = np.trapezoid(vector["current"], vector["time"])
+    assert charge == pytest.approx(capacitance * vector["v_end"], rel=0.01)

@@ -136,16 +136,17 @@ def receiver_capacitances(time, current, vdd, rising, delay_pct, lower_pct, uppe
 def ccs_span(time, current, v_out, v_start, v_final):
     """Indices of the raw samples that bound the vector.
 
-    The current is taken in the switching direction, so the input's coupling kick at the
-    start of the ramp, which flows the other way, does not open the vector.
+    The vector opens on the magnitude of the current, so the dip that the input edge
+    couples onto the output, which flows against the switching direction, stays in
+    the vector and the output integrates from the starting rail.
     """
     require_finite("CCS span", time, current, v_out)
     sense = 1.0 if v_final > v_start else -1.0
-    signed = sense * np.asarray(current, float)
-    peak = signed.max()
-    if peak <= 0:
+    current = np.asarray(current, float)
+    if not (sense * current).max() > 0:
         raise MeasurementError("output current never flows in the switching direction")
-    first_over = int(np.argmax(signed > CCS_START_FRACTION * peak))
+    magnitude = np.abs(current)
+    first_over = int(np.argmax(magnitude > CCS_START_FRACTION * magnitude.max()))
     start = max(first_over - 1, 0)
     target = v_start + CCS_END_SWING * (v_final - v_start)
     passed = (v_out >= target) if v_final > v_start else (v_out <= target)
@@ -218,11 +219,13 @@ def check_vector_charge(time, current, capacitance, v_begin, v_end):
 
 
 def ccs_vector(time, current, v_out, v_start, v_final, capacitance):
+    """The vector of one edge, its charge checked against C times the change from the
+    starting rail, which is where a reader integrates it from."""
     start, end = ccs_span(time, current, v_out, v_start, v_final)
     t = time[start:end + 1]
     i = current[start:end + 1]
-    check_vector_charge(t, i, capacitance, v_out[start], v_out[end])
+    check_vector_charge(t, i, capacitance, v_start, v_out[end])
     picked_t, picked_i, charge_error, peak_error = resample_vector(t, i)
     return {"time": picked_t, "current": picked_i, "charge_error": charge_error,
-            "peak_error": peak_error, "v_begin": float(v_out[start]),
+            "peak_error": peak_error, "v_begin": float(v_start),
             "v_end": float(v_out[end])}

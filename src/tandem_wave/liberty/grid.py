@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells import get_cell
+from ..playback import ccs
 from ..table import bilinear
 from .arcs import cap_scale, characterise_pin, load_index, time_scale
 
@@ -123,6 +124,46 @@ def compare(base, probe, slews, loads):
     return ratio, worst
 
 
+def playback_compare(pool, conventions, corner_name, base, probe, task):
+    """Miss ratio of the CCS playback of the base grid's vectors at every probe point.
+
+    Each probe point plays the vectors at its slew into a lumped load of its capacitance
+    and is judged against its own transistor run, like the bilinear interpolation. A
+    playback that never crosses a threshold misses without bound.
+    """
+    corner = conventions["corners"][corner_name]
+    spiceinit = conventions["paths"]["spiceinit"]
+    slews, loads = probe["slews"], probe["loads"]
+    jobs = [(state, edge, i) for state in range(len(base["states"])) for edge in ("rise", "fall")
+            for i in range(len(slews))]
+
+    def run(job, folder):
+        state, edge, i = job
+        rising = edge == "rise"
+        vectors = ccs.stored_vectors(base, state, edge)
+        name = f"{task}_{state}_{edge}_{i}"
+        prepared = ccs.prepare(vectors, slews[i], corner["vdd"], rising, folder, name,
+                               ccs.input_end(slews[i], corner["header"]))
+        ratios = []
+        for j, load in enumerate(loads):
+            try:
+                delay, slew = ccs.measure_prepared(prepared, vectors, slews[i], ccs.Load(load),
+                                                   corner, rising, folder, spiceinit,
+                                                   f"{name}_{j}")
+            except ccs.CcsMiss:
+                ratios.append(np.inf)
+                continue
+            simulated = probe["states"][state][edge]
+            ratios.append(max(float(miss_ratio(simulated["delay"][i][j], delay)),
+                              float(miss_ratio(simulated["slew"][i][j], slew))))
+        return ratios
+
+    ratio = np.zeros((len(slews), len(loads)))
+    for (_, _, i), ratios in zip(jobs, pool.map(run, jobs)):
+        ratio[i] = np.maximum(ratio[i], ratios)
+    return ratio
+
+
 def candidates(centre, along_slew, along_load, slew_full=False, load_full=False):
     """Scores of the slew and load intervals whose centres miss.
 
@@ -162,34 +203,52 @@ def add_midpoints(index, scores, limit=MAX_POINTS):
 
 
 def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
-    """Add midpoints where bilinear interpolation misses 1.5% and 0.6 ps."""
+    """Add midpoints where bilinear interpolation or the CCS playback misses 1.5% and
+    0.6 ps against the transistor run at a probe point."""
     header = conventions["corners"][corner_name]["header"]
     t_unit, c_unit = time_scale(header), cap_scale(header)
     index_1, index_2 = kit_grid(conventions, corner_name, cell_name)
-    run = lambda s, c: characterise_pin(pool, conventions, corner_name, cell_name, pin,
-                                        [x * t_unit for x in s], [x * c_unit for x in c],
-                                        with_ccs=False, task="refine")
+    run = lambda s, c, ccs_too=False: characterise_pin(
+        pool, conventions, corner_name, cell_name, pin, [x * t_unit for x in s],
+        [x * c_unit for x in c], with_ccs=ccs_too, task="refine")
     report = {"rounds": 0}
     for round_number in range(1, MAX_ROUNDS + 2):
         slews, loads = [x * t_unit for x in index_1], [x * c_unit for x in index_2]
-        base = run(index_1, index_2)
+        base = run(index_1, index_2, True)
         centre_s, centre_c = midpoints(index_1), midpoints(index_2)
-        centre, worst_centre = compare(base, run(centre_s, centre_c), slews, loads)
-        along_slew, worst_slew = compare(base, run(centre_s, index_2), slews, loads)
-        along_load, worst_load = compare(base, run(index_1, centre_c), slews, loads)
-        worst = max(worst_centre, worst_slew, worst_load)
+        ratios = {}
+        worst = 0.0
+        # the playback samples the driver's curve load by load, so its misses are
+        # charged to the load axis: it is judged at the centres and on the load
+        # midpoints, while the slew midpoints are judged by interpolation alone
+        for name, probe_s, probe_c, playback in (("centre", centre_s, centre_c, True),
+                                                 ("along_slew", centre_s, index_2, False),
+                                                 ("along_load", index_1, centre_c, True)):
+            probe = run(probe_s, probe_c)
+            table_ratio, table_worst = compare(base, probe, slews, loads)
+            played = playback_compare(pool, conventions, corner_name, base, probe,
+                                      f"refine_{name}") if playback else table_ratio * 0
+            ratios[name] = np.maximum(table_ratio, played)
+            ratios[name + "_playback"] = played
+            worst = max(worst, table_worst)
+        centre = ratios["centre"]
         missed = int((centre > 1).sum())
+        worst_played = float(np.max(ratios["centre_playback"]))
         log(f"  {cell_name}/{pin} at {corner_name}: {len(index_1)} by {len(index_2)}, "
-            f"worst centre error {worst_centre:.2%}, {missed} centres miss")
+            f"worst centre miss ratio {float(np.max(centre)):.2f} (playback "
+            f"{worst_played:.2f}), {missed} centres miss")
         report.update(worst_percent=round(100 * worst, 3), misses=missed,
-                      worst_centre_percent=round(100 * worst_centre, 3))
+                      worst_centre_ratio=round(float(np.max(centre)), 3),
+                      worst_playback_ratio=round(worst_played, 3)
+                      if np.isfinite(worst_played) else "miss")
         if missed == 0:
             report["converged"] = True
             return index_1, index_2, report
         if round_number > MAX_ROUNDS:
             break
-        slew_score, load_score = candidates(centre, along_slew, along_load,
-                                            len(index_1) >= MAX_POINTS, len(index_2) >= MAX_POINTS)
+        slew_score, load_score = candidates(centre, ratios["along_slew"], ratios["along_load"],
+                                            len(index_1) >= MAX_POINTS,
+                                            len(index_2) >= MAX_POINTS)
         new_1 = add_midpoints(index_1, slew_score)
         new_2 = add_midpoints(index_2, load_score)
         if new_1 == index_1 and new_2 == index_2:

@@ -14,7 +14,8 @@ from ..kit import KitError
 from ..liberty.arcs import CharacterisationError
 from ..measure import MeasurementError
 from ..spice import Pool, SimulationError
-from . import drive, paths, unseen, verdict
+from ..playback import ccs
+from . import calculators, drive, paths, region, unseen, verdict
 from .compare import worst
 from .design import DesignError
 from .mapping import MappingError
@@ -25,10 +26,11 @@ TOOLS   = ("ngspice", "sta", "yosys")
 PENDING = "signoff/pending"
 ERRORS  = (KitError, SimulationError, MeasurementError, StaError, SpefError, DesignError,
            CharacterisationError, drive.DriveError, unseen.UnseenError, paths.PathError,
-           MappingError, verdict.VerdictError)
+           MappingError, verdict.VerdictError, calculators.CalculatorError,
+           region.RegionError, ccs.CcsError)
 UNSEEN_COLUMNS = ["cell", "arc", "edge", "corner", "case", "kind", "slew_ps", "c1_fF", "r_ohm",
-                  "c2_fF", "quantity", "sta_ps", "spice_ps", "error_ps", "error_pct", "limit_ps",
-                  "result"]
+                  "c2_fF", "model", "quantity", "model_ps", "spice_ps", "error_ps", "error_pct",
+                  "limit_ps", "result", "note"]
 ARC_COLUMNS = ["cell", "pin", "corner", "delay_pct", "delay_ps", "delay_limit_ps", "delay_edge",
                "delay_case", "slew_pct", "slew_ps", "slew_limit_ps", "slew_edge", "slew_case",
                "verdict"]
@@ -49,13 +51,15 @@ def say(text=""):
 # ------------------------------------------------------------------------------
 
 def print_unseen(rows):
-    say(f"{'cell':<13} {'arc':<5} {'edge':<4} {'corner':<6} {'case':<22} {'':<5} "
-        f"{'STA ps':>9} {'ngspice ps':>10} {'error ps':>8} {'error %':>7} {'limit ps':>8}  result")
+    say(f"{'cell':<13} {'arc':<5} {'edge':<4} {'corner':<6} {'case':<22} {'model':<16} "
+        f"{'':<5} {'model ps':>9} {'ngspice ps':>10} {'error ps':>8} {'error %':>7} "
+        f"{'limit ps':>8}  result")
     for row in rows:
         say(f"{row['cell']:<13} {row['arc']:<5} {row['edge']:<4} {row['corner']:<6} "
-            f"{row['case']:<22} {row['quantity']:<5} {row['sta_ps']:>9.3f} "
-            f"{row['spice_ps']:>10.3f} {row['error_ps']:>8.3f} {row['error_pct']:>7.2f} "
-            f"{row['limit_ps']:>8.3f}  {row['result']}")
+            f"{row['case']:<22} {row['model']:<16} {row['quantity']:<5} "
+            f"{row['model_ps']:>9.3f} {row['spice_ps']:>10.3f} {row['error_ps']:>8.3f} "
+            f"{row['error_pct']:>7.2f} {row['limit_ps']:>8.3f}  {row['result']}"
+            + (f" ({row['note']})" if row["note"] else ""))
 
 
 def worst_by_group(rows, keys):
@@ -68,9 +72,9 @@ def worst_by_group(rows, keys):
 def print_worst(rows):
     say()
     say("worst error per cell and corner, as a share of its limit")
-    for (cell, corner, quantity), row in worst_by_group(rows, ("cell", "corner",
-                                                              "quantity")).items():
-        say(f"  {cell:<13} {corner:<3} {quantity:<5} {row['error_pct']:6.2f} % "
+    for (cell, corner, model, quantity), row in worst_by_group(
+            rows, ("cell", "corner", "model", "quantity")).items():
+        say(f"  {cell:<13} {corner:<3} {model:<16} {quantity:<5} {row['error_pct']:6.2f} % "
             f"{row['error_ps']:7.3f} ps, limit {row['limit_ps']:6.3f} ps  {row['edge']:<4} "
             f"{row['case']:<22} {row['result']}")
 
@@ -132,10 +136,17 @@ def resistance_stage(pool, conventions, cells):
 
 def unseen_stage(pool, conventions, build, cells, corners, resistances, pending,
                  pending_path, notes):
-    rows = unseen.run(pool, conventions, build, cells, corners, resistances)
+    rows, plans, simulated = unseen.run(pool, conventions, build, cells, corners, resistances)
     print_unseen(rows)
     print_worst(rows)
     write_rows(Path(build) / "gates" / "unseen.csv", rows, UNSEEN_COLUMNS)
+
+    tool_rows = calculators.run(pool, build, conventions, plans, simulated)
+    say()
+    say("OpenSTA's calculators on the pi loads, beside the gate and not gated by it")
+    print_unseen(tool_rows)
+    print_worst(tool_rows)
+    write_rows(Path(build) / "gates" / "unseen_calculators.csv", tool_rows, UNSEEN_COLUMNS)
 
     verdicts = verdict.judge_arcs(rows, pending)
     table = arc_rows(verdicts)

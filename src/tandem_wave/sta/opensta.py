@@ -10,6 +10,7 @@ from pathlib import Path
 
 TCL        = Path(__file__).parent / "gates.tcl"
 DONE       = "tandem-wave sta complete"
+TIMEOUT    = 600         # s, one OpenSTA run
 TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 
 PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
@@ -33,26 +34,40 @@ class StaError(RuntimeError):
 # Running
 # ------------------------------------------------------------------------------
 
-def run_sta(script_text, name, folder):
-    """Any warning or error line, a crash or a missing end mark fails the run."""
+def launch(script_text, name, folder):
+    """Exit code and log of one OpenSTA run; the caller judges the exit code."""
     if shutil.which("sta") is None:
         raise StaError("OpenSTA (sta) is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{name}.tcl"
     script.write_text(script_text)
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name],
-                            cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name],
+                                cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise StaError(f"sta ran past {TIMEOUT} s on {script}") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    where = f"script {script} (log {folder / name}.log)"
-    if result.returncode != 0:
-        raise StaError(f"sta exited {result.returncode} on {where}")
+    return result.returncode, log
+
+
+def check_log(log, where):
+    """Any warning or error line, or a missing end mark, fails the run."""
     for line in log.splitlines():
         if PROBLEM.match(line):
             raise StaError(f"sta printed '{line.strip()}' on {where}")
     if DONE not in log.splitlines():
         raise StaError(f"sta stopped before the end of {where}")
+
+
+def run_sta(script_text, name, folder):
+    """Any warning or error line, a crash or a missing end mark fails the run."""
+    code, log = launch(script_text, name, folder)
+    where = f"script {Path(folder) / name}.tcl (log {Path(folder) / name}.log)"
+    if code != 0:
+        raise StaError(f"sta exited {code} on {where}")
+    check_log(log, where)
     return log
 
 

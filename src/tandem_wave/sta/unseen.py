@@ -11,6 +11,7 @@ from .. import measure
 from ..cells import get_cell, subckt_ports
 from ..liberty import writer
 from ..liberty.arcs import MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, thresholds
+from ..playback import ccs
 from ..spice import SimulationError, render, run_settled_points
 from . import opensta
 from .compare import compare
@@ -196,11 +197,11 @@ def sta_design(cell_name, cases):
     return top, ports, nets, verilog
 
 
-def sta_script(liberty, verilog, top, spef, cases):
+def sta_script(liberty, verilog, top, spef, cases, calculator="ccs_ceff"):
     lines = [f"source {opensta.tcl_word(opensta.TCL)}",
              f"tw_load {opensta.tcl_word(liberty)} {opensta.tcl_word(verilog)} {top} "
              f"{opensta.tcl_word(spef)}",
-             "tw_calculator ccs_ceff"]
+             f"tw_calculator {calculator}"]
     for k, case in enumerate(cases):
         lines.append(f"set_input_transition {case.slew / 1e-12:.6f} [get_ports in{k}]")
     for k, _ in enumerate(cases):
@@ -240,6 +241,44 @@ def sta_job(build, cell_name, corner_name, cases, liberty):
 
 
 # ------------------------------------------------------------------------------
+# CCS playback
+# ------------------------------------------------------------------------------
+
+def playback_job(conventions, cell_name, corner_name, pin, items, liberty):
+    """items: [(case, edge)]; each plays the library's vectors into the case's load."""
+    corner = conventions["corners"][corner_name]
+    spiceinit = conventions["paths"]["spiceinit"]
+
+    def run(folder):
+        vectors = {edge: ccs.read_vectors(liberty, cell_name, pin, edge) for edge in EDGES}
+        results = {}
+        for k, (case, edge) in enumerate(items):
+            load = ccs.Load(case.c1, case.r, case.c2)
+            try:
+                results[(case, edge)] = ccs.measure_case(
+                    vectors[edge], case.slew, load, corner, edge == "rise", folder, spiceinit,
+                    f"playback_{cell_name}_{corner_name}_{k}")
+            except ccs.CcsMiss as miss:
+                results[(case, edge)] = miss
+        return results
+
+    return run
+
+
+def compared_row(base, quantity, model, value, spice):
+    """One gate row; a model value that is a miss fails without a figure."""
+    row = dict(base, quantity=quantity, model=model, spice_ps=spice * 1e12)
+    if isinstance(value, ccs.CcsMiss):
+        limit = max(PERCENT / 100 * abs(spice), FLOOR)
+        return dict(row, model_ps=math.nan, error_ps=math.inf, error_pct=math.inf,
+                    limit_ps=limit * 1e12, ratio=math.inf, result="miss", note=str(value))
+    result = compare(value, spice, PERCENT, FLOOR)
+    return dict(row, model_ps=value * 1e12, error_ps=result.error * 1e12,
+                error_pct=result.percent, limit_ps=result.limit * 1e12, ratio=result.ratio,
+                result="pass" if result.passed else "miss", note="")
+
+
+# ------------------------------------------------------------------------------
 # Gate
 # ------------------------------------------------------------------------------
 
@@ -257,7 +296,12 @@ def library_path(build, corner_name, kind="written"):
 
 
 def run(pool, conventions, build, cells, corners, resistances):
-    """Rows of compared delay and slew for every case, edge, cell and corner."""
+    """Gate rows for every case, edge, cell and corner, the plans (cell, corner, pin,
+    cases, library) and the direct ngspice figures keyed by (cell, corner, case, edge).
+
+    The gate holds the lumped cases through OpenSTA and through the CCS playback, and
+    the pi cases through the playback alone.
+    """
     plans = []
     for corner_name in corners:
         liberty = library_path(build, corner_name, "candidate")
@@ -277,9 +321,13 @@ def run(pool, conventions, build, cells, corners, resistances):
             keys.append((cell_name, corner_name, items))
     sta_jobs = [sta_job(build, cell_name, corner_name, cases, liberty)
                 for cell_name, corner_name, _, cases, liberty in plans]
+    playback_jobs = [playback_job(conventions, cell_name, corner_name, pin,
+                                  [(c, e) for c in cases for e in EDGES], liberty)
+                     for cell_name, corner_name, pin, cases, liberty in plans]
 
     spice_results = pool.map(lambda job, folder: job(folder), spice_jobs)
     sta_results = pool.map(lambda job, folder: job(), sta_jobs)
+    playback_results = pool.map(lambda job, folder: job(folder), playback_jobs)
 
     simulated = {}
     for (cell_name, corner_name, items), values in zip(keys, spice_results):
@@ -287,21 +335,22 @@ def run(pool, conventions, build, cells, corners, resistances):
             simulated[(cell_name, corner_name) + item] = value
 
     rows = []
-    for (cell_name, corner_name, pin, cases, _), timed in zip(plans, sta_results):
+    for (cell_name, corner_name, pin, cases, _), timed, played in zip(plans, sta_results,
+                                                                     playback_results):
         output = get_cell(cell_name).output
         for case in cases:
             for edge in EDGES:
-                sta_values = timed[(case, edge)]
-                spice_values = simulated[(cell_name, corner_name, case, edge)]
-                for quantity, sta, spice in zip(("delay", "slew"), sta_values, spice_values):
-                    result = compare(sta, spice, PERCENT, FLOOR)
-                    rows.append({
-                        "cell": cell_name, "pin": pin, "arc": f"{pin}->{output}", "edge": edge,
+                base = {"cell": cell_name, "pin": pin, "arc": f"{pin}->{output}", "edge": edge,
                         "corner": corner_name, "case": case.label, "kind": case.kind,
                         "slew_ps": case.slew * 1e12, "c1_fF": case.c1 * 1e15,
-                        "r_ohm": case.r, "c2_fF": case.c2 * 1e15, "quantity": quantity,
-                        "sta_ps": sta * 1e12, "spice_ps": spice * 1e12,
-                        "error_ps": result.error * 1e12, "error_pct": result.percent,
-                        "limit_ps": result.limit * 1e12, "ratio": result.ratio,
-                        "result": "pass" if result.passed else "miss"})
-    return rows
+                        "r_ohm": case.r, "c2_fF": case.c2 * 1e15}
+                spice_values = simulated[(cell_name, corner_name, case, edge)]
+                models = [("playback", played[(case, edge)])]
+                if case.kind == "lumped":
+                    models.append(("opensta", timed[(case, edge)]))
+                for model, values in models:
+                    if isinstance(values, ccs.CcsMiss):
+                        values = (values, values)
+                    for quantity, value, spice in zip(("delay", "slew"), values, spice_values):
+                        rows.append(compared_row(base, quantity, model, value, spice))
+    return rows, plans, simulated

@@ -63,7 +63,7 @@ class ArcVerdict:
         for quantity, row in (("delay", self.delay), ("slew", self.slew)):
             parts.append(f"worst {quantity} error {row['error_pct']:.2f} % "
                          f"({row['error_ps']:.3f} ps, limit {row['limit_ps']:.3f} ps) "
-                         f"on {row['edge']}, {row['case']}")
+                         f"on {row['edge']}, {row['case']} ({row['model']})")
         return "; ".join(parts)
 
     def message(self, pending_path):

@@ -1,0 +1,500 @@
+# ==============================================================================
+# ccs.py    CCS output current vectors played back in ngspice
+# ==============================================================================
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .. import measure
+from ..liberty.arcs import thresholds
+from ..liberty.writer import Units
+from ..spice import SimulationError, read_wrdata, render, run_deck, spice_number
+
+VOLT_ROWS     = 181         # voltage axis of the surface, between the margins
+VOLT_MARGIN   = 0.25        # of VDD, beyond both rails
+VOLT_OUTER    = 3           # rows out to -VDD and to 2 VDD
+ROW_VOLTS     = 0.005       # of VDD, largest move of a trajectory between time rows
+MAX_ROWS      = 6000
+HALF_SAMPLES  = 4001
+SWING_LIMIT   = 0.05        # of the swing, where a vector's own charge leaves it
+TAIL_WINDOW   = 40e-9       # s after the heaviest vector's end
+LEAD          = 10e-12      # s before the earliest vector sample
+MAX_STEP      = 1e-12
+MIN_STEP      = 0.05e-12
+STEPS_PER_EDGE = 200
+EDGES         = ("rise", "fall")
+
+
+class CcsError(RuntimeError):
+    pass
+
+
+class CcsMiss(CcsError):
+    """The playback never crosses a threshold or never settles: a measured miss."""
+
+
+@dataclass
+class Vectors:
+    """output_current vectors of one arc and edge, in SI units, keyed by (slew, load) index."""
+    slews: list
+    loads: list
+    reference: dict
+    time: dict
+    current: dict
+
+
+# ------------------------------------------------------------------------------
+# Vectors from a Liberty file or from stored arc results
+# ------------------------------------------------------------------------------
+
+def _timing_group(cell, pin, when, path):
+    outputs = [p for p in cell.get_groups("pin")
+               if str(p.get("direction")).strip('"') == "output"]
+    if len(outputs) != 1:
+        raise CcsError(f"{path}: cell {cell.args[0]} has {len(outputs)} output pins")
+    for group in outputs[0].get_groups("timing"):
+        related = str(group.get("related_pin")).strip('"')
+        condition = group.get("when")
+        condition = str(condition).strip('"') if condition is not None else ""
+        if related == pin and condition == when:
+            return group
+    raise CcsError(f"{path}: cell {cell.args[0]} has no timing group from {pin}"
+                   + (f" when {when}" if when else ""))
+
+
+def read_vectors(path, cell_name, pin, edge, when=""):
+    """Vectors of a written library, converted from its own units to SI."""
+    path = Path(path)
+    if not path.is_file():
+        raise CcsError(f"library {path} not found")
+    if edge not in EDGES:
+        raise CcsError(f"edge '{edge}' is neither rise nor fall")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise CcsError(f"{path}: library cannot be parsed ({error})") from None
+    units = Units(_header_units(library, path))
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell_name]
+    if not cells:
+        raise CcsError(f"{path}: no cell {cell_name}")
+    if len(cells) > 1:
+        raise CcsError(f"{path}: {len(cells)} cells named {cell_name}")
+    cell = cells[0]
+    groups = _timing_group(cell, pin, when, path).get_groups(f"output_current_{edge}")
+    if len(groups) != 1:
+        raise CcsError(f"{path}: {cell_name}/{pin} has no output_current_{edge}")
+    found = {}
+    try:
+        for vector in groups[0].get_groups("vector"):
+            slew = float(vector.get_array("index_1").flatten()[0]) * units.time
+            load = float(vector.get_array("index_2").flatten()[0]) * units.cap
+            time = vector.get_array("index_3").flatten().astype(float) * units.time
+            current = vector.get_array("values").flatten().astype(float) * units.current
+            if (slew, load) in found:
+                raise CcsError(f"{path}: {cell_name}/{pin} output_current_{edge} holds two "
+                               f"vectors at slew {slew:.4g} s, load {load:.4g} F")
+            found[(slew, load)] = (float(vector["reference_time"]) * units.time, time, current)
+    except (TypeError, ValueError, KeyError, AttributeError) as error:
+        raise CcsError(f"{path}: {cell_name}/{pin} output_current_{edge} cannot be read "
+                       f"({error})") from None
+    return _grid_of(found, f"{path} {cell_name}/{pin} {edge}")
+
+
+def _header_units(library, path):
+    header = {}
+    try:
+        for key in ("time_unit", "current_unit"):
+            text = str(library[key]).strip('"')
+            number = text.rstrip("abcdefghijklmnopqrstuvwxyzABCDEFGHIJKLMNOPQRSTUVWXYZ")
+            header[key] = {"scale": float(number), "unit": text[len(number):]}
+        load = library.get("capacitive_load_unit")
+        header["capacitive_load_unit"] = {"scale": float(load[0]), "unit": str(load[1])}
+        header["leakage_power_unit"] = {"scale": 1.0, "unit": "pW"}
+    except (TypeError, ValueError, KeyError, IndexError) as error:
+        raise CcsError(f"{path}: library units cannot be read ({error})") from None
+    return header
+
+
+def _grid_of(found, what):
+    slews = sorted({key[0] for key in found})
+    loads = sorted({key[1] for key in found})
+    if len(slews) < 2 or len(loads) < 2 or len(found) != len(slews) * len(loads):
+        raise CcsError(f"{what}: vectors do not fill a grid of two slews and two loads")
+    vectors = Vectors(slews, loads, {}, {}, {})
+    for (slew, load), (reference, time, current) in found.items():
+        key = (slews.index(slew), loads.index(load))
+        if time.size < 2 or time.size != current.size or np.any(np.diff(time) <= 0) \
+                or not np.all(np.isfinite(current)):
+            raise CcsError(f"{what}: vector at slew {slew:.4g} s, load {load:.4g} F is garbled")
+        vectors.reference[key], vectors.time[key], vectors.current[key] = reference, time, current
+    return vectors
+
+
+def stored_vectors(pin_data, state, edge):
+    """Vectors of stored arc results (SI units) of one side state and output edge."""
+    slots = pin_data["states"][state][edge]["ccs"]
+    found = {}
+    for i, slew in enumerate(pin_data["slews"]):
+        for j, load in enumerate(pin_data["loads"]):
+            vector = slots[i][j]
+            if vector is None:
+                raise CcsError(f"{pin_data['pin']}: no CCS vector at ({i}, {j})")
+            found[(float(slew), float(load))] = (vector["reference_time"],
+                                                 np.asarray(vector["time"], float),
+                                                 np.asarray(vector["current"], float))
+    return _grid_of(found, f"{pin_data['pin']} {edge}")
+
+
+# ------------------------------------------------------------------------------
+# Current surface over pin voltage and time
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Trajectory:
+    """One load's vector as a trajectory: time from reference, current and pin voltage
+    at its samples, the voltage integrated from the starting rail."""
+    time: np.ndarray
+    current: np.ndarray
+    voltage: np.ndarray
+    load: float
+
+    def at(self, moments):
+        """Pin voltage and current at any moments inside the vector, exactly: the
+        current is linear between samples, so the voltage is quadratic."""
+        moments = np.asarray(moments, float)
+        k = np.clip(np.searchsorted(self.time, moments, side="right") - 1, 0,
+                    self.time.size - 2)
+        span = self.time[k + 1] - self.time[k]
+        step = moments - self.time[k]
+        slope = (self.current[k + 1] - self.current[k]) / span
+        current = self.current[k] + slope * step
+        voltage = self.voltage[k] + (self.current[k] * step + slope * step * step / 2) / self.load
+        return voltage, current
+
+
+def check_swing(paths, v_start, v_final):
+    """Every vector must carry its load from rail to rail, within SWING_LIMIT.
+
+    The characteriser holds the charge within 1%, so a vector that ends far from the
+    final rail comes from a broken library, and no surface can be built from it:
+    the case is a miss.
+    """
+    for path in paths:
+        share = (path.voltage[-1] - v_start) / (v_final - v_start)
+        if not abs(share - 1) <= SWING_LIMIT:
+            raise CcsMiss(f"the vector of load {path.load:.4g} F carries its load to "
+                          f"{share:.4g} of the swing")
+
+
+def trajectories(vectors, slew_index, v_start):
+    """One Trajectory for each load of a slew index, from the starting rail."""
+    paths = []
+    for j, load in enumerate(vectors.loads):
+        key = (slew_index, j)
+        time, current = vectors.time[key], vectors.current[key]
+        charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
+                                                  * np.diff(time))])
+        paths.append(Trajectory(time - vectors.reference[key], current,
+                                v_start + charge / load, load))
+    return paths
+
+
+def time_rows(paths, vdd):
+    """The vectors' own sample times, halved until no trajectory moves more than
+    ROW_VOLTS of VDD from one row to the next."""
+    rows = np.unique(np.concatenate([path.time for path in paths]))
+    while True:
+        moves = np.zeros(rows.size - 1)
+        for path in paths:
+            inside = np.clip(rows, path.time[0], path.time[-1])
+            voltage, _ = path.at(inside)
+            moves = np.maximum(moves, np.abs(np.diff(voltage)))
+        split = moves > ROW_VOLTS * vdd
+        if not split.any():
+            return rows
+        rows = np.unique(np.concatenate([rows, (rows[:-1][split] + rows[1:][split]) / 2]))
+        if rows.size > MAX_ROWS:
+            raise CcsError(f"CCS surface needs more than {MAX_ROWS} time rows")
+
+
+def samples(paths, rows, v_start, v_final):
+    """Pin voltage and current of every load at every row, and where each is defined.
+
+    A load before its vector sits at the starting rail with no current. After it the
+    load has reached the final rail, where the final-rail sample stands for it.
+    """
+    volts = np.empty((rows.size, len(paths)))
+    currents = np.empty((rows.size, len(paths)))
+    valid = np.ones((rows.size, len(paths)), bool)
+    for j, path in enumerate(paths):
+        voltage, current = path.at(np.clip(rows, path.time[0], path.time[-1]))
+        before, after = rows < path.time[0], rows > path.time[-1]
+        voltage[before], current[before] = v_start, 0.0
+        volts[:, j], currents[:, j] = voltage, current
+        valid[after, j] = False
+    return volts, currents, valid
+
+
+def slice_curve(axis, volts, currents, valid, v_final, rising):
+    """The driver's I-V curve at one moment on the voltage axis.
+
+    The final rail carries no current, and so does every voltage past it: a vector
+    may end a charge tolerance beyond the rail with a tail of microamperes, which,
+    held further out, would carry a light load away. Toward the starting rail the
+    outermost sample is held.
+    """
+    beyond = (volts < v_final) if rising else (volts > v_final)
+    keep = valid & beyond
+    points = np.append(volts[keep], v_final)
+    values = np.append(currents[keep], 0.0)
+    unique, inverse = np.unique(points, return_inverse=True)
+    merged = np.bincount(inverse, weights=values) / np.bincount(inverse)
+    curve = np.interp(axis, unique, merged)
+    curve[(axis > v_final) if rising else (axis < v_final)] = 0.0
+    return curve
+
+
+def voltage_axis(vdd):
+    """Dense between the margins, sparse out to -VDD and 2 VDD, so that a pin that
+    strays past the margins still finds the table."""
+    inner = np.linspace(-VOLT_MARGIN * vdd, (1 + VOLT_MARGIN) * vdd, VOLT_ROWS)
+    below = np.linspace(-vdd, inner[0], VOLT_OUTER + 1)[:-1]
+    above = np.linspace(inner[-1], 2 * vdd, VOLT_OUTER + 1)[1:]
+    return np.concatenate([below, inner, above])
+
+
+def half_swing_time(path, v_start, v_final):
+    """Time at which a trajectory first crosses half its swing."""
+    moments = np.linspace(path.time[0], path.time[-1], HALF_SAMPLES)
+    voltage, _ = path.at(moments)
+    share = (voltage - v_start) / (v_final - v_start)
+    passed = np.flatnonzero(share >= 0.5)
+    if passed.size == 0 or passed[0] == 0:
+        raise CcsError("a vector never crosses half its swing")
+    k = passed[0]
+    return moments[k - 1] + (0.5 - share[k - 1]) * (moments[k] - moments[k - 1]) \
+        / (share[k] - share[k - 1])
+
+
+def between_slews(lower, upper, share, v_start, v_final):
+    """Trajectories at a slew between two indices, load by load.
+
+    Each pair of vectors is aligned at its half-swing time, the currents are mixed by
+    the slew share, and the result is placed at the mixed half-swing time, so that the
+    edge moves with the slew instead of being smeared across both positions.
+    """
+    mixed = []
+    for low, high in zip(lower, upper):
+        t_low = half_swing_time(low, v_start, v_final)
+        t_high = half_swing_time(high, v_start, v_final)
+        aligned = np.union1d(low.time - t_low, high.time - t_high)
+        current = 0.0
+        for weight, path, t_half in ((1 - share, low, t_low), (share, high, t_high)):
+            inside = (aligned >= path.time[0] - t_half) & (aligned <= path.time[-1] - t_half)
+            _, values = path.at(np.clip(aligned + t_half, path.time[0], path.time[-1]))
+            current = current + weight * np.where(inside, values, 0.0)
+        time = aligned + (1 - share) * t_low + share * t_high
+        charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
+                                                  * np.diff(time))])
+        mixed.append(Trajectory(time, current, v_start + charge / low.load, low.load))
+    return mixed
+
+
+def surface(vectors, slew, vdd, rising, input_end=None):
+    """Current into the load over (time from reference, pin voltage) at the input slew.
+
+    Between two slew indices the trajectories are mixed load by load (between_slews).
+    The rows run until the heaviest vector ends.
+
+    A dozen loads sample the curve sparsely, and straight lines between samples fall
+    short of the driver's current where the curve bends, most near the final rail. Once
+    the input edge has ended (input_end, s after the reference), the current at each
+    voltage only grows until the edge is over, so every row keeps the largest current
+    that any row since input_end held at that voltage. Before input_end the input still
+    couples into the output against the edge, so those rows stand as sampled and do not
+    feed the maximum.
+    """
+    slews = vectors.slews
+    if not slews[0] <= slew <= slews[-1]:
+        raise CcsError(f"slew {slew:.4g} s lies outside the index {slews[0]:.4g} to "
+                       f"{slews[-1]:.4g} s")
+    v_start, v_final = (0.0, vdd) if rising else (vdd, 0.0)
+    if slew in slews:
+        paths = trajectories(vectors, slews.index(slew), v_start)
+        check_swing(paths, v_start, v_final)
+    else:
+        k = int(np.searchsorted(slews, slew)) - 1
+        share = (slew - slews[k]) / (slews[k + 1] - slews[k])
+        lower = trajectories(vectors, k, v_start)
+        upper = trajectories(vectors, k + 1, v_start)
+        check_swing(lower + upper, v_start, v_final)
+        paths = between_slews(lower, upper, share, v_start, v_final)
+    rows = time_rows(paths, vdd)
+    axis = voltage_axis(vdd)
+
+    sense = 1.0 if rising else -1.0
+    table = np.zeros((rows.size, axis.size))
+    volts, currents, valid = samples(paths, rows, v_start, v_final)
+    envelope = np.full(axis.size, -np.inf * sense)
+    for row in range(rows.size):
+        curve = slice_curve(axis, volts[row], currents[row], valid[row], v_final, rising)
+        if input_end is not None and rows[row] >= input_end:
+            curve = sense * np.maximum(sense * curve, sense * envelope)
+            envelope = curve
+        table[row] = curve
+    return rows, axis, table
+
+
+# ------------------------------------------------------------------------------
+# Playback deck
+# ------------------------------------------------------------------------------
+
+def write_table(path, times, volts, table, start, end):
+    """table2D file: x the pin voltage, y the time in ns.
+
+    Rows of no current at start and end keep the clock inside the table, because
+    table2D leaves its output unset outside it.
+    """
+    times = np.concatenate([[start], times, [end]])
+    table = np.vstack([np.zeros(volts.size), table, np.zeros(volts.size)])
+    with open(path, "w") as handle:
+        handle.write("* CCS current surface: x pin voltage (V), y time (ns), values (A)\n")
+        handle.write(f"{volts.size}\n{times.size}\n")
+        np.savetxt(handle, volts[None, :], fmt="%.9g")
+        np.savetxt(handle, times[None, :] * 1e9, fmt="%.9g")
+        np.savetxt(handle, table, fmt="%.7g")
+
+
+@dataclass(frozen=True)
+class Load:
+    """An RC load on the driver pin (out): c1 at the pin, and r to c2 where r is set."""
+    c1: float
+    r: float = 0.0
+    c2: float = 0.0
+
+    @property
+    def total(self):
+        return self.c1 + self.c2
+
+    def lines(self):
+        lines = [f"CNEAR out 0 {spice_number(self.c1)}"]
+        if self.r > 0:
+            lines += [f"RPI out far {spice_number(self.r)}", f"CFAR far 0 {spice_number(self.c2)}"]
+        return lines
+
+    def nodes(self):
+        return ["out", "far"] if self.r > 0 else ["out"]
+
+
+def step_for(vectors, slew, load):
+    """Largest time step: a two-hundredth of the edge of the nearest grid point."""
+    i = int(np.argmin(np.abs(np.log(np.asarray(vectors.slews) / slew))))
+    j = int(np.argmin(np.abs(np.log(np.asarray(vectors.loads) / load.total))))
+    length = vectors.time[(i, j)][-1] - vectors.time[(i, j)][0]
+    return float(np.clip(length / STEPS_PER_EDGE, MIN_STEP, MAX_STEP))
+
+
+@dataclass(frozen=True)
+class Prepared:
+    """A surface written as a table2D file, ready for any number of loads."""
+    table: Path
+    offset: float           # s of playback before the first row
+    heaviest: float         # s, end of the heaviest vector after the reference
+
+
+def prepare(vectors, slew, vdd, rising, folder, name, input_end=None):
+    """Build the surface at the input slew and write its table into folder."""
+    times, volts, table = surface(vectors, slew, vdd, rising, input_end)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    offset = LEAD - times[0]
+    path = folder / f"{name}.table"
+    write_table(path, times, volts, table, -offset, times[-1] + TAIL_WINDOW + 1e-12)
+    return Prepared(path, offset, times[-1])
+
+
+def play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, folder,
+                  spiceinit, name, corner):
+    """Pin waveform of a prepared surface into the load, time zero at the reference time.
+
+    The run ends once the heaviest vector has ended and the pin has passed the last
+    slew threshold (last_threshold, in V); a run that never gets there is a miss.
+    """
+    folder = Path(folder)
+    offset, heaviest = prepared.offset, prepared.heaviest
+    tmax = offset + heaviest + TAIL_WINDOW
+    step = step_for(vectors, slew, load)
+    text = render("ccs.sp.j2", title=name, corner=corner, offset=offset, tmax=tmax,
+                  table=str(prepared.table), load_lines=load.lines(), nodes=load.nodes(),
+                  v_start=0.0 if rising else vdd, last=last_threshold, rising=rising,
+                  tend=offset + heaviest, tstep=step, maxstep=step)
+    log = run_deck(text, name, folder, spiceinit)
+    if "deck complete" not in log:
+        raise SimulationError(f"deck {folder}/{name}.sp stopped before its end "
+                              f"(run folder {folder})")
+    wave = read_wrdata(folder / "playback.dat", f"{name}.sp", folder)
+    if wave["v(done)"][-1] < 0.5:
+        raise CcsMiss(f"playback {name} never passed its last slew threshold "
+                      f"{last_threshold:.4g} V within {TAIL_WINDOW * 1e9:.0f} ns of the "
+                      f"heaviest vector's end")
+    return wave["time"] - offset, wave["v(out)"]
+
+
+def play(vectors, slew, load, vdd, rising, last_threshold, folder, spiceinit, name, corner,
+         input_end=None):
+    """One surface into one load."""
+    prepared = prepare(vectors, slew, vdd, rising, folder, name, input_end)
+    return play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, folder,
+                         spiceinit, name, corner)
+
+
+def delay_and_slew(time, voltage, vdd, rising, limits, derate=1.0):
+    """Delay from time zero and slew, by the library's thresholds of the full swing.
+
+    A playback that never crosses a threshold is a miss of that case, not an error.
+    """
+    try:
+        return measure.delay_and_slew(time, voltage, 0.0, 0.0, vdd, rising,
+                                      limits["output"], limits["lower"], limits["upper"],
+                                      derate)
+    except measure.MeasurementError as error:
+        raise CcsMiss(f"playback never crosses a threshold: {error}") from None
+
+
+def input_end(slew, header):
+    """Time from the input's delay threshold to the end of its straight ramp, the later
+    of the two input edges."""
+    ends = []
+    for rising in (True, False):
+        limits = thresholds(header, rising)
+        ramp = measure.full_ramp(slew, (limits["lower"] / 100, limits["upper"] / 100),
+                                 header["slew_derate_from_library"])
+        share = limits["input"] / 100 if rising else 1 - limits["input"] / 100
+        ends.append(ramp * (1 - share))
+    return max(ends)
+
+
+def last_threshold(corner, rising):
+    limits = thresholds(corner["header"], rising)
+    return corner["vdd"] * (limits["upper"] if rising else limits["lower"]) / 100
+
+
+def measure_prepared(prepared, vectors, slew, load, corner, rising, folder, spiceinit, name):
+    """Driver-pin delay and slew of one load on a prepared surface."""
+    header = corner["header"]
+    time, voltage = play_prepared(prepared, vectors, slew, load, corner["vdd"], rising,
+                                  last_threshold(corner, rising), folder, spiceinit, name,
+                                  corner)
+    return delay_and_slew(time, voltage, corner["vdd"], rising, thresholds(header, rising),
+                          header["slew_derate_from_library"])
+
+
+def measure_case(vectors, slew, load, corner, rising, folder, spiceinit, name):
+    """Driver-pin delay and slew of one case, by the corner's library thresholds."""
+    prepared = prepare(vectors, slew, corner["vdd"], rising, folder, name,
+                       input_end(slew, corner["header"]))
+    return measure_prepared(prepared, vectors, slew, load, corner, rising, folder, spiceinit,
+                            name)

@@ -1,0 +1,758 @@
+# ==============================================================================
+# test_ccs_playback.py    CCS vectors played back into RC loads
+# ==============================================================================
+
+import copy
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import synthetic
+from synthetic import CASES
+from tandem_wave import measure, spice, table
+from tandem_wave.liberty.arcs import thresholds
+from tandem_wave.playback import ccs
+from tandem_wave.playback.ccs import CcsError, CcsMiss
+
+SPICEINIT = CASES / "plain.spiceinit"
+VDD       = 1.2
+PS        = 1e-12
+NS        = 1e-9
+FF        = 1e-15
+UA        = 1e-6
+LIMIT     = ccs.ROW_VOLTS * VDD
+
+
+# ------------------------------------------------------------------------------
+# Made-up vectors
+# ------------------------------------------------------------------------------
+
+MADE_SLEWS = [30 * PS, 90 * PS, 270 * PS]
+MADE_LOADS = [2 * FF, 12 * FF, 50 * FF]
+SPAN       = [0.0, 0.06, 0.17, 0.32, 0.52, 0.76, 1.0]
+SHAPE      = [0.02, 0.35, 1.0, 0.7, 0.4, 0.12, 0.01]
+DIP_SHAPE  = [-0.2, -0.35, 0.6, 1.0, 0.45, 0.12, 0.01]
+
+
+def made_length(i, j):
+    return 40 * PS + 4e3 * MADE_LOADS[j] + 0.8 * MADE_SLEWS[i]
+
+
+def made_vectors(rising, shape=SHAPE):
+    """Vectors whose length grows with slew and load, each carrying C times VDD."""
+    vectors = ccs.Vectors(list(MADE_SLEWS), list(MADE_LOADS), {}, {}, {})
+    sense = 1.0 if rising else -1.0
+    for i, slew in enumerate(MADE_SLEWS):
+        for j, load in enumerate(MADE_LOADS):
+            reference = 100 * PS + slew / 2
+            time = reference - 0.3 * slew + made_length(i, j) * np.array(SPAN)
+            current = np.array(shape) * load * VDD / np.trapezoid(shape, time)
+            vectors.reference[(i, j)] = reference
+            vectors.time[(i, j)] = time
+            vectors.current[(i, j)] = sense * current
+    return vectors
+
+
+def rails(rising):
+    return (0.0, VDD) if rising else (VDD, 0.0)
+
+
+def slices_of(paths, rows, rising):
+    v_start, v_final = rails(rising)
+    volts, currents, valid = ccs.samples(paths, rows, v_start, v_final)
+    axis = ccs.voltage_axis(VDD)
+    return np.array([ccs.slice_curve(axis, volts[row], currents[row], valid[row], v_final,
+                                     rising) for row in range(rows.size)])
+
+
+def index_surface(vectors, index, rows, rising):
+    """One slew index's I-V slices on given rows."""
+    v_start, _ = rails(rising)
+    return slices_of(ccs.trajectories(vectors, index, v_start), rows, rising)
+
+
+def straight_path(swing, load=1 * FF, length=100 * PS):
+    current = swing * load / length
+    return ccs.Trajectory(np.array([0.0, length]), np.array([current, current]),
+                          np.array([0.0, swing]), load)
+
+
+def largest_move(paths, rows):
+    moves = []
+    for path in paths:
+        voltage, _ = path.at(np.clip(rows, path.time[0], path.time[-1]))
+        moves.append(np.abs(np.diff(voltage)).max())
+    return max(moves)
+
+
+# ------------------------------------------------------------------------------
+# Trajectories
+# ------------------------------------------------------------------------------
+
+# current 10, 40, 20, 0 uA at 1.0, 1.5, 2.5, 3.0 ns into 50 fF, reference at 0.5 ns
+HAND_MOMENTS = np.array([0.5, 0.75, 1.1, 1.5, 2.25, 2.5]) * NS
+HAND_VOLTS   = np.array([0.0, 0.0875, 0.328, 0.6, 0.925, 0.95])
+HAND_AMPS    = np.array([10.0, 25.0, 38.0, 30.0, 10.0, 0.0]) * UA
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_trajectory_is_exact_for_a_current_linear_between_samples(rising):
+    sense = 1.0 if rising else -1.0
+    vectors = ccs.Vectors([50 * PS], [50 * FF], {(0, 0): 0.5 * NS},
+                          {(0, 0): np.array([1.0, 1.5, 2.5, 3.0]) * NS},
+                          {(0, 0): sense * np.array([10.0, 40.0, 20.0, 0.0]) * UA})
+    v_start, _ = rails(rising)
+    path, = ccs.trajectories(vectors, 0, v_start)
+    voltage, current = path.at(HAND_MOMENTS)
+    assert voltage == pytest.approx(v_start + sense * HAND_VOLTS, rel=1e-12, abs=1e-12)
+    assert current == pytest.approx(sense * HAND_AMPS, rel=1e-12, abs=1e-18)
+
+
+# ------------------------------------------------------------------------------
+# I-V slices and samples
+# ------------------------------------------------------------------------------
+
+SLICE_AXIS = np.array([-0.2, 0.1, 0.3, 0.9, 1.05, 1.2, 1.3])
+
+
+def test_slice_is_zero_past_the_final_rail_and_held_toward_the_start_rising():
+    volts = np.array([0.1, 0.5, 0.9, 1.25, 0.7])
+    currents = np.array([30.0, 20.0, 10.0, 5.0, 99.0]) * UA
+    valid = np.array([True, True, True, True, False])
+    curve = ccs.slice_curve(SLICE_AXIS, volts, currents, valid, VDD, True)
+    expected = np.array([30.0, 30.0, 25.0, 10.0, 5.0, 0.0, 0.0]) * UA
+    assert curve == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_slice_is_zero_past_the_final_rail_and_held_toward_the_start_falling():
+    volts = np.array([1.1, 0.7, 0.3, -0.05, 0.5])
+    currents = np.array([-30.0, -20.0, -10.0, -5.0, -99.0]) * UA
+    valid = np.array([True, True, True, True, False])
+    axis = np.array([1.4, 1.1, 0.9, 0.3, 0.15, 0.0, -0.1])
+    curve = ccs.slice_curve(axis, volts, currents, valid, 0.0, False)
+    expected = np.array([-30.0, -30.0, -25.0, -10.0, -5.0, 0.0, 0.0]) * UA
+    assert curve == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_slice_merges_samples_at_one_voltage_to_their_mean():
+    volts = np.array([0.4, 0.4, 0.8])
+    currents = np.array([20.0, 40.0, 10.0]) * UA
+    axis = np.array([0.2, 0.4, 0.6])
+    curve = ccs.slice_curve(axis, volts, currents, np.ones(3, bool), VDD, True)
+    assert curve == pytest.approx(np.array([30.0, 30.0, 20.0]) * UA, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_samples_before_inside_and_after_a_vector(rising):
+    sense = 1.0 if rising else -1.0
+    v_start, v_final = rails(rising)
+    key_time = {(0, 0): np.array([-10.0, 0.0, 20.0]) * PS,
+                (0, 1): np.array([5.0, 15.0, 40.0]) * PS}
+    key_current = {(0, 0): sense * np.array([50.0, 80.0, 10.0]) * UA,
+                   (0, 1): sense * np.array([60.0, 90.0, 20.0]) * UA}
+    vectors = ccs.Vectors([50 * PS], [20 * FF, 60 * FF], {(0, 0): 0.0, (0, 1): 0.0},
+                          key_time, key_current)
+    paths = ccs.trajectories(vectors, 0, v_start)
+    rows = np.array([-20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0]) * PS
+    volts, currents, valid = ccs.samples(paths, rows, v_start, v_final)
+
+    # first load before its vector, on its samples, then gone after 20 ps
+    assert (volts[0, 0], currents[0, 0], valid[0, 0]) == (v_start, 0.0, True)
+    inside = rows[1:5]
+    voltage, current = paths[0].at(inside)
+    assert volts[1:5, 0] == pytest.approx(voltage, rel=1e-12, abs=0)
+    assert currents[1:5, 0] == pytest.approx(current, rel=1e-12, abs=0)
+    assert valid[:5, 0].all() and not valid[5:, 0].any()
+
+    # second load at the starting rail until 5 ps, gone after 40 ps
+    assert np.all(volts[:3, 1] == v_start) and np.all(currents[:3, 1] == 0.0)
+    voltage, current = paths[1].at(rows[3:7])
+    assert volts[3:7, 1] == pytest.approx(voltage, rel=1e-12, abs=0)
+    assert currents[3:7, 1] == pytest.approx(current, rel=1e-12, abs=0)
+    assert currents[6, 1] == pytest.approx(sense * 20.0 * UA, rel=1e-12, abs=0)
+    assert valid[:7, 1].all() and not valid[7, 1]
+
+
+# ------------------------------------------------------------------------------
+# Time rows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_time_rows_keep_the_vector_times_and_bound_every_move(rising):
+    vectors = made_vectors(rising)
+    paths = ccs.trajectories(vectors, 1, rails(rising)[0])
+    rows = ccs.time_rows(paths, VDD)
+    for path in paths:
+        assert np.isin(path.time, rows).all()
+    assert largest_move(paths, rows) <= LIMIT * (1 + 1e-12)
+    assert largest_move(paths, rows) > LIMIT / 2
+
+
+@pytest.mark.parametrize("swing, count", [(0.999, 2), (1.001, 3), (5.5, 9)])
+def test_time_rows_split_only_while_a_move_is_over_the_limit(swing, count):
+    path = straight_path(swing * LIMIT)
+    rows = ccs.time_rows([path], VDD)
+    assert rows.size == count
+    assert np.diff(rows) == pytest.approx(np.full(count - 1, path.time[-1] / (count - 1)),
+                                          rel=1e-9, abs=0)
+
+
+def test_time_rows_over_the_row_limit_fail(monkeypatch):
+    path = straight_path(5.5 * LIMIT)
+    monkeypatch.setattr(ccs, "MAX_ROWS", 9)
+    assert ccs.time_rows([path], VDD).size == 9
+    monkeypatch.setattr(ccs, "MAX_ROWS", 8)
+    with pytest.raises(CcsError, match="more than 8 time rows"):
+        ccs.time_rows([path], VDD)
+
+
+def test_time_rows_past_the_last_halving_still_bound_every_move():
+    # one interval moving just over 256 limits needs a ninth halving (513 rows)
+    path = straight_path(256 * 1.01 * LIMIT)
+    rows = ccs.time_rows([path], VDD)
+    assert largest_move([path], rows) <= LIMIT * (1 + 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Surface over input slew
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew", [MADE_SLEWS[0] * (1 - 1e-9), MADE_SLEWS[-1] * (1 + 1e-9)])
+def test_surface_refuses_a_slew_outside_the_index(slew):
+    with pytest.raises(CcsError, match="outside the index"):
+        ccs.surface(made_vectors(True), slew, VDD, True)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_surface_on_a_slew_index_is_that_index_alone(rising, index):
+    vectors = made_vectors(rising)
+    rows, axis, values = ccs.surface(vectors, MADE_SLEWS[index], VDD, rising)
+    assert np.array_equal(axis, ccs.voltage_axis(VDD))
+    np.testing.assert_allclose(values, index_surface(vectors, index, rows, rising),
+                               rtol=1e-12, atol=0)
+    assert np.abs(values).max() > 10 * UA
+
+
+def crossing_time(path, share):
+    moments = np.linspace(path.time[0], path.time[-1], 20001)
+    voltage, _ = path.at(moments)
+    return float(np.interp(share * VDD, voltage, moments))
+
+
+def shifted_path(shift, load=10 * FF):
+    """A bell of current that carries the load from 0 to VDD, moved in time by shift."""
+    time = np.linspace(0.0, 200 * PS, 41) + shift
+    current = np.exp(-(((time - shift - 80 * PS) / (25 * PS)) ** 2))
+    current *= load * VDD / np.trapezoid(current, time)
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
+                                              * np.diff(time))])
+    return ccs.Trajectory(time, current, charge / load, load)
+
+
+@pytest.mark.parametrize("share", [0.25, 0.75])
+def test_between_slews_moves_an_edge_instead_of_smearing_it(share):
+    low, high = shifted_path(0.0), shifted_path(60 * PS)
+    mixed, = ccs.between_slews([low], [high], share, 0.0, VDD)
+    half = lambda path: crossing_time(path, 0.5)
+    assert half(mixed) == pytest.approx(half(low) + share * 60 * PS, rel=0, abs=0.05 * PS)
+
+    # the shape is that of either edge, only moved: one peak, not two
+    assert mixed.current.max() == pytest.approx(low.current.max(), rel=1e-3, abs=0)
+    assert mixed.voltage[-1] == pytest.approx(VDD, rel=1e-6, abs=0)
+
+
+def bell_path(width, load=10 * FF):
+    """A symmetric bell centred at 80 ps that carries the load from 0 to VDD."""
+    time = np.linspace(0.0, 160 * PS, 161)
+    current = np.exp(-(((time - 80 * PS) / width) ** 2))
+    current *= load * VDD / np.trapezoid(current, time)
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
+                                              * np.diff(time))])
+    return ccs.Trajectory(time, current, charge / load, load)
+
+
+def test_between_slews_mixes_unequal_shapes_by_the_share_in_both_orders():
+    # both bells cross half their swing at 80 ps, so the mix is plain in current
+    narrow, wide = bell_path(15 * PS), bell_path(30 * PS)
+    for first, second in ((narrow, wide), (wide, narrow)):
+        mixed, = ccs.between_slews([first], [second], 0.25, 0.0, VDD)
+        expected = 0.75 * first.current.max() + 0.25 * second.current.max()
+        assert mixed.current.max() == pytest.approx(expected, rel=1e-3, abs=0)
+        assert mixed.voltage[-1] == pytest.approx(VDD, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_surface_between_slew_indices_comes_from_the_mixed_trajectories(rising):
+    vectors = made_vectors(rising)
+    slew = (MADE_SLEWS[1] + MADE_SLEWS[2]) / 2
+    rows, axis, values = ccs.surface(vectors, slew, VDD, rising)
+    v_start, v_final = rails(rising)
+    paths = ccs.between_slews(ccs.trajectories(vectors, 1, v_start),
+                              ccs.trajectories(vectors, 2, v_start), 0.5, v_start, v_final)
+    expected = slices_of(paths, rows, rising)
+    np.testing.assert_allclose(values, expected, rtol=1e-12, atol=0)
+    low = index_surface(vectors, 1, rows, rising)
+    assert not np.allclose(values, low, rtol=0.05, atol=0)
+
+
+def test_a_vector_that_never_crosses_half_its_swing_is_refused():
+    short, full = straight_path(0.4 * VDD), straight_path(VDD)
+    for low, high in ((short, full), (full, short)):
+        with pytest.raises(CcsError, match="half its swing"):
+            ccs.between_slews([low], [high], 0.5, 0.0, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Largest current so far, after the input edge
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_rows_after_the_input_edge_never_lose_current(rising):
+    sense = 1.0 if rising else -1.0
+    vectors = made_vectors(rising, DIP_SHAPE)
+    slew = MADE_SLEWS[0]
+    end = ccs.input_end(slew, synthetic.header())
+    rows, _, kept = ccs.surface(vectors, slew, VDD, rising, input_end=end)
+    sampled = index_surface(vectors, 0, rows, rising)
+    after = rows >= end
+    assert (~after).any() and after.any()
+
+    # the sampled rows fall back somewhere after the edge, so the envelope has work
+    assert (sense * np.diff(sampled[after], axis=0) < 0).any()
+    running = sense * np.maximum.accumulate(sense * sampled[after], axis=0)
+    np.testing.assert_allclose(kept[after], running, rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_rows_before_the_input_edge_keep_the_dip(rising):
+    sense = 1.0 if rising else -1.0
+    vectors = made_vectors(rising, DIP_SHAPE)
+    slew = MADE_SLEWS[0]
+    end = ccs.input_end(slew, synthetic.header())
+    rows, _, kept = ccs.surface(vectors, slew, VDD, rising, input_end=end)
+    sampled = index_surface(vectors, 0, rows, rising)
+    before = rows < end
+    np.testing.assert_array_equal(kept[before], sampled[before])
+    assert (sense * kept[before]).min() < -1 * UA
+
+
+@pytest.mark.parametrize("rise_pct, fall_pct", [(30.0, 30.0), (70.0, 70.0), (30.0, 70.0),
+                                                (70.0, 30.0)])
+def test_input_end_is_the_later_of_the_two_input_edges(rise_pct, fall_pct):
+    header = synthetic.header()
+    header["input_threshold_pct_rise"] = rise_pct
+    header["input_threshold_pct_fall"] = fall_pct
+    slew = 60 * PS
+    ramp = slew / 0.6
+    rising_end = ramp * (1 - rise_pct / 100)
+    falling_end = ramp * fall_pct / 100
+    assert ccs.input_end(slew, header) == pytest.approx(max(rising_end, falling_end),
+                                                        rel=1e-12, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Time step
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew, load, key", [
+    (50 * PS, ccs.Load(2 * FF), (0, 0)),
+    (55 * PS, ccs.Load(2 * FF), (1, 0)),
+    (30 * PS, ccs.Load(1 * FF, 500.0, 3 * FF), (0, 0)),
+    (30 * PS, ccs.Load(2 * FF, 500.0, 4 * FF), (0, 1)),
+])
+def test_time_step_follows_the_nearest_grid_point(slew, load, key):
+    step = ccs.step_for(made_vectors(True), slew, load)
+    assert step == pytest.approx(made_length(*key) / ccs.STEPS_PER_EDGE, rel=1e-12, abs=0)
+
+
+def test_time_step_is_clipped_to_the_largest_step():
+    step = ccs.step_for(made_vectors(True), MADE_SLEWS[-1], ccs.Load(MADE_LOADS[-1]))
+    assert made_length(2, 2) / ccs.STEPS_PER_EDGE > ccs.MAX_STEP
+    assert step == ccs.MAX_STEP
+
+
+# ------------------------------------------------------------------------------
+# Playback measurements
+# ------------------------------------------------------------------------------
+
+LIBRARY_LIMITS = {"output": 50.0, "lower": 20.0, "upper": 80.0}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_playback_delay_and_slew_of_a_straight_edge(rising):
+    time = np.linspace(-50 * PS, 250 * PS, 301)
+    share = np.clip((time - 20 * PS) / (150 * PS), 0.0, 1.0)
+    voltage = VDD * share if rising else VDD * (1 - share)
+    delay, slew = ccs.delay_and_slew(time, voltage, VDD, rising, LIBRARY_LIMITS)
+    assert delay == pytest.approx(95 * PS, rel=1e-9, abs=0)
+    assert slew == pytest.approx(90 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_playback_short_of_a_threshold_is_a_miss(rising):
+    time = np.linspace(0.0, 200 * PS, 201)
+    share = np.clip(time / (100 * PS), 0.0, 0.7)
+    voltage = VDD * share if rising else VDD * (1 - share)
+    with pytest.raises(CcsMiss, match="never crosses a threshold"):
+        ccs.delay_and_slew(time, voltage, VDD, rising, LIBRARY_LIMITS)
+
+
+@pytest.mark.parametrize("rising, level", [(True, 0.9 * VDD), (False, 0.3 * VDD)])
+def test_last_slew_threshold_is_the_edge_own_second_crossing(rising, level):
+    header = synthetic.header()
+    header["slew_lower_threshold_pct_rise"] = 10.0
+    header["slew_upper_threshold_pct_rise"] = 90.0
+    header["slew_lower_threshold_pct_fall"] = 30.0
+    header["slew_upper_threshold_pct_fall"] = 70.0
+    corner = {"name": "tt", "vdd": VDD, "header": header}
+    assert ccs.last_threshold(corner, rising) == pytest.approx(level, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# table2D lookup in ngspice
+# ------------------------------------------------------------------------------
+
+TABLE_VOLTS  = np.array([-0.3, 0.2, 0.9, 1.5])
+TABLE_TIMES  = np.array([0.1, 0.25, 0.6, 1.0, 1.7]) * NS
+TABLE_VALUES = np.array([[1.0, 3.0, 7.0, 12.0],
+                         [2.0, 5.0, 11.0, 19.0],
+                         [4.0, 6.5, 13.0, 23.0],
+                         [3.5, 8.0, 17.0, 29.0],
+                         [6.0, 9.5, 20.0, 31.0]]) * 10 * UA
+TABLE_START  = -0.05 * NS
+TABLE_END    = 1.9 * NS
+
+# probes as (clock in ns, pin voltage) in both padding rows, in the last interval of
+# each axis, on one grid point and off the grid in both axes
+PROBES = [(0.03, -0.1), (0.05, 0.4), (0.4, 0.05), (0.6, 0.9), (0.8, 1.3), (1.4, 0.5),
+          (1.5, 1.4), (1.85, 0.7)]
+
+PROBE_DECK = """\
+* ccs table2D probe: pin forced by a PWL source, clock as the playback deck
+* ==============================================================================
+* ccs_probe.sp    table2D surface at probe points
+* ==============================================================================
+
+* ---- tight reltol, because at the default the table2D current is accepted one
+* ---- Newton step behind its inputs
+.option reltol=1e-7
+
+* ---- clock in ns, pin voltage and the surface current through a sense source
+VCLOCK clock 0 pwl(0 {clock_start} {tmax} {clock_end})
+VPIN pin 0 pwl({pin})
+VSENSE sense pin 0
+ADRIVE %v(pin) %v(clock) %id(0 sense) surface
+.model surface table2D (offset=0.0 gain=1.0 order=2 file="probe.table")
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {tmax} 0 10p
+wrdata probe.dat v(pin) v(clock) i(vsense)
+echo "deck complete"
+.endc
+.end
+"""
+
+
+def test_table2d_current_is_the_bilinear_lookup_of_the_written_table(tmp_path):
+    ccs.write_table(tmp_path / "probe.table", TABLE_TIMES, TABLE_VOLTS, TABLE_VALUES,
+                    TABLE_START, TABLE_END)
+
+    # pin breakpoints fall on the probes, so ngspice places a time point on each
+    offset = -TABLE_START
+    tmax = TABLE_END + offset - 0.01 * NS
+    points = [(0.0, 0.0)] + [(clock * NS + offset, volt) for clock, volt in PROBES]
+    points.append((tmax, 0.0))
+    pin = " ".join(f"{spice.spice_number(t)} {spice.spice_number(v)}" for t, v in points)
+    text = PROBE_DECK.format(clock_start=spice.spice_number(-offset / NS),
+                             tmax=spice.spice_number(tmax),
+                             clock_end=spice.spice_number((tmax - offset) / NS), pin=pin)
+    log = spice.run_deck(text, "ccs_probe", tmp_path, SPICEINIT)
+    assert "deck complete" in log
+    wave = spice.read_wrdata(tmp_path / "probe.dat")
+
+    # the written table holds a zero row at each end of the time axis
+    times = np.concatenate([[TABLE_START], TABLE_TIMES, [TABLE_END]])
+    values = np.vstack([np.zeros(TABLE_VOLTS.size), TABLE_VALUES,
+                        np.zeros(TABLE_VOLTS.size)])
+    for clock, volt in PROBES:
+        k = int(np.argmin(np.abs(wave["time"] - (clock * NS + offset))))
+        assert wave["v(pin)"][k] == pytest.approx(volt, rel=1e-6, abs=1e-9)
+        assert wave["v(clock)"][k] == pytest.approx(clock, rel=1e-6, abs=1e-9)
+        expected = table.bilinear(times, TABLE_VOLTS, values, clock * NS, volt)
+        assert wave["i(vsense)"][k] == pytest.approx(expected, rel=3e-6, abs=0), \
+            f"probe at {clock} ns, {volt} V"
+
+
+# ------------------------------------------------------------------------------
+# Linear driver as a second simulation
+# ------------------------------------------------------------------------------
+
+# an ideal ramp behind 2 kohm drives a current that is exactly a function of pin
+# voltage and time, so its own vectors must play back into any load
+DRIVER_R     = 2e3
+DRIVER_T0    = 20 * PS
+GRID_LOADS   = [1 * FF, 5 * FF, 20 * FF, 60 * FF, 150 * FF]
+GRID_SLEWS   = [96.6 * PS, 135.3 * PS]       # neighbours on the library's slew index
+BETWEEN_SLEW = 115 * PS
+PI_LOAD      = ccs.Load(12 * FF, 800.0, 45 * FF)
+CORNER       = {"name": "tt", "vdd": VDD, "header": synthetic.header()}
+
+
+def driver_ramp(slew):
+    header = CORNER["header"]
+    return measure.full_ramp(slew, (header["slew_lower_threshold_pct_rise"] / 100,
+                                    header["slew_upper_threshold_pct_rise"] / 100),
+                             header["slew_derate_from_library"])
+
+
+def driver_reference(slew):
+    return DRIVER_T0 + driver_ramp(slew) * CORNER["header"]["input_threshold_pct_rise"] / 100
+
+
+def driver_deck(slew, rising, loads, pi_load):
+    v_start, v_final = rails(rising)
+    sn = spice.spice_number
+    rule = "* " + "=" * 78
+    lines = ["* ccs linear driver: ideal ramp through a resistor into lumped and pi loads",
+             rule, "* ccs_linear.sp    straight ramp behind a resistor", rule, "",
+             ".option reltol=1e-5", "",
+             "* ---- straight input ramp",
+             f"VIN in 0 pwl(0 {sn(v_start)} {sn(DRIVER_T0)} {sn(v_start)} "
+             f"{sn(DRIVER_T0 + driver_ramp(slew))} {sn(v_final)})", "",
+             "* ---- lumped loads behind their sense sources"]
+    saves = []
+    for k, load in enumerate(loads):
+        lines += [f"RDRIVE{k} in pin{k} {sn(DRIVER_R)}", f"VSENSE{k} pin{k} load{k} 0",
+                  f"CLOAD{k} load{k} 0 {sn(load)}"]
+        saves += [f"v(pin{k})", f"i(vsense{k})"]
+    if pi_load is not None:
+        lines += ["", "* ---- pi load", f"RDRIVEPI in near {sn(DRIVER_R)}",
+                  f"CNEAR near 0 {sn(pi_load.c1)}", f"RPI near far {sn(pi_load.r)}",
+                  f"CFAR far 0 {sn(pi_load.c2)}"]
+        saves.append("v(near)")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "tran 0.1p 4n 0 0.25p", "wrdata linear.dat " + " ".join(saves),
+              'echo "deck complete"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_driver(slew, rising, loads, pi_load, folder):
+    log = spice.run_deck(driver_deck(slew, rising, loads, pi_load), "ccs_linear", folder,
+                         SPICEINIT)
+    assert "deck complete" in log
+    return spice.read_wrdata(Path(folder) / "linear.dat")
+
+
+def direct_delay_and_slew(wave, node, slew, rising):
+    limits = thresholds(CORNER["header"], rising)
+    return measure.delay_and_slew(wave["time"], wave[f"v({node})"], driver_reference(slew),
+                                  0.0, VDD, rising, limits["output"], limits["lower"],
+                                  limits["upper"])
+
+
+@pytest.fixture(scope="module", params=[True, False], ids=["rise", "fall"])
+def linear_driver(request, tmp_path_factory):
+    """Vectors of the linear driver on its grid, and its own delays and slews."""
+    rising = request.param
+    folder = tmp_path_factory.mktemp("linear_driver")
+    v_start, v_final = rails(rising)
+    vectors = ccs.Vectors(list(GRID_SLEWS), list(GRID_LOADS), {}, {}, {})
+    heaviest, pi_direct = {}, {}
+    for i, slew in enumerate(GRID_SLEWS):
+        wave = run_driver(slew, rising, GRID_LOADS, PI_LOAD, folder / f"slew{i}")
+        for j, load in enumerate(GRID_LOADS):
+            vector = measure.ccs_vector(wave["time"], wave[f"i(vsense{j})"],
+                                        wave[f"v(pin{j})"], v_start, v_final, load)
+            vectors.reference[(i, j)] = driver_reference(slew)
+            vectors.time[(i, j)] = vector["time"]
+            vectors.current[(i, j)] = vector["current"]
+        heaviest[i] = direct_delay_and_slew(wave, f"pin{len(GRID_LOADS) - 1}", slew, rising)
+        pi_direct[i] = direct_delay_and_slew(wave, "near", slew, rising)
+    wave = run_driver(BETWEEN_SLEW, rising, [], PI_LOAD, folder / "between")
+    between = direct_delay_and_slew(wave, "near", BETWEEN_SLEW, rising)
+    return {"rising": rising, "vectors": vectors, "heaviest": heaviest,
+            "pi": pi_direct, "between": between}
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_playback_on_the_heaviest_grid_load_repeats_its_own_edge(linear_driver, index,
+                                                                 tmp_path):
+    delay, slew = ccs.measure_case(linear_driver["vectors"], GRID_SLEWS[index],
+                                   ccs.Load(GRID_LOADS[-1]), CORNER, linear_driver["rising"],
+                                   tmp_path, SPICEINIT, "ccs_heaviest")
+    own_delay, own_slew = linear_driver["heaviest"][index]
+    assert delay == pytest.approx(own_delay, rel=0.01, abs=0)
+    assert slew == pytest.approx(own_slew, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_playback_into_a_pi_load_matches_the_linear_driver(linear_driver, index, tmp_path):
+    delay, slew = ccs.measure_case(linear_driver["vectors"], GRID_SLEWS[index], PI_LOAD,
+                                   CORNER, linear_driver["rising"], tmp_path, SPICEINIT,
+                                   "ccs_pi")
+    direct_delay, direct_slew = linear_driver["pi"][index]
+    assert delay == pytest.approx(direct_delay, rel=0.02, abs=0)
+    assert slew == pytest.approx(direct_slew, rel=0.02, abs=0)
+
+
+def test_playback_between_slew_indices_matches_the_linear_driver(linear_driver, tmp_path):
+    delay, slew = ccs.measure_case(linear_driver["vectors"], BETWEEN_SLEW, PI_LOAD, CORNER,
+                                   linear_driver["rising"], tmp_path, SPICEINIT,
+                                   "ccs_between")
+    direct_delay, direct_slew = linear_driver["between"]
+    assert delay == pytest.approx(direct_delay, rel=0.02, abs=0)
+    assert slew == pytest.approx(direct_slew, rel=0.02, abs=0)
+
+
+def test_a_prepared_surface_plays_into_several_loads(linear_driver, tmp_path):
+    slew, rising = GRID_SLEWS[0], linear_driver["rising"]
+    vectors = linear_driver["vectors"]
+    prepared = ccs.prepare(vectors, slew, VDD, rising, tmp_path / "surface", "ccs_shared",
+                           ccs.input_end(slew, CORNER["header"]))
+    for k, load in enumerate([ccs.Load(GRID_LOADS[-1]), PI_LOAD]):
+        shared = ccs.measure_prepared(prepared, vectors, slew, load, CORNER, rising,
+                                      tmp_path / f"shared{k}", SPICEINIT, f"ccs_shared{k}")
+        alone = ccs.measure_case(vectors, slew, load, CORNER, rising, tmp_path / f"alone{k}",
+                                 SPICEINIT, f"ccs_alone{k}")
+        assert shared == pytest.approx(alone, rel=1e-9, abs=0)
+
+
+def test_starved_vectors_never_cross_and_are_a_miss(linear_driver, tmp_path):
+    starved = copy.deepcopy(linear_driver["vectors"])
+    for key in starved.current:
+        starved.current[key] = starved.current[key] / 1000
+    with pytest.raises(CcsMiss, match="of the swing"):
+        ccs.measure_case(starved, GRID_SLEWS[0], ccs.Load(GRID_LOADS[2]), CORNER,
+                         linear_driver["rising"], tmp_path, SPICEINIT, "ccs_starved")
+
+
+def test_a_load_far_past_the_heaviest_never_crosses_and_is_a_miss(linear_driver, tmp_path):
+    # the surface ends with the heaviest vector, so a load 100 times heavier is left
+    # short of its last slew threshold
+    with pytest.raises(CcsMiss, match="never passed its last slew threshold"):
+        ccs.measure_case(linear_driver["vectors"], GRID_SLEWS[0],
+                         ccs.Load(100 * GRID_LOADS[-1]), CORNER, linear_driver["rising"],
+                         tmp_path, SPICEINIT, "ccs_heavy")
+
+
+# ------------------------------------------------------------------------------
+# Vectors from a Liberty file
+# ------------------------------------------------------------------------------
+
+SMALL_LIBRARY = CASES / "ccs_small.lib"
+
+# values as written, by (slew, load) index, in ns and uA
+SMALL_RISE = {(0, 0): (0.03, [0.031, 0.04, 0.055], [1.5, 120, 4]),
+              (0, 1): (0.03, [0.032, 0.06, 0.11], [2, 150, 6]),
+              (1, 0): (0.07, [0.062, 0.09, 0.12], [-3, 90, 5]),
+              (1, 1): (0.07, [0.065, 0.11, 0.2], [2.5, 110, 7])}
+SMALL_FALL = {(0, 0): (0.03, [0.03, 0.038, 0.05], [-2, -140, -5]),
+              (0, 1): (0.03, [0.031, 0.055, 0.1], [-2.5, -170, -6]),
+              (1, 0): (0.07, [0.06, 0.085, 0.115], [3, -100, -4]),
+              (1, 1): (0.07, [0.064, 0.105, 0.19], [-3, -130, -8])}
+
+
+def assert_same_vectors(vectors, slews, loads, hand):
+    assert vectors.slews == pytest.approx(slews, rel=1e-12, abs=0)
+    assert vectors.loads == pytest.approx(loads, rel=1e-12, abs=0)
+    assert sorted(vectors.time) == sorted(hand)
+    for key, (reference, time, current) in hand.items():
+        assert vectors.reference[key] == pytest.approx(reference, rel=1e-12, abs=0)
+        assert vectors.time[key] == pytest.approx(np.array(time), rel=1e-12, abs=0)
+        assert vectors.current[key] == pytest.approx(np.array(current), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("edge, written", [("rise", SMALL_RISE), ("fall", SMALL_FALL)])
+def test_library_vectors_read_back_in_si_units(edge, written):
+    vectors = ccs.read_vectors(SMALL_LIBRARY, "sg13g2_inv_1", "A", edge)
+    hand = {key: (reference * NS, np.array(time) * NS, np.array(current) * UA)
+            for key, (reference, time, current) in written.items()}
+    assert_same_vectors(vectors, [0.02 * NS, 0.1 * NS], [1 * FF, 10 * FF], hand)
+
+
+@pytest.mark.parametrize("name, cell, pin, when, message", [
+    ("ccs_absent.lib", "sg13g2_inv_1", "A", "", "library .*ccs_absent.lib not found"),
+    ("ccs_small.lib", "sg13g2_inv_1", "B", "", "no timing group from B"),
+    ("ccs_small.lib", "sg13g2_inv_1", "A", "B", "no timing group from A when B"),
+    ("ccs_small.lib", "sg13g2_nand2_1", "A", "", "no cell sg13g2_nand2_1"),
+    ("ccs_text_value.lib", "sg13g2_inv_1", "A", "", "output_current_rise cannot be read"),
+    ("ccs_grid_hole.lib", "sg13g2_inv_1", "A", "", "do not fill a grid"),
+    ("ccs_repeated_vector.lib", "sg13g2_inv_1", "A", "", "vector"),
+])
+def test_library_missing_or_garbled_fails(name, cell, pin, when, message):
+    with pytest.raises(CcsError, match=message) as raised:
+        ccs.read_vectors(CASES / name, cell, pin, "rise", when)
+    assert name in str(raised.value)
+
+
+def test_library_grid_hole_on_one_edge_leaves_the_other_readable():
+    vectors = ccs.read_vectors(CASES / "ccs_grid_hole.lib", "sg13g2_inv_1", "A", "fall")
+    assert sorted(vectors.time) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_library_edge_other_than_rise_or_fall_fails():
+    with pytest.raises(CcsError, match="neither rise nor fall"):
+        ccs.read_vectors(SMALL_LIBRARY, "sg13g2_inv_1", "A", "sideways")
+
+
+# ------------------------------------------------------------------------------
+# Vectors from stored arc results
+# ------------------------------------------------------------------------------
+
+def stored_pin(rise, fall):
+    return synthetic.pin_data("A", [synthetic.state("", "negative_unate", rise, fall)])
+
+
+def test_stored_vectors_match_the_hand_values():
+    vectors = ccs.stored_vectors(stored_pin(1.0, 2.0), 0, "fall")
+
+    # two vectors written out, the rest from the formula that made them
+    assert vectors.reference[(2, 1)] == pytest.approx(4.2e-10, rel=1e-12, abs=0)
+    assert vectors.time[(2, 1)] == pytest.approx([3.2e-11, 8e-11, 1.81e-10], rel=1e-12, abs=0)
+    assert vectors.current[(2, 1)] == pytest.approx([2e-6, 8e-4, 3e-5], rel=1e-12, abs=0)
+    assert vectors.time[(0, 2)] == pytest.approx([3e-11, 8e-11, 1.82e-10], rel=1e-12, abs=0)
+    assert vectors.current[(0, 2)] == pytest.approx([2e-6, 1.2e-3, 1e-5], rel=1e-12, abs=0)
+    hand = {}
+    for i in range(len(synthetic.SLEWS)):
+        for j in range(len(synthetic.LOADS)):
+            vector = synthetic.vector(2.0, i, j)
+            hand[(i, j)] = (vector["reference_time"], vector["time"], vector["current"])
+    assert_same_vectors(vectors, synthetic.SLEWS, synthetic.LOADS, hand)
+
+
+def test_stored_vectors_follow_the_asked_edge():
+    pin = stored_pin(1.0, 2.0)
+    rise = ccs.stored_vectors(pin, 0, "rise")
+    fall = ccs.stored_vectors(pin, 0, "fall")
+    assert fall.current[(1, 1)] == pytest.approx(2 * rise.current[(1, 1)], rel=1e-12, abs=0)
+
+
+def test_stored_vectors_with_a_missing_vector_fail():
+    pin = stored_pin(1.0, 2.0)
+    pin["states"][0]["rise"]["ccs"][1][2] = None
+    with pytest.raises(CcsError, match=r"A: no CCS vector at \(1, 2\)"):
+        ccs.stored_vectors(pin, 0, "rise")
+
+
+# ------------------------------------------------------------------------------
+# Vectors that do not carry their load from rail to rail
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("scale, missed", [(1.049, False), (1.051, True), (0.951, False),
+                                           (0.949, True), (1000.0, True), (0.001, True)])
+def test_a_vector_off_its_own_swing_is_a_miss(scale, missed):
+    for rising in (True, False):
+        vectors = made_vectors(rising)
+        vectors.current[(0, 1)] = vectors.current[(0, 1)] * scale
+        if missed:
+            with pytest.raises(ccs.CcsMiss, match="of the swing"):
+                ccs.surface(vectors, MADE_SLEWS[0], VDD, rising)
+            with pytest.raises(ccs.CcsMiss, match="of the swing"):
+                ccs.surface(vectors, (MADE_SLEWS[0] + MADE_SLEWS[1]) / 2, VDD, rising)
+        else:
+            ccs.surface(vectors, MADE_SLEWS[0], VDD, rising)
