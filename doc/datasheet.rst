@@ -42,9 +42,11 @@ candidate libraries (``build/lib/candidate/CORNER/``) hold every
 characterised arc and are what the accuracy gates judge. The written
 libraries (``build/lib/CORNER/tandem_wave_CORNER.lib``) leave out each arc
 listed in ``signoff/pending`` as ``arc:CELL/PIN/CORNER``. In this release
-every arc is listed (section 5), so the written libraries carry pins,
-capacitance, receiver capacitance and leakage, but no timing or internal
-power groups.
+sg13g2_inv_1 at tt and ss meets the unseen-points gate and is written whole,
+with its timing, CCS and internal power groups. The other four arcs stand
+listed with their measured errors (section 5), so at those corners the written
+libraries carry the cell's pins, capacitance, receiver capacitance and
+leakage, but no timing or internal power group.
 
 2 Corners and conventions
 =========================
@@ -86,7 +88,11 @@ capacitor equal to the load index. Runs use gear integration, trtol 0.15,
 reltol 1e-3, KLU and a 5 ps maximum step. A point whose output edge is fast
 runs again with a step of 1/25 of its slew, and a CCS vector whose charge
 misses C times its voltage change by more than 1% runs again with half the
-step.
+step. A CCS vector opens at the last sample before the magnitude of the
+current passes 0.5% of its peak, so the dip that the input edge couples onto
+the output stays in it, and it ends at the first sample past 99.9% of the
+swing. Its charge is checked against C times the change from the starting
+rail, where a reader integrates it from.
 
 The indices were refined by ``tandem-wave lib --refine`` (run *b7885a1*)
 until bilinear interpolation at every cell centre lay within 1.5% or 0.6 ps.
@@ -111,14 +117,28 @@ Every table converged within four rounds, as the table below shows.
      - 13 by 11
      - 3.1% (ff), within 0.6 ps
 
+``tandem-wave lib --refine`` now also plays the CCS vectors of the grid back
+at every probe point (section 5) and judges them against the transistor run
+with the same 1.5% or 0.6 ps. It was run twice while the playback was built,
+on the tree of *b6e4838* with earlier versions of the surface. In the first
+run no table converged within four rounds and 15 points an axis, with a worst
+playback miss of 1.8 to 29.5 times the bound at a centre, and on those indices
+the light lumped cases of the unseen-points gate missed by more than on the
+committed ones (sg13g2_inv_1 at tt, 1.876 fF, 2073 ps: slew 17.7% against 3.5%
+at worst on the committed indices). The second run stopped after sg13g2_inv_1
+at tt, which ended at 15 by 15 with 34 centres missing by up to 5.3 times the
+bound. The indices of the table above stay committed, and the row
+``playback:ccs`` of ``signoff/pending`` holds this.
+
 3 Signoff verdict
 =================
 
-``make test`` runs ``signoff run signoff/tandem_wave.toml`` twice (run
-*6d7c151*). The candidate libraries are judged first, by the model checks
-alone, so that the left-out tables are still checked against ngspice and the
-kit. The written libraries are judged last and whole, and that verdict is the
-one that counts.
+``make test`` runs ``signoff run signoff/tandem_wave.toml`` twice. The
+candidate libraries are judged first, by the model checks alone, so that the
+left-out tables are still checked against ngspice and the kit. The written
+libraries are judged last and whole, and that verdict is the one that counts.
+The figures below come from those two runs on *b6e4838*, and the faults from
+``.ci/run`` (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -135,13 +155,14 @@ one that counts.
    * - arcs
      - pass, 78 of 78 items (delay and slew on and between grid points,
        capacitance, leakage, energy)
-     - pass, 24 of 24 items (capacitance and leakage)
+     - pass, 42 of 42 items (sg13g2_inv_1's tables at tt and ss, and every
+       capacitance and leakage)
    * - reference
-     - pass
-     - not applicable (no timing table)
+     - pass, 3 of 3 corners
+     - pass, tt and ss (no timing table is written at ff)
    * - faults
      - not run
-     - pass, 2 of 2 (section 5)
+     - pass, 4 of 4 (sections 5 and 7)
    * - verdict
      - SIGNOFF PARTIAL (model checks only)
      - SIGNOFF OPEN
@@ -153,111 +174,192 @@ The written library is not signed off. Its open items are the rows of
 =======================
 
 The median error of delays and slews against the kit's own tables of the
-same corner comes from the candidate run of section 3 (run *b7885a1*). The
-bound for plain netlists is 25%.
+same corner is taken by ``signoff run`` on *b6e4838*. The candidate figures
+cover both cells and match those of run *b7885a1*, because the NLDM tables
+did not change. The written figures cover sg13g2_inv_1 alone. The bound for
+plain netlists is 25%.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Median error (%)
-     - Entries compared
+     - Candidate libraries (%)
+     - Written libraries (%)
    * - tt
      - 6.34
-     - 1420
+     - 6.49
    * - ss
      - 5.91
-     - 1368
+     - 5.37
    * - ff
      - 6.29
-     - 1412
+     - no timing table
 
 5 Unseen points and timed paths
 ===============================
 
-``tandem-wave gates`` (run *b7885a1*) runs each arc through OpenSTA 3.1.0
-with ccs_ceff and a SPEF written by the project, and compares the delay and
-slew at the driver pin with a direct ngspice run of the same load. The cases
-are slews and loads one third of the way, in log, into the first and last
-grid intervals (lumped), and two pi loads of 0.1 C_max, R and 0.3 C_max
-with R of 0.3 and 1 R_fixture. R_fixture is the cell's output resistance at
-mid-swing at typ: 2730 ohm for sg13g2_inv_1 and 342 ohm for sg13g2_buf_8.
-The bound is 5% or 2 ps, whichever is larger. The table gives the worst
-error of each class in percent.
+``tandem-wave gates`` (run *b6e4838*) judges each arc on cases that no grid
+point holds: slews and loads one third of the way, in log, into the first and
+last grid intervals (four lumped cases), and two pi loads of 0.1 C_max, R and
+0.3 C_max with R of 0.3 and 1 R_fixture at the same two slews. R_fixture is
+the cell's output resistance at mid-swing at typ: 2730 ohm for sg13g2_inv_1
+and 342 ohm for sg13g2_buf_8. Each case is compared at the driver pin with a
+direct ngspice run of the same load, in delay and in slew, against 5% or 2 ps,
+whichever is larger. The lumped cases run through OpenSTA 3.1.0 (ccs_ceff,
+which takes a lumped load from the NLDM tables) and through the CCS playback,
+and the pi cases through the playback alone.
+
+The CCS playback plays the candidate library's own output_current vectors
+into the load in ngspice. Each vector at the case's slew index is integrated
+from the starting rail into a trajectory of pin voltage and current, and at
+any time the trajectories of all loads sample one I-V curve of the driver. A
+load before its vector sits at the starting rail with no current, after it
+the final rail stands for it with no current, and past the final rail the
+current is zero. The samples are interpolated on a voltage axis of 10 mV rows
+and on time rows that no trajectory crosses faster than 0.5% of VDD, until
+the heaviest vector ends, and the table is played by XSPICE's table2D with a
+clock node for time. Between two slew indices each pair of vectors is aligned
+at its half-swing time and mixed by the slew share. After the input edge has
+ended, each time row keeps the largest current that an earlier row held at
+that voltage, because the driver only turns further on, which puts back the
+current that straight lines between a dozen loads leave out where the curve
+bends. A playback that never passes its last slew threshold, or a vector that
+does not carry its load within 5% from rail to rail, is a miss of that case.
+On a linear driver (a ramp through 2 kohm) the playback gives the heaviest grid
+load's own delay and slew within 0.5%, and a pi load within 1% of a direct
+ngspice run (``tests/test_ccs_playback.py``).
+
+The table gives the worst error of each class in percent, delay and slew. A
+figure marked (2 ps) is within the 2 ps floor, and an asterisk marks a miss.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Corner
-     - Lumped delay / slew
-     - Pi 0.3 R_fixture delay / slew
-     - Pi 1 R_fixture delay / slew
+     - Lumped, OpenSTA
+     - Lumped, playback
+     - Pi, playback
      - Verdict
    * - sg13g2_inv_1
      - tt
-     - 1.0 / 2.8
-     - 2.6 / 3.3
-     - 28.3 / 11.8
-     - miss, listed
+     - 1.0 / 2.8 (2 ps)
+     - 0.9 / 2.4
+     - 2.4 / 3.5
+     - pass, written
    * - sg13g2_inv_1
      - ss
-     - 1.4 / 1.1
-     - 1.5 / 4.1
-     - 6.7 / 10.7
-     - miss, listed
+     - 1.4 (2 ps) / 1.1
+     - 1.1 (2 ps) / 0.9
+     - 2.2 / 3.2
+     - pass, written
    * - sg13g2_inv_1
      - ff
-     - 1.1 / 6.7 (within 2 ps)
-     - 0.8 / 7.9
-     - 44.1 / 13.9
+     - 1.1 / 6.7 (2 ps)
+     - 1.3 / 4.0
+     - 2.2 / 6.4*
      - miss, listed
    * - sg13g2_buf_8
      - tt
-     - 0.4 / 2.3
-     - 1.5 / 5.7
-     - 23.2 / 11.8
+     - 0.4 / 2.3 (2 ps)
+     - 8.1* / 32.7*
+     - 3.1 / 10.8*
      - miss, listed
    * - sg13g2_buf_8
      - ss
-     - 0.4 / 2.0
-     - 1.0 / 4.4
-     - 7.4 / 11.2
+     - 0.4 / 1.8 (2 ps)
+     - 13.2* / 15.4*
+     - 2.7 / 5.0
      - miss, listed
    * - sg13g2_buf_8
      - ff
-     - 0.4 / 0.6
-     - 1.6 / 4.9
-     - 32.7 / 13.2
+     - 0.4 (2 ps) / 0.3
+     - 7.4* / 39.3*
+     - 2.3 / 11.3*
      - miss, listed
 
-Lumped loads pass everywhere, because OpenSTA takes them from the NLDM
-tables. The pi loads miss, mostly at R = 1 R_fixture. On sg13g2_inv_1 at ff
-(30 fF, 2730 ohm, 90 fF, falling output) ccs_ceff gives 111.6 ps against
-77.6 ps in ngspice. ``tools/ccs_ceff_region.py`` computes the same region
-iteration again from the candidate vectors. It gives 111.6 ps when the far
-node follows 2^(-t/RC), which is the form OpenSTA 3.1.0 uses, and 76.3 ps
-with e^(-t/RC). The driver-pin slew still misses with e^(-t/RC), at 194.4 ps
-against 175.0 ps (11%). dmp_ceff_elmore gives 85.9 ps on the same load, 11%
-above ngspice. Every arc is therefore left
-out of the written library and listed with its measured error.
+sg13g2_inv_1 meets the bound at tt and ss and is written whole at those
+corners. At ff its pi load with R = 1 R_fixture at the fast slew comes out
+6.4% slow in slew (11.2 ps against a limit of 8.7 ps). sg13g2_buf_8 misses
+on its light lumped cases, which sit in a first load interval from 1 fF to
+19 or 24 fF, so that the playback interpolates between two trajectories more
+than a factor of 19 apart, and on the pi load at the slow slew (11.3% at ff).
+OpenSTA passes every lumped case from the NLDM tables, which the refinement
+holds to 1.5% or 0.6 ps.
+
+OpenSTA's calculators cannot judge the vectors on pi loads, so every one of
+them is run on the 96 pi figures at every landing and printed beside the gate,
+and the region iteration of ccs_ceff is recomputed from the vectors with the
+far node following 2^(-t/RC), as OpenSTA 3.1.0's rampElmoreV has it, and with
+e^(-t/RC). The table gives each one's worst error over both cells and the
+three corners, and the count of figures within the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model of the pi loads
+     - Worst delay error (%)
+     - Worst slew error (%)
+     - Within the bound
+   * - OpenSTA ccs_ceff
+     - 47.3 (inv_1, ff, R = 1 R_fixture)
+     - 13.7 (inv_1, ff)
+     - 64 of 96
+   * - OpenSTA dmp_ceff_elmore
+     - 14.9 (inv_1, ff)
+     - 16.5 (buf_8, ff)
+     - 70 of 96
+   * - OpenSTA dmp_ceff_two_pole
+     - 14.9 (inv_1, ff)
+     - 16.5 (buf_8, ff)
+     - 70 of 96
+   * - OpenSTA prima
+     - 154 (inv_1, ff, a negative delay)
+     - 18.4 (inv_1, ff)
+     - 51 of 96
+   * - OpenSTA arnoldi
+     - 36.2 (inv_1, tt)
+     - 52.9 (inv_1, ff)
+     - 44 of 96
+   * - ccs_ceff recomputed, 2^(-t/RC)
+     - 47.3 (inv_1, ff)
+     - 13.7 (inv_1, ff)
+     - 64 of 96
+   * - ccs_ceff recomputed, e^(-t/RC)
+     - 7.6 (inv_1, ff)
+     - 11.5 (buf_8, ss)
+     - 75 of 96
+   * - CCS playback in ngspice
+     - 3.1 (buf_8, tt)
+     - 11.3 (buf_8, ff)
+     - 91 of 96
+
+The recomputation with 2^(-t/RC) gives OpenSTA's ccs_ceff figures on every
+case, and e^(-t/RC) removes most of its delay error but not its slew error,
+because the region iteration fits one ramp per region at the driver pin.
+arnoldi ran on the design of the pi cases alone; on the design that holds the
+lumped cases too it exits 139. Each calculator stands in ``signoff/pending``
+as a 'tool:' row with these figures.
 
 The timed-paths gate runs a chain of the two cells (in, buf_8, inv_1, inv_1,
 buf_8, inv_1, out, with two taps) with RC on every net through OpenSTA with
 ccs_ceff and through ngspice on the transistor netlists. All 18 paths (three
 endpoints, two edges, three corners) lie within the 10% bound. The worst is
-5.5% (ss, in to out, input rising). Yosys maps the RTL of the same design
+3.5% (ss, in to out, input rising). Yosys maps the RTL of the same design
 with each written library to 2 sg13g2_buf_8 and 5 sg13g2_inv_1. ABC refuses
 a library of fewer than three cell classes, so the mapping goes through a
 techmap generated from the library's own function attributes. OpenSTA reads
 every written and candidate Liberty, SPEF and SDF with no warning.
 
-Two faults are planted by ``signoff run`` in a copy of the project. One
-writes the CCS currents 1000 times too large, and the other writes the
-rising and falling CCS vectors of sg13g2_buf_8 in place of each other. While
-every arc stands listed, no item of the unseen-points gate can turn from pass
-to miss, so both are caught by the timed-paths gate, where all 18 paths miss
-under each fault.
+Two CCS faults are planted by ``signoff run`` in a copy of the project. The
+one that writes the currents 1000 times too large makes every vector carry
+its load 1000 times its swing, so every playback misses, and the gate reports
+``arc:sg13g2_inv_1/A/tt`` as a miss that is not listed. The one that writes
+the rising and falling vectors of sg13g2_buf_8 in place of each other cannot
+turn a gate item from pass to miss, because every arc of that cell stands
+listed, so it is caught by the timed-paths gate, where all 18 paths miss.
+Both were tried in a copy of the tree of *b6e4838* before their entries were
+set.
 
 6 IBIS driver tables
 ====================

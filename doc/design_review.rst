@@ -4,8 +4,9 @@ tandem-wave design review table
 
 Two design reviews of the plan came before the build. The first gave nine
 findings (R1 to R9), and a second reading of the plan gave four cases (S1 to
-S4). The table below restates each finding in the project's terms and names
-the test or run that covers it. A finding on a part that is not built yet says
+S4). A review of the change that made the CCS playback the judge of the
+vectors gave five more (C1 to C5). The tables below restate each finding in
+the project's terms and name the test or run that covers it. A finding on a part that is not built yet says
 so and names the row of ``signoff/pending`` that holds the part.
 
 1 First review
@@ -143,7 +144,7 @@ exists.
      - Freeze at the later of the lightest vector's end and the input ramp's
        end, and require playback on a heavy grid load to reproduce that load's
        own CCS vector.
-     - Not built yet. The rule stands in the row ``playback:ccs``.
+     - Superseded by C1 (section 4): the surface is never frozen.
    * - S3
      - The plan let an accuracy gate be widened to twice the specification's
        bound for a class of arcs.
@@ -183,7 +184,8 @@ Two faults were found while the first two cells were built.
        the switching direction, so it opened up to the whole input ramp
        before the output moved.
      - medium
-     - The vector opens on the current in the switching direction.
+     - The vector opened on the current in the switching direction. This fix
+       lost the coupled dip and is superseded by C2 (section 4).
      - ``tests/test_measure.py::test_ccs_span_falling_output_with_negative_current``.
    * - F2
      - OpenSTA 3.1.0's ccs_ceff overstates the effective capacitance of a
@@ -197,3 +199,74 @@ Two faults were found while the first two cells were built.
        their measured errors and this cause.
      - The unseen-points gate (``tandem-wave gates``) and the ``arc:`` rows of
        ``signoff/pending``.
+
+4 Review of the CCS playback change
+===================================
+
+The first build left every arc out of the written library, because no OpenSTA
+calculator could judge the current vectors on the gate's pi loads. The plan
+made the CCS playback in ngspice the consumer that judges them there, and a
+review of that change gave five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The playback froze its current surface once the lightest vector had
+       ended, so a heavy load made its whole transition on a frozen curve
+       (sg13g2_inv_1 at tt, 0.3 pF: slew 41% too slow).
+     - high
+     - The surface keeps its time axis until the heaviest vector ends, and a
+       load whose vector has ended stands at the final rail with no current.
+     - ``tests/test_ccs_playback.py`` (the heaviest grid load of a linear
+       driver reproduces its own delay and slew within 1%) and the
+       unseen-points gate.
+   * - C2
+     - The vector opened where the current in the switching direction passed
+       0.5% of its peak, which dropped the coupled dip, so a light vector
+       integrated from the rail ended past VDD and its playback missed.
+     - high
+     - The vector opens on the magnitude of the current, its charge is checked
+       against C times the change from the starting rail, and refinement also
+       judges the playback at every probe point.
+     - ``tests/test_measure.py::test_ccs_span_keeps_the_coupled_dip_in_both_senses``,
+       ``test_ccs_span_opens_on_a_dip_just_past_half_a_percent``,
+       ``test_ccs_vector_with_a_dip_integrates_from_the_starting_rail``;
+       ``tests/test_grid.py::test_playback_miss_just_past_one_and_a_half_percent``
+       and ``test_playback_miss_just_past_0_6_ps``; the committed grids of
+       ``tandem-wave lib --refine``.
+   * - C3
+     - Once the playback alone judged the pi loads, OpenSTA could be far off
+       on them while CI stayed green.
+     - high
+     - Every OpenSTA calculator is run on the pi loads at every landing and
+       printed beside the gate, each pi case is recomputed with e^(-t/RC)
+       beside the playback, each calculator stands in ``signoff/pending`` as a
+       'tool:' row with its measured worst error, and ccs_ceff stays gated on
+       realistic RC nets by the timed-paths gate.
+     - ``tests/test_calculators.py`` and the gate's calculator table.
+   * - C4
+     - A fault that starves the current would end the playback without a
+       crossing, which a missing measurement turned into a run error, and a
+       crash is no catch.
+     - medium
+     - A playback that never crosses a threshold is a measured miss of its
+       case.
+     - ``tests/test_ccs_playback.py`` (a starved vector raises a miss),
+       ``tests/test_gates.py::test_playback_miss_is_a_failing_row_without_a_figure``,
+       and the two CCS faults in ``signoff/tandem_wave.toml``.
+   * - C5
+     - The disable current of sg13g2_ebufn_2 held by a DC source was not the
+       driver's own, because TE_B couples into the held node.
+     - medium
+     - Subtract a zero-step run at the same slew and time the last fall of the
+       remaining current through 10%.
+     - Not built yet. The rule stands in the row
+       ``liberty:three_state:sg13g2_ebufn_2``.
+
