@@ -717,7 +717,22 @@ points. A grid point holds a rising and a falling input edge.
      - 436 s
      -
      - *1f5db6c*, one run
+   * - ``tandem-wave lib --refine`` with the playback judging every probe
+       point, both cells at three corners, 6 cores
+     - 38 minutes (refinement, then the library)
+     -
+     - tree of *b6e4838* with an earlier surface, one run
+   * - ``tandem-wave ibis``, six cells at nine points, 8 cores
+     - 42 s
+     -
+     - *490664d*, one run
    * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
-     - 157 s
+     - 763 s (unit tests 81 s, unseen points and timed paths 70 s, IBIS files
+       75 s, study reproduction 22 s, signoff's four faults 242 s)
      - at most 45 minutes
-     - *6d7c151*, one run
+     - *11f6eab*, one run
+
+The ``.ci/run`` time grew from 157 s with the IBIS files, the study's check
+set and its two faults, the CCS playback and the calculators on the pi loads.
+It was also taken on *490664d* (534 s) and *40e4a04* (627 s), while other
+runs shared the machine's remaining cores.
