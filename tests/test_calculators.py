@@ -257,7 +257,7 @@ def test_a_garbled_library_fails(tmp_path, old, new, message):
 
 
 def test_an_unknown_cell_fails():
-    with pytest.raises(RegionError, match="no cell"):
+    with pytest.raises(RegionError, match="unknown cell .nokit_inv."):
         region.recompute(LINEAR, "nokit_inv", "rise", SLEW, 10e-15, 2e3, 30e-15, VDD)
 
 

@@ -308,15 +308,19 @@ def test_a_vector_that_never_crosses_half_its_swing_is_refused():
 # Largest current so far, after the input edge
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_rows_after_the_input_edge_never_lose_current(rising):
-    sense = 1.0 if rising else -1.0
+def kept_and_sampled(rising):
+    """Rows with and without the running maximum, and where the input edge ends."""
     vectors = made_vectors(rising, DIP_SHAPE)
     slew = MADE_SLEWS[0]
     end = ccs.input_end(slew, synthetic.header())
     rows, _, kept = ccs.surface(vectors, slew, VDD, rising, input_end=end)
-    sampled = index_surface(vectors, 0, rows, rising)
-    after = rows >= end
+    return rows >= end, kept, index_surface(vectors, 0, rows, rising)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_rows_after_the_input_edge_never_lose_current(rising):
+    sense = 1.0 if rising else -1.0
+    after, kept, sampled = kept_and_sampled(rising)
     assert (~after).any() and after.any()
 
     # the sampled rows fall back somewhere after the edge, so the envelope has work
@@ -328,14 +332,9 @@ def test_rows_after_the_input_edge_never_lose_current(rising):
 @pytest.mark.parametrize("rising", [True, False])
 def test_rows_before_the_input_edge_keep_the_dip(rising):
     sense = 1.0 if rising else -1.0
-    vectors = made_vectors(rising, DIP_SHAPE)
-    slew = MADE_SLEWS[0]
-    end = ccs.input_end(slew, synthetic.header())
-    rows, _, kept = ccs.surface(vectors, slew, VDD, rising, input_end=end)
-    sampled = index_surface(vectors, 0, rows, rising)
-    before = rows < end
-    np.testing.assert_array_equal(kept[before], sampled[before])
-    assert (sense * kept[before]).min() < -1 * UA
+    after, kept, sampled = kept_and_sampled(rising)
+    np.testing.assert_array_equal(kept[~after], sampled[~after])
+    assert (sense * kept[~after]).min() < -1 * UA
 
 
 @pytest.mark.parametrize("rise_pct, fall_pct", [(30.0, 30.0), (70.0, 70.0), (30.0, 70.0),

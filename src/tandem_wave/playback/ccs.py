@@ -2,6 +2,7 @@
 # ccs.py    CCS output current vectors played back in ngspice
 # ==============================================================================
 
+import functools
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,17 +66,29 @@ def _timing_group(cell, pin, when, path):
                    + (f" when {when}" if when else ""))
 
 
+@functools.lru_cache(maxsize=8)
+def _parsed(path_text, stamp):
+    try:
+        return parse_liberty(Path(path_text).read_text())
+    except Exception as error:
+        raise CcsError(f"{path_text}: library cannot be parsed ({error})") from None
+
+
+def parse_library(path):
+    """Parsed library, read once per file version, because a parse takes seconds."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise CcsError(f"library {path} not found")
+    status = path.stat()
+    return _parsed(str(path), (status.st_mtime_ns, status.st_size))
+
+
 def read_vectors(path, cell_name, pin, edge, when=""):
     """Vectors of a written library, converted from its own units to SI."""
     path = Path(path)
-    if not path.is_file():
-        raise CcsError(f"library {path} not found")
     if edge not in EDGES:
         raise CcsError(f"edge '{edge}' is neither rise nor fall")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CcsError(f"{path}: library cannot be parsed ({error})") from None
+    library = parse_library(path)
     units = Units(_header_units(library, path))
     cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell_name]
     if not cells:

@@ -2,13 +2,13 @@
 # region.py    OpenSTA's ccs_ceff region iteration, recomputed
 # ==============================================================================
 
-import functools
 import math
 import re
-from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+
+from ..cells import get_cell
+from ..playback import ccs
 
 MILLI        = 1e-3         # uA times ns over pF gives mV
 REGION_COUNT = 7
@@ -20,6 +20,7 @@ BASES        = {"exp2": True, "exp": False}
 TIME         = 1e-9         # s per ns
 CAP          = 1e-12        # F per pF
 RESISTANCE   = 1e3          # ohm per kohm
+MICRO        = 1e-6         # A per uA
 UNITS        = {"time_unit": "ns", "current_unit": "ua", "capacitive_load_unit": "pf"}
 
 # the region voltages are fixed at 20, 50 and 80 percent of VDD
@@ -37,21 +38,12 @@ class RegionError(RuntimeError):
 # Library
 # ------------------------------------------------------------------------------
 
-@functools.lru_cache(maxsize=8)
-def _parsed(path_text, stamp):
-    try:
-        return parse_liberty(Path(path_text).read_text())
-    except Exception as error:
-        raise RegionError(f"{path_text}: library cannot be parsed ({error})") from None
-
-
 def read_library(path):
-    """Parsed library, read once per file version because a parse takes seconds."""
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise RegionError(f"library {path} not found")
-    status = path.stat()
-    library = _parsed(str(path), (status.st_mtime_ns, status.st_size))
+    """Parsed library whose units and thresholds the recompute is written in."""
+    try:
+        library = ccs.parse_library(path)
+    except ccs.CcsError as error:
+        raise RegionError(str(error)) from None
     check_header(library, path)
     return library
 
@@ -79,46 +71,21 @@ def check_header(library, path):
 # ------------------------------------------------------------------------------
 
 def read_vectors(path, cell_name, edge):
-    """(slew, load) -> (reference time, time, current), library units, first output arc."""
+    """(slew, load) -> (reference time, time, current) of the cell's first arc, in the
+    library units the recompute is written in (ns, pF, uA)."""
     if edge not in EDGES:
         raise RegionError(f"edge '{edge}' is neither rise nor fall")
-    library = read_library(path)
-    cells = library.get_groups("cell", cell_name)
-    if len(cells) != 1:
-        raise RegionError(f"{path}: no cell {cell_name}, or more than one")
-    cell = cells[0]
-    outputs = [p for p in cell.get_groups("pin")
-               if str(p.get("direction")).strip('"') == "output"]
-    if not outputs or not outputs[0].get_groups("timing"):
-        raise RegionError(f"{path}: cell {cell_name} has no output pin with a timing group")
-    groups = outputs[0].get_groups("timing")[0].get_groups(f"output_current_{edge}")
-    if not groups:
-        raise RegionError(f"{path}: cell {cell_name} has no output_current_{edge}")
-
-    vectors = {}
+    read_library(path)
     try:
-        for vector in groups[0].get_groups("vector"):
-            slew = float(vector.get_array("index_1").flatten()[0])
-            load = float(vector.get_array("index_2").flatten()[0])
-            vectors[(slew, load)] = (float(vector["reference_time"]),
-                                     vector.get_array("index_3").flatten().astype(float),
-                                     vector.get_array("values").flatten().astype(float))
-    except (TypeError, ValueError, KeyError, AttributeError, IndexError) as error:
-        raise RegionError(f"{path}: {cell_name} output_current_{edge} cannot be read "
-                          f"({error})") from None
-    check_grid(vectors, f"{path} {cell_name} output_current_{edge}")
-    return vectors
-
-
-def check_grid(vectors, what):
-    slews = {key[0] for key in vectors}
-    loads = {key[1] for key in vectors}
-    if len(slews) < 2 or len(loads) < 2 or len(vectors) != len(slews) * len(loads):
-        raise RegionError(f"{what}: vectors do not fill a grid of two slews and two loads")
-    for (slew, load), (_, time, current) in vectors.items():
-        if load <= 0 or time.size < 2 or time.size != current.size \
-                or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
-            raise RegionError(f"{what}: vector at slew {slew:g}, load {load:g} is garbled")
+        pin = get_cell(cell_name).related[0].pin
+        vectors = ccs.read_vectors(path, cell_name, pin, edge)
+    except (KeyError, ccs.CcsError) as error:
+        raise RegionError(str(error).strip('"')) from None
+    found = {}
+    for (i, j), reference in vectors.reference.items():
+        found[(vectors.slews[i] / TIME, vectors.loads[j] / CAP)] = (
+            reference / TIME, vectors.time[(i, j)] / TIME, vectors.current[(i, j)] / MICRO)
+    return found
 
 
 class Waveforms:
