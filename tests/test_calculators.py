@@ -115,7 +115,7 @@ def test_a_crashed_calculator_is_a_row_without_a_figure(tmp_path, monkeypatch, c
             return code, "Segmentation fault\n"
         return 0, fake_log(script_text)
 
-    monkeypatch.setattr(calculators.opensta, "launch", launch)
+    monkeypatch.setattr(unseen.opensta, "launch", launch)
     plans, simulated = plan_and_spice()
     rows = calculators.run(SerialPool(tmp_path), tmp_path, CONVENTIONS, plans, simulated)
 
@@ -140,7 +140,7 @@ def test_a_crashed_calculator_is_a_row_without_a_figure(tmp_path, monkeypatch, c
 
 
 def test_a_warning_from_a_clean_exit_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(calculators.opensta, "launch",
+    monkeypatch.setattr(unseen.opensta, "launch",
                         lambda text, name, folder: (0, fake_log(text, "Warning: pin u0/Y no slew")))
     plans, simulated = plan_and_spice()
     with pytest.raises(StaError, match="Warning"):
@@ -151,7 +151,7 @@ def test_an_unparsed_report_raises(tmp_path, monkeypatch):
     def launch(script_text, name, folder):
         return 0, fake_log(script_text).replace("u0/Y", "u0/Y garbled", 1)
 
-    monkeypatch.setattr(calculators.opensta, "launch", launch)
+    monkeypatch.setattr(unseen.opensta, "launch", launch)
     plans, simulated = plan_and_spice()
     with pytest.raises(StaError, match="unparsed"):
         calculators.run(SerialPool(tmp_path), tmp_path, CONVENTIONS, plans, simulated)
@@ -160,11 +160,11 @@ def test_an_unparsed_report_raises(tmp_path, monkeypatch):
 def test_a_missing_sta_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(StaError, match="not on PATH"):
-        calculators.opensta.launch("tw_done\n", "calculator", tmp_path)
+        unseen.opensta.launch("tw_done\n", "calculator", tmp_path)
 
 
 def test_a_missing_spice_result_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(calculators.opensta, "launch",
+    monkeypatch.setattr(unseen.opensta, "launch",
                         lambda text, name, folder: (0, fake_log(text)))
     plans, simulated = plan_and_spice()
     simulated.pop(next(key for key in simulated if key[2].kind == "pi"))

@@ -211,19 +211,38 @@ def sta_script(liberty, verilog, top, spef, cases, calculator="ccs_ceff"):
     return "\n".join(lines) + "\n"
 
 
-def sta_job(build, cell_name, corner_name, cases, liberty):
+@dataclass(frozen=True)
+class Crash:
+    code: int
+    log: Path
+
+
+def sta_job(build, cell_name, corner_name, cases, liberty, calculator="ccs_ceff",
+            folder=None, name="unseen", keep_crash=False):
+    """(case, edge) -> driver-pin (delay, slew) under one delay calculator.
+
+    With keep_crash a run that exits non-zero returns a Crash, because a calculator's
+    crash is what is being measured; otherwise it raises, like every other failure.
+    """
     cell = get_cell(cell_name)
-    folder = Path(build) / "gates" / "unseen" / corner_name / cell_name
+    folder = Path(folder or Path(build) / "gates" / "unseen" / corner_name / cell_name)
 
     def run():
         top, ports, nets, verilog = sta_design(cell_name, cases)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "unseen.v").write_text(verilog)
-        write_spef(folder / "unseen.spef", top, ports, nets)
-        log = opensta.run_sta(sta_script(Path(liberty).resolve(), "unseen.v", top,
-                                         "unseen.spef", cases), "unseen", folder)
-        if "ccs_ceff" not in opensta.calculators(log):
-            raise opensta.StaError(f"{folder}/unseen.log does not name ccs_ceff")
+        (folder / f"{name}.v").write_text(verilog)
+        write_spef(folder / f"{name}.spef", top, ports, nets)
+        script = sta_script(Path(liberty).resolve(), f"{name}.v", top, f"{name}.spef", cases,
+                            calculator)
+        code, log = opensta.launch(script, name, folder)
+        where = f"{folder / name}.log"
+        if code != 0:
+            if keep_crash:
+                return Crash(code, Path(where))
+            raise opensta.StaError(f"sta exited {code} on {where}")
+        opensta.check_log(log, where)
+        if calculator not in opensta.calculators(log):
+            raise opensta.StaError(f"{where} does not name {calculator}")
         scale = opensta.time_unit(log)
         reports = opensta.sections(log, "path")
         results = {}
@@ -231,10 +250,10 @@ def sta_job(build, cell_name, corner_name, cases, liberty):
             for edge in EDGES:
                 label = f"k{k}_{edge}"
                 if label not in reports:
-                    raise opensta.StaError(f"{folder}/unseen.log: path {label} not reported")
+                    raise opensta.StaError(f"{where}: path {label} not reported")
                 results[(case, edge)] = opensta.driver_delay_and_slew(
                     reports[label], scale, f"in{k}", f"u{k}/{cell.output}", STA_EDGE[edge],
-                    f"{folder}/unseen.log {label}")
+                    f"{where} {label}")
         return results
 
     return run
@@ -265,13 +284,24 @@ def playback_job(conventions, cell_name, corner_name, pin, items, liberty):
     return run
 
 
+def base_row(cell_name, corner_name, pin, case, edge):
+    output = get_cell(cell_name).output
+    return {"cell": cell_name, "pin": pin, "arc": f"{pin}->{output}", "edge": edge,
+            "corner": corner_name, "case": case.label, "kind": case.kind,
+            "slew_ps": case.slew * 1e12, "c1_fF": case.c1 * 1e15, "r_ohm": case.r,
+            "c2_fF": case.c2 * 1e15}
+
+
 def compared_row(base, quantity, model, value, spice):
-    """One gate row; a model value that is a miss fails without a figure."""
+    """One gate row; a playback miss fails and a calculator's crash is kept, both
+    without a figure."""
     row = dict(base, quantity=quantity, model=model, spice_ps=spice * 1e12)
-    if isinstance(value, ccs.CcsMiss):
+    if isinstance(value, (ccs.CcsMiss, Crash)):
         limit = max(PERCENT / 100 * abs(spice), FLOOR)
+        result, note = (("miss", str(value)) if isinstance(value, ccs.CcsMiss) else
+                        ("crash", f"sta exited {value.code} (log {value.log})"))
         return dict(row, model_ps=math.nan, error_ps=math.inf, error_pct=math.inf,
-                    limit_ps=limit * 1e12, ratio=math.inf, result="miss", note=str(value))
+                    limit_ps=limit * 1e12, ratio=math.inf, result=result, note=note)
     result = compare(value, spice, PERCENT, FLOOR)
     return dict(row, model_ps=value * 1e12, error_ps=result.error * 1e12,
                 error_pct=result.percent, limit_ps=result.limit * 1e12, ratio=result.ratio,
@@ -337,13 +367,9 @@ def run(pool, conventions, build, cells, corners, resistances):
     rows = []
     for (cell_name, corner_name, pin, cases, _), timed, played in zip(plans, sta_results,
                                                                      playback_results):
-        output = get_cell(cell_name).output
         for case in cases:
             for edge in EDGES:
-                base = {"cell": cell_name, "pin": pin, "arc": f"{pin}->{output}", "edge": edge,
-                        "corner": corner_name, "case": case.label, "kind": case.kind,
-                        "slew_ps": case.slew * 1e12, "c1_fF": case.c1 * 1e15,
-                        "r_ohm": case.r, "c2_fF": case.c2 * 1e15}
+                base = base_row(cell_name, corner_name, pin, case, edge)
                 spice_values = simulated[(cell_name, corner_name, case, edge)]
                 models = [("playback", played[(case, edge)])]
                 if case.kind == "lumped":
