@@ -2,6 +2,7 @@
 # test_calculators.py    OpenSTA calculators and the ccs_ceff region recompute
 # ==============================================================================
 
+import importlib.util
 import math
 import re
 import shutil
@@ -12,6 +13,7 @@ import pytest
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
+from synthetic import REPOSITORY
 from tandem_wave.sta import calculators, region, unseen
 from tandem_wave.sta.opensta import StaError
 from tandem_wave.sta.region import RegionError
@@ -229,6 +231,35 @@ def test_the_package_matches_the_library_units_path():
     found = region.recompute(LINEAR, CELL, "fall", 50e-12, 10e-15, 2e3, 30e-15, VDD)
     assert found["exp2"][0] == pytest.approx(delay_ns * 1e-9, rel=1e-12, abs=0)
     assert found["exp2"][1] == pytest.approx(slew_ns * 1e-9, rel=1e-12, abs=0)
+
+
+def region_tool():
+    spec = importlib.util.spec_from_file_location("ccs_ceff_region",
+                                                  REPOSITORY / "tools" / "ccs_ceff_region.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_tool_prints_the_recompute_in_picoseconds(capsys):
+    assert region_tool().main([str(LINEAR), CELL, "fall", "0.05", "0.01", "2", "0.03",
+                               str(VDD)]) == 0
+    found = region.recompute(LINEAR, CELL, "fall", 50e-12, 10e-15, 2e3, 30e-15, VDD)
+    printed = [[float(x) for x in re.findall(r"(-?[\d.]+) ps", line)]
+               for line in capsys.readouterr().out.splitlines()]
+    expected = [[round(x * 1e12, 1) for x in found[base]] for base in ("exp2", "exp")]
+    assert printed == expected
+
+
+@pytest.mark.parametrize("argv, code", [
+    ([str(LINEAR), CELL, "fall", "0.05", "0.01", "2", "0.03"], 2),
+    ([str(LINEAR), CELL, "fall", "0.05", "0.01", "two", "0.03", "1.2"], 2),
+    ([str(CASES / "absent.lib"), CELL, "fall", "0.05", "0.01", "2", "0.03", "1.2"], 1),
+    ([str(LINEAR), CELL, "fall", "0.05", "0.01", "0", "0.03", "1.2"], 1),
+])
+def test_the_tool_refuses_missing_or_garbled_arguments(argv, code, capsys):
+    assert region_tool().main(argv) == code
+    assert capsys.readouterr().out == ""
 
 
 # ------------------------------------------------------------------------------

@@ -689,6 +689,36 @@ def test_library_missing_or_garbled_fails(name, cell, pin, when, message):
     assert name in str(raised.value)
 
 
+def small_with(tmp_path, *changes):
+    """The small library with some of its lines rewritten, into tmp_path."""
+    text = SMALL_LIBRARY.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "ccs_units.lib"
+    path.write_text(text)
+    return path
+
+
+def test_library_units_are_the_library_own(tmp_path):
+    # the same numbers in mA and ps stand for a thousand times the current and a
+    # thousandth of the time of the uA and ns that the small library names
+    path = small_with(tmp_path, ('current_unit : "1uA";', 'current_unit : "1mA";'),
+                      ('time_unit : "1ns";', 'time_unit : "1ps";'))
+    vectors = ccs.read_vectors(path, "sg13g2_inv_1", "A", "rise")
+    hand = {key: (reference * PS, np.array(time) * PS, np.array(current) * 1e-3)
+            for key, (reference, time, current) in SMALL_RISE.items()}
+    assert_same_vectors(vectors, [0.02 * PS, 0.1 * PS], [1 * FF, 10 * FF], hand)
+
+
+@pytest.mark.parametrize("old, new", [('current_unit : "1uA";', 'current_unit : "1kA";'),
+                                      ('time_unit : "1ns";', 'time_unit : "1s";'),
+                                      ('time_unit : "1ns";', 'time_unit : "ans";')])
+def test_library_units_that_cannot_be_read_fail(tmp_path, old, new):
+    with pytest.raises(CcsError, match="library units cannot be read"):
+        ccs.read_vectors(small_with(tmp_path, (old, new)), "sg13g2_inv_1", "A", "rise")
+
+
 def test_library_grid_hole_on_one_edge_leaves_the_other_readable():
     vectors = ccs.read_vectors(CASES / "ccs_grid_hole.lib", "sg13g2_inv_1", "A", "fall")
     assert sorted(vectors.time) == [(0, 0), (0, 1), (1, 0), (1, 1)]

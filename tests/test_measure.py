@@ -399,3 +399,15 @@ def test_ccs_vector_with_a_dip_integrates_from_the_starting_rail():
     assert min(vector["current"]) < 0
     charge = np.trapezoid(vector["current"], vector["time"])
     assert charge == pytest.approx(capacitance * vector["v_end"], rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Running integral
+# ------------------------------------------------------------------------------
+
+def test_running_integral_by_hand():
+    # trapezoids of 1 s at (2 + 4) / 2 and of 2 s at (4 + 0) / 2, on unequal steps
+    found = measure.running_integral([0.0, 1.0, 3.0], [2.0, 4.0, 0.0])
+    np.testing.assert_allclose(found, [0.0, 3.0, 7.0], rtol=1e-15, atol=0)
+    assert measure.running_integral([0.0, 1.0, 3.0], [2.0, 4.0, 0.0])[-1] == \
+        pytest.approx(measure.integrate([0.0, 1.0, 3.0], [2.0, 4.0, 0.0]))

@@ -8,7 +8,6 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from synthetic import CASES, REPOSITORY
-from tandem_wave import table
 from tandem_wave.ibis import ibs, solve
 from tandem_wave.ibis.ibs import Model, Waveform
 from tandem_wave.ibis.solve import COND_LIMIT, SOLVE_STEP, Coefficients, SolveError
@@ -289,36 +288,18 @@ def test_grid_keeps_a_step_ending_on_the_last_row():
 # Tables
 # ------------------------------------------------------------------------------
 
-AXIS = [-1.0, -0.3, 0.4, 1.6]
-VALUES = [2.0, -0.5, 0.7, 3.1]          # slopes -25/7, 12/7 and 2
+@pytest.mark.parametrize("voltage", [np.array([0.0]), np.array([0.0, 0.0, 1.0]),
+                                     np.array([1.0, 0.0])])
+def test_a_bad_voltage_axis_is_refused(voltage):
+    with pytest.raises(SolveError, match="I-V table cannot be read"):
+        solve.table_currents(model([], voltage=voltage), "typ", np.array([0.5]))
 
 
-@pytest.mark.parametrize("point, expected", [
-    (0.1, -0.5 + 0.4 * 12 / 7),          # off the grid
-    (1.3, 0.7 + 0.9 * 2.0),              # last interval
-    (-1.7, 2.0 + 0.7 * 25 / 7),          # below the first row
-    (2.5, 3.1 + 0.9 * 2.0),              # beyond the last row
-    (0.4, 0.7),                          # on a row
-])
-def test_interpolate_agrees_with_table_linear(point, expected):
-    assert solve.interpolate(AXIS, VALUES, point) == pytest.approx(expected, rel=1e-12)
-    assert solve.interpolate(AXIS, VALUES, point) == \
-        pytest.approx(table.linear(AXIS, VALUES, point), rel=1e-14)
-
-
-def test_interpolate_keeps_the_shape_of_its_points():
-    points = np.array([[0.1, 1.3], [-1.7, 2.5]])
-    values = solve.interpolate(AXIS, VALUES, points)
-    assert values.shape == (2, 2)
-    assert values.ravel() == pytest.approx([table.linear(AXIS, VALUES, x)
-                                            for x in points.ravel()], rel=1e-14)
-
-
-@pytest.mark.parametrize("axis, values", [([0.0], [1.0]), ([0.0, 0.0, 1.0], [1, 2, 3]),
-                                          ([1.0, 0.0], [1, 2]), ([0.0, 1.0], [1, 2, 3])])
-def test_interpolate_refuses_a_bad_table(axis, values):
-    with pytest.raises(SolveError, match="table"):
-        solve.interpolate(axis, values, 0.5)
+def test_a_table_of_the_wrong_length_is_refused():
+    voltage = np.linspace(-VDD, 2 * VDD, 37)
+    with pytest.raises(SolveError, match="I-V table cannot be read"):
+        solve.table_currents(model([], voltage=voltage, pulldown=i_low(voltage)[:-1]), "typ",
+                             np.array([0.5]))
 
 
 def test_three_state_currents_include_both_clamps():

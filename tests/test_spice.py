@@ -37,6 +37,19 @@ def test_run_deck_missing_vector_is_caught_from_the_log(tmp_path):
         run_case("missing_vector", tmp_path)
 
 
+@pytest.mark.parametrize("line, kind", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22",
+     spice.NotConverged),
+    ("singular matrix:  check node pin_dut", SimulationError),
+    ("Error: unknown subckt: xdut in_dut pin_dut nokit_inv", SimulationError),
+])
+def test_a_time_step_below_its_floor_is_told_apart(line, kind):
+    with pytest.raises(SimulationError) as raised:
+        spice.check_output(f"Circuit: test\n{line}\n", "test.sp", "run")
+    assert type(raised.value) is kind
+    assert line.strip() in str(raised.value)
+
+
 def test_run_deck_without_pdk_root_raises(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT is not set"):

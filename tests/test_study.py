@@ -122,22 +122,19 @@ def test_findings_round_trip(tmp_path):
     assert check.reproduce(rows(), found) == []
 
 
-@pytest.mark.parametrize("quantity", ["delay", "slew"])
-@pytest.mark.parametrize("shift, problems", [(0.51, 1), (-0.51, 1), (0.49, 0), (-0.49, 0)])
-def test_reproduction_floor_of_half_a_picosecond(tmp_path, quantity, shift, problems):
-    # 1% of a 20 ps delay is 0.2 ps, so the 0.5 ps floor is the bound
-    found = recorded(tmp_path, rows())
-    replay = rows()
-    replay[0][f"{quantity}_error_ps"] += shift
-    assert len(check.reproduce(replay, found)) == problems
+# the first row's delay is 20 ps, whose 1% is 0.2 ps, so the 0.5 ps floor is its
+# bound; the second row's is 100 ps, whose 1% is the bound of 1 ps
+JUST_PAST = [(0, 0.51, 1), (0, -0.51, 1), (0, 0.49, 0), (0, -0.49, 0),
+             (1, 1.01, 1), (1, -1.01, 1), (1, 0.99, 0), (1, -0.99, 0)]
 
 
 @pytest.mark.parametrize("quantity", ["delay", "slew"])
-@pytest.mark.parametrize("shift, problems", [(1.01, 1), (-1.01, 1), (0.99, 0), (-0.99, 0)])
-def test_reproduction_bound_of_one_percent_of_the_delay(tmp_path, quantity, shift, problems):
+@pytest.mark.parametrize("index, shift, problems", JUST_PAST)
+def test_reproduction_bound_is_half_a_picosecond_or_one_percent_of_the_delay(
+        tmp_path, quantity, index, shift, problems):
     found = recorded(tmp_path, rows())
     replay = rows()
-    replay[1][f"{quantity}_error_ps"] += shift
+    replay[index][f"{quantity}_error_ps"] += shift
     assert len(check.reproduce(replay, found)) == problems
 
 

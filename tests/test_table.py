@@ -67,6 +67,31 @@ def test_linear_inside_and_past_the_ends():
     assert linear(index, values, 0.0) == pytest.approx(-10.0)
 
 
+AXIS = [-1.0, -0.3, 0.4, 1.6]
+VALUES_1 = [2.0, -0.5, 0.7, 3.1]        # slopes -25/7, 12/7 and 2
+
+
+@pytest.mark.parametrize("point, expected", [
+    (0.1, -0.5 + 0.4 * 12 / 7),          # off the grid
+    (1.3, 0.7 + 0.9 * 2.0),              # last interval
+    (-1.7, 2.0 + 0.7 * 25 / 7),          # below the first row
+    (2.5, 3.1 + 0.9 * 2.0),              # beyond the last row
+    (0.4, 0.7),                          # on a row
+])
+def test_linear_by_hand(point, expected):
+    found = linear(AXIS, VALUES_1, point)
+    assert isinstance(found, float)
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_linear_keeps_the_shape_of_its_points():
+    points = np.array([[0.1, 1.3], [-1.7, 2.5]])
+    found = linear(AXIS, VALUES_1, points)
+    assert found.shape == (2, 2)
+    assert found.ravel() == pytest.approx([linear(AXIS, VALUES_1, x) for x in points.ravel()],
+                                          rel=1e-14)
+
+
 def test_linear_length_mismatch_raises():
     with pytest.raises(TableError, match="lengths differ"):
         linear([1.0, 2.0, 4.0], [10.0, 30.0], 3.0)

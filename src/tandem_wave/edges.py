@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from .spice import SimulationError, read_values, read_wrdata, render, run_deck
+from .spice import NotSettled, SimulationError, read_values, read_wrdata, render, run_deck
 
 SETTLE      = 0.001         # of the swing, where a run ends
 TAIL_WINDOW = 40e-9         # s after tend, where a run that has not settled fails
@@ -43,7 +43,7 @@ def run_edges(point, lines, params, edges, folder, spiceinit, name, tend, task,
     for k, edge in enumerate(edges):
         data = read_wrdata(folder / f"w{k}.dat", f"{name}.sp", folder)
         if data["v(done)"][-1] < 0.5:
-            raise SimulationError(
+            raise NotSettled(
                 f"{edge.label} did not settle within {SETTLE:.1%} of its swing "
                 f"{TAIL_WINDOW * 1e9:.0f} ns after {tend * 1e12:.0f} ps (deck {folder}/{name}.sp, "
                 f"run folder {folder})")

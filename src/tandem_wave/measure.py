@@ -98,6 +98,13 @@ def integrate(time, value, t_from=None, t_to=None):
     return float(np.trapezoid(v, t))
 
 
+def running_integral(time, value):
+    """Trapezoidal integral from the first sample to each sample, zero at the first."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    return np.concatenate([[0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))])
+
+
 def split_charge(time, current, t_first, t_delay, t_last):
     """Charges of the two halves of an input edge, in time order."""
     if not t_first <= t_delay <= t_last:

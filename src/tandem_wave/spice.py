@@ -16,9 +16,10 @@ import numpy as np
 
 DECKS = Path(__file__).parent / "decks"
 KIT_ENV = "ihp-sg13g2"
-ERROR_PATTERNS = [
+STEP_FLOOR = re.compile(r"timestep too small", re.I)
+ERROR_PATTERNS = [STEP_FLOOR] + [
     re.compile(p, re.I) for p in (
-        r"^\s*error", r"\berror:", r"timestep too small", r"simulation\(s\) aborted",
+        r"^\s*error", r"\berror:", r"simulation\(s\) aborted",
         r"singular matrix", r"gmin stepping failed", r"source stepping failed",
         r"no such vector", r"fatal", r"cannot\s+(open|find)", r"not found",
         r"iteration limit reached", r"unknown (parameter|subckt|model)",
@@ -28,6 +29,14 @@ ERROR_PATTERNS = [
 
 class SimulationError(RuntimeError):
     pass
+
+
+class NotConverged(SimulationError):
+    """ngspice gave up on a transient because its time step fell below its floor."""
+
+
+class NotSettled(SimulationError):
+    """A run ended before its output settled on its final DC level."""
 
 
 # ------------------------------------------------------------------------------
@@ -64,7 +73,8 @@ def check_output(text, deck, folder):
             continue
         for pattern in ERROR_PATTERNS:
             if pattern.search(line):
-                raise SimulationError(
+                kind = NotConverged if STEP_FLOOR.search(line) else SimulationError
+                raise kind(
                     f"ngspice reported '{line.strip()}' in deck {deck} (run folder {folder})")
 
 
@@ -139,7 +149,7 @@ def run_settled_points(deck_text, name, folder, spiceinit, count, window):
     for k in range(count):
         wave = read_wrdata(folder / f"p{k}.dat", f"{name}.sp", folder)
         if wave["v(done)"][-1] < 0.5:
-            raise SimulationError(
+            raise NotSettled(
                 f"point {k} did not settle within {window * 1e9:.0f} ns after the ramp "
                 f"(deck {folder / name}.sp, run folder {folder})")
         waves.append(wave)

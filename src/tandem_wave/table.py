@@ -9,11 +9,14 @@ class TableError(ValueError):
     pass
 
 
-def _bracket(index, x, axis):
+def bracket(index, x, axis=1):
+    """Interval k of a rising index that holds x, or the first or last one past the
+    ends, and the share u of the way into it; x may be a number or an array."""
     index = np.asarray(index, float)
-    if index.size < 2 or np.any(np.diff(index) <= 0):
+    if index.ndim != 1 or index.size < 2 or np.any(np.diff(index) <= 0):
         raise TableError(f"index_{axis} must rise strictly and hold two points")
-    k = int(np.clip(np.searchsorted(index, x) - 1, 0, index.size - 2))
+    x = np.asarray(x, float)
+    k = np.clip(np.searchsorted(index, x) - 1, 0, index.size - 2)
     return k, (x - index[k]) / (index[k + 1] - index[k])
 
 
@@ -22,19 +25,22 @@ def bilinear(index_1, index_2, values, x1, x2):
     values = np.asarray(values, float)
     if values.shape != (len(index_1), len(index_2)):
         raise TableError(f"table is {values.shape}, indices give {(len(index_1), len(index_2))}")
-    i, u = _bracket(index_1, x1, 1)
-    j, w = _bracket(index_2, x2, 2)
+    i, u = bracket(index_1, x1, 1)
+    j, w = bracket(index_2, x2, 2)
     v00, v01 = values[i, j], values[i, j + 1]
     v10, v11 = values[i + 1, j], values[i + 1, j + 1]
     return float((1 - u) * (1 - w) * v00 + (1 - u) * w * v01 + u * (1 - w) * v10 + u * w * v11)
 
 
 def linear(index, values, x):
+    """Linear lookup, extrapolating linearly past both ends as ngspice's pwl() does;
+    a number for a number, an array of the same shape for an array."""
     values = np.asarray(values, float)
     if values.shape != (len(index),):
         raise TableError("table and index lengths differ")
-    k, u = _bracket(index, x, 1)
-    return float((1 - u) * values[k] + u * values[k + 1])
+    k, u = bracket(index, x, 1)
+    found = (1 - u) * values[k] + u * values[k + 1]
+    return float(found) if found.ndim == 0 else found
 
 
 def entrywise_max(tables):

@@ -45,6 +45,22 @@ def input_edge(conventions, point, input_rising):
     return ramp, T0 + ramp * fraction
 
 
+# the switching input on node in_dut: held at v0 until T0, then a ramp of tr to v1
+INPUT_SOURCE = "VIN in_dut 0 pwl(0 {v0} {t0} {v0} {t0+tr} {v1})"
+
+
+def input_params(ramp):
+    """Parameters of INPUT_SOURCE, before an edge sets its levels."""
+    return {"v0": 0.0, "v1": 0.0, "t0": T0, "tr": ramp}
+
+
+def switching(label, v0, v1, **held):
+    """An input edge from v0 to v1: the DC level with the input at v0 (and the held
+    parameters), the one with it at v1, then the ramp between them."""
+    return Edge(label, initial={**held, "v0": v0, "v1": v0}, final={"v0": v1, "v1": v1},
+                edge={"v0": v0})
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -54,17 +70,11 @@ def run_waves(point, lines, waves, r_fixture, ramp, folder, spiceinit, name):
 
     The device lines must take the switching input on node in_dut and drive pin_dut.
     """
-    circuit = list(lines) + [
-        "VIN in_dut 0 pwl(0 {v0} {t0} {v0} {t0+tr} {v1})",
-        f"RFIX pin_dut fix {spice_number(r_fixture)}",
-        "VFIX fix 0 {vfix}",
-    ]
-    edges = [Edge(wave["label"],
-                  initial={"vfix": wave["v_fixture"], "v0": wave["v0"], "v1": wave["v0"]},
-                  final={"v0": wave["v1"], "v1": wave["v1"]},
-                  edge={"v0": wave["v0"]})
+    circuit = list(lines) + [INPUT_SOURCE, f"RFIX pin_dut fix {spice_number(r_fixture)}",
+                             "VFIX fix 0 {vfix}"]
+    edges = [switching(wave["label"], wave["v0"], wave["v1"], vfix=wave["v_fixture"])
              for wave in waves]
-    params = {"v0": 0.0, "v1": 0.0, "t0": T0, "tr": ramp, "vfix": 0.0}
+    params = dict(input_params(ramp), vfix=0.0)
     try:
         raw = run_edges(point, circuit, params, edges, folder, spiceinit, name, T0 + ramp,
                         "fixture")

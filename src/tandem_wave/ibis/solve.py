@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..table import TableError, linear
+
 COND_LIMIT    = 1e6
 SOLVE_STEP    = 1e-12       # s
 METHODS       = ("single", "dual")
@@ -48,21 +50,6 @@ class Coefficients:
 # Tables
 # ------------------------------------------------------------------------------
 
-def interpolate(axis, values, points):
-    """Linear interpolation between rows and linear extrapolation past both
-    ends, as ngspice's pwl() does it."""
-    axis = np.asarray(axis, float)
-    values = np.asarray(values, float)
-    if axis.ndim != 1 or axis.size < 2 or np.any(np.diff(axis) <= 0):
-        raise SolveError("table axis must rise strictly and hold two points")
-    if values.shape != axis.shape:
-        raise SolveError(f"table holds {values.size} values for {axis.size} rows")
-    points = np.asarray(points, float)
-    k = np.clip(np.searchsorted(axis, points) - 1, 0, axis.size - 2)
-    u = (points - axis[k]) / (axis[k + 1] - axis[k])
-    return (1 - u) * values[k] + u * values[k + 1]
-
-
 def supply(model, column):
     if column not in model.columns:
         raise SolveError(f"model {model.name} has no {column} column")
@@ -83,13 +70,17 @@ def table_currents(model, column, volts):
     if model.model_type != "3-state" and any(table is not None for table in clamps):
         raise SolveError(f"{model.model_type} model {model.name} carries a clamp table")
 
-    i_low = interpolate(model.voltage, model.pulldown[column], volts)
-    i_high = interpolate(model.voltage, model.pullup[column], vdd - volts)
-    if model.model_type == "3-state":
-        i_clamp = (interpolate(model.voltage, model.gnd_clamp[column], volts)
-                   + interpolate(model.voltage, model.power_clamp[column], vdd - volts))
-    else:
-        i_clamp = np.zeros_like(volts)
+    # past the table's rows each current runs on straight, as ngspice's pwl() does
+    try:
+        i_low = linear(model.voltage, model.pulldown[column], volts)
+        i_high = linear(model.voltage, model.pullup[column], vdd - volts)
+        if model.model_type == "3-state":
+            i_clamp = (linear(model.voltage, model.gnd_clamp[column], volts)
+                       + linear(model.voltage, model.power_clamp[column], vdd - volts))
+        else:
+            i_clamp = np.zeros_like(volts)
+    except TableError as error:
+        raise SolveError(f"model {model.name}: I-V table cannot be read ({error})") from None
     return i_low, i_high, i_clamp
 
 

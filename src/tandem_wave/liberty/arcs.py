@@ -23,6 +23,7 @@ STEP_HALVINGS = 4
 STEPS_PER_EDGE = 25
 MIN_STEP = 0.2e-12
 PICO = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
+AMPERE = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9}
 
 
 class CharacterisationError(RuntimeError):
@@ -41,6 +42,11 @@ def time_scale(header):
 def cap_scale(header):
     unit = header["capacitive_load_unit"]
     return unit["scale"] * PICO[unit["unit"].lower()]
+
+
+def current_scale(header):
+    unit = header["current_unit"]
+    return unit["scale"] * AMPERE[unit["unit"]]
 
 
 def load_index(template_loads, max_capacitance, extra=0.0, minimum=0.001):

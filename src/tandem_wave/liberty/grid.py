@@ -216,7 +216,7 @@ def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
         slews, loads = [x * t_unit for x in index_1], [x * c_unit for x in index_2]
         base = run(index_1, index_2, True)
         centre_s, centre_c = midpoints(index_1), midpoints(index_2)
-        ratios = {}
+        ratios, played = {}, {}
         worst = 0.0
         # the playback samples the driver's curve load by load, so its misses are
         # charged to the load axis: it is judged at the centres and on the load
@@ -226,14 +226,15 @@ def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
                                                  ("along_load", index_1, centre_c, True)):
             probe = run(probe_s, probe_c)
             table_ratio, table_worst = compare(base, probe, slews, loads)
-            played = playback_compare(pool, conventions, corner_name, base, probe,
-                                      f"refine_{name}") if playback else table_ratio * 0
-            ratios[name] = np.maximum(table_ratio, played)
-            ratios[name + "_playback"] = played
+            ratios[name] = table_ratio
+            if playback:
+                played[name] = playback_compare(pool, conventions, corner_name, base, probe,
+                                                f"refine_{name}")
+                ratios[name] = np.maximum(table_ratio, played[name])
             worst = max(worst, table_worst)
         centre = ratios["centre"]
         missed = int((centre > 1).sum())
-        worst_played = float(np.max(ratios["centre_playback"]))
+        worst_played = float(np.max(played["centre"]))
         log(f"  {cell_name}/{pin} at {corner_name}: {len(index_1)} by {len(index_2)}, "
             f"worst centre miss ratio {float(np.max(centre)):.2f} (playback "
             f"{worst_played:.2f}), {missed} centres miss")

@@ -9,7 +9,7 @@ import numpy as np
 from ..cells import get_cell
 from ..pending import Pending
 from ..table import entrywise_max
-from .arcs import cap_scale, time_scale
+from .arcs import cap_scale, current_scale, time_scale
 
 ENERGY_SCALE = 1e-12        # pF times V squared
 PROJECT = "tandem_wave"
@@ -64,9 +64,7 @@ class Units:
     def __init__(self, header):
         self.time = time_scale(header)
         self.cap = cap_scale(header)
-        current = header["current_unit"]
-        prefix = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9}
-        self.current = current["scale"] * prefix[current["unit"]]
+        self.current = current_scale(header)
         power = header["leakage_power_unit"]
         prefix = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12}
         self.power = power["scale"] * prefix[power["unit"]]

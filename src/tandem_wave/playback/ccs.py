@@ -10,8 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from .. import measure
-from ..liberty.arcs import thresholds
-from ..liberty.writer import Units
+from ..liberty.arcs import cap_scale, current_scale, thresholds, time_scale
 from ..spice import SimulationError, read_wrdata, render, run_deck, spice_number
 
 VOLT_ROWS     = 181         # voltage axis of the surface, between the margins
@@ -89,7 +88,7 @@ def read_vectors(path, cell_name, pin, edge, when=""):
     if edge not in EDGES:
         raise CcsError(f"edge '{edge}' is neither rise nor fall")
     library = parse_library(path)
-    units = Units(_header_units(library, path))
+    time_unit, cap_unit, current_unit = _library_scales(library, path)
     cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell_name]
     if not cells:
         raise CcsError(f"{path}: no cell {cell_name}")
@@ -102,21 +101,22 @@ def read_vectors(path, cell_name, pin, edge, when=""):
     found = {}
     try:
         for vector in groups[0].get_groups("vector"):
-            slew = float(vector.get_array("index_1").flatten()[0]) * units.time
-            load = float(vector.get_array("index_2").flatten()[0]) * units.cap
-            time = vector.get_array("index_3").flatten().astype(float) * units.time
-            current = vector.get_array("values").flatten().astype(float) * units.current
+            slew = float(vector.get_array("index_1").flatten()[0]) * time_unit
+            load = float(vector.get_array("index_2").flatten()[0]) * cap_unit
+            time = vector.get_array("index_3").flatten().astype(float) * time_unit
+            current = vector.get_array("values").flatten().astype(float) * current_unit
             if (slew, load) in found:
                 raise CcsError(f"{path}: {cell_name}/{pin} output_current_{edge} holds two "
                                f"vectors at slew {slew:.4g} s, load {load:.4g} F")
-            found[(slew, load)] = (float(vector["reference_time"]) * units.time, time, current)
+            found[(slew, load)] = (float(vector["reference_time"]) * time_unit, time, current)
     except (TypeError, ValueError, KeyError, AttributeError) as error:
         raise CcsError(f"{path}: {cell_name}/{pin} output_current_{edge} cannot be read "
                        f"({error})") from None
     return _grid_of(found, f"{path} {cell_name}/{pin} {edge}")
 
 
-def _header_units(library, path):
+def _library_scales(library, path):
+    """Seconds, farads and amperes per library unit, by the writer's own conversions."""
     header = {}
     try:
         for key in ("time_unit", "current_unit"):
@@ -125,10 +125,9 @@ def _header_units(library, path):
             header[key] = {"scale": float(number), "unit": text[len(number):]}
         load = library.get("capacitive_load_unit")
         header["capacitive_load_unit"] = {"scale": float(load[0]), "unit": str(load[1])}
-        header["leakage_power_unit"] = {"scale": 1.0, "unit": "pW"}
+        return time_scale(header), cap_scale(header), current_scale(header)
     except (TypeError, ValueError, KeyError, IndexError) as error:
         raise CcsError(f"{path}: library units cannot be read ({error})") from None
-    return header
 
 
 def _grid_of(found, what):
@@ -208,8 +207,7 @@ def trajectories(vectors, slew_index, v_start):
     for j, load in enumerate(vectors.loads):
         key = (slew_index, j)
         time, current = vectors.time[key], vectors.current[key]
-        charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
-                                                  * np.diff(time))])
+        charge = measure.running_integral(time, current)
         paths.append(Trajectory(time - vectors.reference[key], current,
                                 v_start + charge / load, load))
     return paths
@@ -310,8 +308,7 @@ def between_slews(lower, upper, share, v_start, v_final):
             _, values = path.at(np.clip(aligned + t_half, path.time[0], path.time[-1]))
             current = current + weight * np.where(inside, values, 0.0)
         time = aligned + (1 - share) * t_low + share * t_high
-        charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
-                                                  * np.diff(time))])
+        charge = measure.running_integral(time, current)
         mixed.append(Trajectory(time, current, v_start + charge / low.load, low.load))
     return mixed
 

@@ -9,7 +9,7 @@ import numpy as np
 from .. import measure
 from ..edges import Edge, run_edges
 from ..ibis import ibs
-from ..spice import SimulationError, spice_number
+from ..spice import NotConverged, NotSettled, spice_number
 
 LEAD          = 20e-12      # s of playback before the first coefficient row
 PAIRS_PER_LINE = 4
@@ -32,7 +32,7 @@ class PlaybackMiss(PlaybackError):
         self.reason = reason
 
 
-MISSES = {"timestep too small": "no convergence", "did not settle": "not settled"}
+MISSES = {NotConverged: "no convergence", NotSettled: "not settled"}
 
 
 # ------------------------------------------------------------------------------
@@ -161,11 +161,8 @@ def play(point, model, column, edge, time, a, b, loads, folder, spiceinit, name)
         try:
             raw = run_edges(point, lines + list(load_lines), first, edges, folder, spiceinit,
                             f"{name}_{index}", offset + time[-1], "playback")
-        except SimulationError as error:
-            reasons = [r for pattern, r in MISSES.items() if pattern in str(error).lower()]
-            if not reasons:
-                raise
-            raise PlaybackMiss(reasons[0], str(error)) from None
+        except tuple(MISSES) as error:
+            raise PlaybackMiss(MISSES[type(error)], str(error)) from None
         data = raw[label]
         results[label] = {"time": data["time"] - offset, "voltage": data["v(pin_dut)"],
                           "initial": data["initial"], "final": data["final"]}

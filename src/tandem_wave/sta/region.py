@@ -8,7 +8,9 @@ import re
 import numpy as np
 
 from ..cells import get_cell
+from ..measure import running_integral
 from ..playback import ccs
+from ..table import bracket
 
 MILLI        = 1e-3         # uA times ns over pF gives mV
 REGION_COUNT = 7
@@ -95,21 +97,15 @@ class Waveforms:
         self.voltage = {}
         self.reference = {}
         for (slew, load), (reference, time, current) in vectors.items():
-            charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
-                                                      * np.diff(time))])
+            charge = running_integral(time, current)
             volts = np.abs(MILLI * charge / load)
             volts[-1] = vdd
             self.voltage[(slew, load)] = (time, volts)
             self.reference[slew] = reference
 
-    @staticmethod
-    def _bracket(axis, value):
-        k = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-        return k, (value - axis[k]) / (axis[k + 1] - axis[k])
-
     def time_at(self, slew, load, volt):
-        i, u = self._bracket(self.slews, slew)
-        j, w = self._bracket(self.loads, load)
+        i, u = bracket(self.slews, slew, 1)
+        j, w = bracket(self.loads, load, 2)
 
         def single(s, c):
             time, volts = self.voltage[(s, c)]

@@ -5,9 +5,9 @@
 from dataclasses import dataclass
 
 from ..cells import get_cell
-from ..edges import Edge, run_edges
+from ..edges import run_edges
 from ..ibis import device
-from ..ibis.fixture import T0, input_edge
+from ..ibis.fixture import INPUT_SOURCE, T0, input_edge, input_params, switching
 from ..liberty.arcs import cap_scale
 from ..spice import spice_number
 
@@ -97,15 +97,11 @@ def direct_runs(conventions, cell_name, point, loads, folder, name):
     for edge in EDGES:
         before, after = levels[edge]
         ramp, t_zero = input_edge(conventions, point, after > before)
-        circuit_base = lines + ["VIN in_dut 0 pwl(0 {v0} {t0} {v0} {t0+tr} {v1})"]
-        params = {"v0": 0.0, "v1": 0.0, "t0": T0, "tr": ramp}
         for index, load in enumerate(loads):
-            edges = [Edge(load.label, initial={"v0": vdd * before, "v1": vdd * before},
-                          final={"v0": vdd * after, "v1": vdd * after},
-                          edge={"v0": vdd * before})]
-            raw = run_edges(point, circuit_base + load.lines(vdd), params, edges, folder,
-                            conventions["paths"]["spiceinit"], f"{name}_{edge}_{index}",
-                            T0 + ramp, "direct")[load.label]
+            edges = [switching(load.label, vdd * before, vdd * after)]
+            raw = run_edges(point, lines + [INPUT_SOURCE] + load.lines(vdd), input_params(ramp),
+                            edges, folder, conventions["paths"]["spiceinit"],
+                            f"{name}_{edge}_{index}", T0 + ramp, "direct")[load.label]
             results[(edge, load.label)] = {"time": raw["time"] - t_zero,
                                            "voltage": raw["v(pin_dut)"],
                                            "initial": raw["initial"], "final": raw["final"]}
