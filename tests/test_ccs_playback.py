@@ -32,7 +32,6 @@ MADE_SLEWS = [30 * PS, 90 * PS, 270 * PS]
 MADE_LOADS = [2 * FF, 12 * FF, 50 * FF]
 SPAN       = [0.0, 0.06, 0.17, 0.32, 0.52, 0.76, 1.0]
 SHAPE      = [0.02, 0.35, 1.0, 0.7, 0.4, 0.12, 0.01]
-DIP_SHAPE  = [-0.2, -0.35, 0.6, 1.0, 0.45, 0.12, 0.01]
 
 
 def made_length(i, j):
@@ -116,13 +115,26 @@ def test_trajectory_is_exact_for_a_current_linear_between_samples(rising):
 SLICE_AXIS = np.array([-0.2, 0.1, 0.3, 0.9, 1.05, 1.2, 1.3])
 
 
+# Samples at 0.1, 0.5, 0.9 V and the final rail's zero at 1.2 V hold 30, 20, 10 and 0 uA.
+# The first three lie on one straight line, so the monotone cubic (PCHIP) is that line
+# from 0.1 to 0.9 V (25 uA at 0.3 V). Between 0.9 and 1.2 V the chord slopes are -25 and
+# -33.33 uA/V; PCHIP's slope at 0.9 V is the weighted harmonic mean (w1 = 2 h2 + h1 = 1.0,
+# w2 = h2 + 2 h1 = 1.1): 2.1 / (1.0 / -25 + 1.1 / -33.33) = -28.767 uA/V, and at 1.2 V the
+# end formula ((2 h2 + h1) d2 - h2 d1) / (h1 + h2) = -36.905 uA/V. The Hermite cubic at the
+# middle of that interval, 1.05 V, is (10 + 0) / 2 + 0.3 (-28.767 + 36.905) / 8 = 5.305 uA,
+# above the straight line's 5 uA where the curve bows toward the rail.
+SLICE_BOW = 5.0 + 0.3 * (-2.1 / (1.0 / 25 + 1.1 / (10 / 0.3)) + (1.0 * 10 / 0.3 - 0.3 * 25)
+                         / 0.7) / 8
+
+
 def test_slice_is_zero_past_the_final_rail_and_held_toward_the_start_rising():
     volts = np.array([0.1, 0.5, 0.9, 1.25, 0.7])
     currents = np.array([30.0, 20.0, 10.0, 5.0, 99.0]) * UA
     valid = np.array([True, True, True, True, False])
     curve = ccs.slice_curve(SLICE_AXIS, volts, currents, valid, VDD, True)
-    expected = np.array([30.0, 30.0, 25.0, 10.0, 5.0, 0.0, 0.0]) * UA
-    assert curve == pytest.approx(expected, rel=1e-12, abs=0)
+    expected = np.array([30.0, 30.0, 25.0, 10.0, SLICE_BOW, 0.0, 0.0]) * UA
+    assert SLICE_BOW == pytest.approx(5.305, abs=1e-3)
+    assert curve == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_slice_is_zero_past_the_final_rail_and_held_toward_the_start_falling():
@@ -131,16 +143,30 @@ def test_slice_is_zero_past_the_final_rail_and_held_toward_the_start_falling():
     valid = np.array([True, True, True, True, False])
     axis = np.array([1.4, 1.1, 0.9, 0.3, 0.15, 0.0, -0.1])
     curve = ccs.slice_curve(axis, volts, currents, valid, 0.0, False)
-    expected = np.array([-30.0, -30.0, -25.0, -10.0, -5.0, 0.0, 0.0]) * UA
-    assert curve == pytest.approx(expected, rel=1e-12, abs=0)
+    expected = -np.array([30.0, 30.0, 25.0, 10.0, SLICE_BOW, 0.0, 0.0]) * UA
+    assert curve == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_slice_never_leaves_the_span_of_its_two_neighbours():
+    volts = np.array([0.05, 0.2, 0.25, 0.7, 1.0, 1.1])
+    currents = np.array([60.0, 90.0, 91.0, 70.0, 30.0, 12.0]) * UA
+    axis = ccs.voltage_axis(VDD)
+    curve = ccs.slice_curve(axis, volts, currents, np.ones(6, bool), VDD, True)
+    points, values = np.append(volts, VDD), np.append(currents, 0.0)
+    for k in range(points.size - 1):
+        inside = (axis >= points[k]) & (axis <= points[k + 1])
+        assert curve[inside].min() >= min(values[k], values[k + 1]) - 1e-18
+        assert curve[inside].max() <= max(values[k], values[k + 1]) + 1e-18
 
 
 def test_slice_merges_samples_at_one_voltage_to_their_mean():
+    # 20 and 40 uA at 0.4 V merge to 30 uA, on one line with 15 uA at 0.8 V and the
+    # rail's zero at 1.2 V, so 0.6 V lies on that line at 22.5 uA
     volts = np.array([0.4, 0.4, 0.8])
-    currents = np.array([20.0, 40.0, 10.0]) * UA
+    currents = np.array([20.0, 40.0, 15.0]) * UA
     axis = np.array([0.2, 0.4, 0.6])
     curve = ccs.slice_curve(axis, volts, currents, np.ones(3, bool), VDD, True)
-    assert curve == pytest.approx(np.array([30.0, 30.0, 20.0]) * UA, rel=1e-12, abs=0)
+    assert curve == pytest.approx(np.array([30.0, 30.0, 22.5]) * UA, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -302,53 +328,6 @@ def test_a_vector_that_never_crosses_half_its_swing_is_refused():
     for low, high in ((short, full), (full, short)):
         with pytest.raises(CcsError, match="half its swing"):
             ccs.between_slews([low], [high], 0.5, 0.0, VDD)
-
-
-# ------------------------------------------------------------------------------
-# Largest current so far, after the input edge
-# ------------------------------------------------------------------------------
-
-def kept_and_sampled(rising):
-    """Rows with and without the running maximum, and where the input edge ends."""
-    vectors = made_vectors(rising, DIP_SHAPE)
-    slew = MADE_SLEWS[0]
-    end = ccs.input_end(slew, synthetic.header())
-    rows, _, kept = ccs.surface(vectors, slew, VDD, rising, input_end=end)
-    return rows >= end, kept, index_surface(vectors, 0, rows, rising)
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_rows_after_the_input_edge_never_lose_current(rising):
-    sense = 1.0 if rising else -1.0
-    after, kept, sampled = kept_and_sampled(rising)
-    assert (~after).any() and after.any()
-
-    # the sampled rows fall back somewhere after the edge, so the envelope has work
-    assert (sense * np.diff(sampled[after], axis=0) < 0).any()
-    running = sense * np.maximum.accumulate(sense * sampled[after], axis=0)
-    np.testing.assert_allclose(kept[after], running, rtol=1e-12, atol=0)
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_rows_before_the_input_edge_keep_the_dip(rising):
-    sense = 1.0 if rising else -1.0
-    after, kept, sampled = kept_and_sampled(rising)
-    np.testing.assert_array_equal(kept[~after], sampled[~after])
-    assert (sense * kept[~after]).min() < -1 * UA
-
-
-@pytest.mark.parametrize("rise_pct, fall_pct", [(30.0, 30.0), (70.0, 70.0), (30.0, 70.0),
-                                                (70.0, 30.0)])
-def test_input_end_is_the_later_of_the_two_input_edges(rise_pct, fall_pct):
-    header = synthetic.header()
-    header["input_threshold_pct_rise"] = rise_pct
-    header["input_threshold_pct_fall"] = fall_pct
-    slew = 60 * PS
-    ramp = slew / 0.6
-    rising_end = ramp * (1 - rise_pct / 100)
-    falling_end = ramp * fall_pct / 100
-    assert ccs.input_end(slew, header) == pytest.approx(max(rising_end, falling_end),
-                                                        rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -554,6 +533,16 @@ def direct_delay_and_slew(wave, node, slew, rising):
                                   limits["upper"])
 
 
+def add_vectors(vectors, i, slew, wave, v_start, v_final):
+    """Vectors of every load of a driver deck's wave at slew index i."""
+    for j, load in enumerate(vectors.loads):
+        vector = measure.ccs_vector(wave["time"], wave[f"i(vsense{j})"], wave[f"v(pin{j})"],
+                                    v_start, v_final, load)
+        vectors.reference[(i, j)] = driver_reference(slew)
+        vectors.time[(i, j)] = vector["time"]
+        vectors.current[(i, j)] = vector["current"]
+
+
 @pytest.fixture(scope="module", params=[True, False], ids=["rise", "fall"])
 def linear_driver(request, tmp_path_factory):
     """Vectors of the linear driver on its grid, and its own delays and slews."""
@@ -564,12 +553,7 @@ def linear_driver(request, tmp_path_factory):
     heaviest, pi_direct = {}, {}
     for i, slew in enumerate(GRID_SLEWS):
         wave = run_driver(slew, rising, GRID_LOADS, PI_LOAD, folder / f"slew{i}")
-        for j, load in enumerate(GRID_LOADS):
-            vector = measure.ccs_vector(wave["time"], wave[f"i(vsense{j})"],
-                                        wave[f"v(pin{j})"], v_start, v_final, load)
-            vectors.reference[(i, j)] = driver_reference(slew)
-            vectors.time[(i, j)] = vector["time"]
-            vectors.current[(i, j)] = vector["current"]
+        add_vectors(vectors, i, slew, wave, v_start, v_final)
         heaviest[i] = direct_delay_and_slew(wave, f"pin{len(GRID_LOADS) - 1}", slew, rising)
         pi_direct[i] = direct_delay_and_slew(wave, "near", slew, rising)
     wave = run_driver(BETWEEN_SLEW, rising, [], PI_LOAD, folder / "between")
@@ -611,8 +595,7 @@ def test_playback_between_slew_indices_matches_the_linear_driver(linear_driver, 
 def test_a_prepared_surface_plays_into_several_loads(linear_driver, tmp_path):
     slew, rising = GRID_SLEWS[0], linear_driver["rising"]
     vectors = linear_driver["vectors"]
-    prepared = ccs.prepare(vectors, slew, VDD, rising, tmp_path / "surface", "ccs_shared",
-                           ccs.input_end(slew, CORNER["header"]))
+    prepared = ccs.prepare(vectors, slew, VDD, rising, tmp_path / "surface", "ccs_shared")
     for k, load in enumerate([ccs.Load(GRID_LOADS[-1]), PI_LOAD]):
         shared = ccs.measure_prepared(prepared, vectors, slew, load, CORNER, rising,
                                       tmp_path / f"shared{k}", SPICEINIT, f"ccs_shared{k}")
@@ -637,6 +620,149 @@ def test_a_load_far_past_the_heaviest_never_crosses_and_is_a_miss(linear_driver,
         ccs.measure_case(linear_driver["vectors"], GRID_SLEWS[0],
                          ccs.Load(100 * GRID_LOADS[-1]), CORNER, linear_driver["rising"],
                          tmp_path, SPICEINIT, "ccs_heavy")
+
+
+# ------------------------------------------------------------------------------
+# The pin's own capacitance
+# ------------------------------------------------------------------------------
+
+# A saturating driver: a current that grows with the input ramp and falls only within
+# a few tenths of a volt of the final rail, like a CMOS output stage, charging its own
+# capacitance at the pin beside the load behind the sense source
+SAT_CURRENT  = 40 * UA
+SAT_KNEE     = 0.12                    # V
+OWN_CAP      = 10 * FF
+SAT_LOADS    = [1 * FF, 20 * FF, 60 * FF, 150 * FF]
+LIGHT_LOAD   = ccs.Load(2.7 * FF)      # a third of the way, in log, into 1 to 20 fF
+
+
+def saturating_deck(slew, rising, loads, pi_load):
+    v_start, v_final = rails(rising)
+    sn = spice.spice_number
+    rule = "* " + "=" * 78
+    strength = "v(in)/{vdd}".format(vdd=sn(VDD)) if rising else \
+        "(1-v(in)/{vdd})".format(vdd=sn(VDD))
+    lines = ["* ccs saturating driver: ramp-driven current source and its own capacitance",
+             rule, "* ccs_saturating.sp    saturated stage into lumped and pi loads", rule,
+             "", ".option reltol=1e-5", "",
+             "* ---- straight input ramp",
+             f"VIN in 0 pwl(0 {sn(v_start)} {sn(DRIVER_T0)} {sn(v_start)} "
+             f"{sn(DRIVER_T0 + driver_ramp(slew))} {sn(v_final)})", ""]
+    nodes, saves = [], []
+
+    def driver(pin):
+        room = f"({sn(VDD)}-v({pin}))" if rising else f"v({pin})"
+        sign = "" if rising else "-"
+        return [f"BDRV_{pin} 0 {pin} I={sign}{sn(SAT_CURRENT)}*{strength}"
+                f"*(1-exp(-max({room},0)/{sn(SAT_KNEE)}))",
+                f"COWN_{pin} {pin} 0 {sn(OWN_CAP)}"]
+
+    lines.append("* ---- lumped loads behind their sense sources")
+    for k, load in enumerate(loads):
+        lines += driver(f"pin{k}") + [f"VSENSE{k} pin{k} load{k} 0",
+                                      f"CLOAD{k} load{k} 0 {sn(load.c1)}"]
+        nodes += [f"pin{k}", f"load{k}"]
+        saves += [f"v(pin{k})", f"i(vsense{k})"]
+    if pi_load is not None:
+        lines += ["", "* ---- pi load"] + driver("near") + [
+            f"CNEAR near 0 {sn(pi_load.c1)}", f"RPI near far {sn(pi_load.r)}",
+            f"CFAR far 0 {sn(pi_load.c2)}"]
+        nodes += ["near", "far"]
+        saves.append("v(near)")
+    lines += ["", ".ic " + " ".join(f"v({node})={sn(v_start)}" for node in nodes), "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "tran 0.1p 10n 0 0.25p uic", "wrdata saturating.dat " + " ".join(saves),
+              'echo "deck complete"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_saturating(slew, rising, loads, pi_load, folder):
+    log = spice.run_deck(saturating_deck(slew, rising, loads, pi_load), "ccs_saturating",
+                         folder, SPICEINIT)
+    assert "deck complete" in log
+    return spice.read_wrdata(Path(folder) / "saturating.dat")
+
+
+@pytest.fixture(scope="module", params=[True, False], ids=["rise", "fall"])
+def saturating_driver(request, tmp_path_factory):
+    """Vectors of the saturating driver on the linear driver's grid, and its own delays
+    and slews into a light load and the pi load at the first slew index."""
+    rising = request.param
+    folder = tmp_path_factory.mktemp("saturating_driver")
+    v_start, v_final = rails(rising)
+    vectors = ccs.Vectors(list(GRID_SLEWS), list(SAT_LOADS), {}, {}, {})
+    for i, slew in enumerate(GRID_SLEWS):
+        wave = run_saturating(slew, rising, [ccs.Load(c) for c in SAT_LOADS], None,
+                              folder / f"slew{i}")
+        add_vectors(vectors, i, slew, wave, v_start, v_final)
+    wave = run_saturating(GRID_SLEWS[0], rising, [LIGHT_LOAD], PI_LOAD, folder / "direct")
+    return {"rising": rising, "vectors": vectors,
+            "light": direct_delay_and_slew(wave, "pin0", GRID_SLEWS[0], rising),
+            "pi": direct_delay_and_slew(wave, "near", GRID_SLEWS[0], rising)}
+
+
+def test_own_capacitance_of_the_saturating_driver_is_its_capacitor(saturating_driver):
+    v_start, v_final = rails(saturating_driver["rising"])
+    own = ccs.own_capacitance(saturating_driver["vectors"], v_start, v_final)
+    assert own == pytest.approx(OWN_CAP, rel=0.03, abs=0)
+
+
+def test_the_linear_driver_shows_no_saturated_stage(linear_driver):
+    # a resistor's current falls as the pin moves, so the window's halves disagree
+    v_start, v_final = rails(linear_driver["rising"])
+    assert ccs.own_capacitance(linear_driver["vectors"], v_start, v_final) == 0.0
+
+
+@pytest.mark.parametrize("case", ["light", "pi"])
+def test_playback_with_the_own_capacitance_matches_the_saturating_driver(saturating_driver,
+                                                                        case, tmp_path):
+    # delay within 1%, slew within the unseen-points bound of 5%: the light load's slew
+    # misses by about 2.4% from the straight-line shares between 1 and 20 fF
+    load = LIGHT_LOAD if case == "light" else PI_LOAD
+    delay, slew = ccs.measure_case(saturating_driver["vectors"], GRID_SLEWS[0], load, CORNER,
+                                   saturating_driver["rising"], tmp_path, SPICEINIT,
+                                   f"ccs_saturating_{case}")
+    direct_delay, direct_slew = saturating_driver[case]
+    assert delay == pytest.approx(direct_delay, rel=0.01, abs=0)
+    assert slew == pytest.approx(direct_slew, rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("scale", [0.0, 2.0])
+def test_playback_without_the_right_own_capacitance_misses_the_light_load(saturating_driver,
+                                                                          monkeypatch, scale,
+                                                                          tmp_path):
+    # none at all is 7.6% slow, twice the value 3.8% to 4.2% fast
+    found = ccs.own_capacitance
+    monkeypatch.setattr(ccs, "own_capacitance", lambda *args: scale * found(*args))
+    delay, _ = ccs.measure_case(saturating_driver["vectors"], GRID_SLEWS[0], LIGHT_LOAD,
+                                CORNER, saturating_driver["rising"], tmp_path, SPICEINIT,
+                                "ccs_saturating_wrong")
+    assert abs(delay / saturating_driver["light"][0] - 1) > 0.03
+
+
+@pytest.mark.parametrize("halves, steady", [
+    ((10.0, 14.9), True), ((14.9, 10.0), True), ((10.0, 15.1), False), ((15.1, 10.0), False),
+    ((10.0, -12.0), False), ((-12.0, 10.0), False), ((10.0, np.nan), False)])
+def test_own_capacitance_needs_both_halves_of_the_window_to_agree(monkeypatch, halves,
+                                                                  steady):
+    def share(paths, v_start, v_final, low, high):
+        if (low, high) == ccs.OWN_WINDOW:
+            return 12 * FF
+        return halves[0] * FF if low == ccs.OWN_WINDOW[0] else halves[1] * FF
+
+    monkeypatch.setattr(ccs, "share_of_light", share)
+    monkeypatch.setattr(ccs, "check_swing", lambda paths, v_start, v_final: None)
+    own = ccs.own_capacitance(made_vectors(True), 0.0, VDD)
+    assert own == (12 * FF if steady else 0.0)
+
+
+def test_own_capacitance_from_a_lightest_load_that_never_moves_fails():
+    vectors = made_vectors(True)
+    path = ccs.trajectories(vectors, 0, 0.0)
+    with pytest.raises(CcsError, match="never passes"):
+        ccs.share_of_light([ccs.Trajectory(path[0].time, path[0].current * 0.0,
+                                           path[0].voltage * 0.0, path[0].load)] + path[1:],
+                           0.0, VDD, 0.05, 0.3)
 
 
 # ------------------------------------------------------------------------------

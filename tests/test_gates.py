@@ -519,3 +519,34 @@ def test_playback_figure_row_is_compared_like_opensta():
     assert row["result"] == "miss" and row["error_pct"] == pytest.approx(5.1)
     row = unseen.compared_row(base, "slew", "playback", 104.9e-12, 100e-12)
     assert row["result"] == "pass"
+
+
+# ------------------------------------------------------------------------------
+# Own capacitance printed beside the gate
+# ------------------------------------------------------------------------------
+
+def test_own_capacitance_per_edge_from_the_rails_of_its_corner(monkeypatch):
+    from tandem_wave.playback import ccs
+
+    def own(vectors, v_start, v_final):
+        if vectors == "fall":
+            raise ccs.CcsMiss("carries its load to -1 of the swing")
+        return (v_final - v_start) * 1e-15
+
+    monkeypatch.setattr(ccs, "read_vectors", lambda liberty, cell, pin, edge: edge)
+    monkeypatch.setattr(ccs, "own_capacitance", own)
+    conventions = {"corners": {"ss": {"vdd": 1.08}}}
+    found = unseen.own_capacitances(conventions, [("sg13g2_inv_1", "ss", "A", [], "x.lib")])
+    assert [item[:3] for item in found] == [("sg13g2_inv_1", "ss", "rise"),
+                                            ("sg13g2_inv_1", "ss", "fall")]
+    assert found[0][3] == pytest.approx(1.08e-15, rel=1e-12)
+    assert isinstance(found[1][3], ccs.CcsMiss)
+
+
+def test_own_capacitance_of_a_garbled_library_fails(tmp_path):
+    from tandem_wave.playback.ccs import CcsError
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (sg13g2_inv_1) { \n")
+    conventions = {"corners": {"tt": {"vdd": 1.2}}}
+    with pytest.raises(CcsError, match="cannot be parsed"):
+        unseen.own_capacitances(conventions, [("sg13g2_inv_1", "tt", "A", [], garbled)])

@@ -191,7 +191,6 @@ def probe_results(delay_ps, slew_ps):
 def played_ratio(tmp_path, monkeypatch, delay_ps, slew_ps, probe_delay, probe_slew):
     monkeypatch.setattr(grid.ccs, "stored_vectors", lambda base, state, edge: None)
     monkeypatch.setattr(grid.ccs, "prepare", lambda *args, **kw: None)
-    monkeypatch.setattr(grid.ccs, "input_end", lambda slew, header: 0.0)
 
     def measure(prepared, vectors, slew, load, corner, rising, folder, spiceinit, name):
         if delay_ps is None:

@@ -7,9 +7,13 @@
 * ---- time in ns beside the deck's own, zero at the vector's reference time
 VCLOCK clock 0 pwl(0 {{ (-offset * 1e9)|sn }} {{ tmax|sn }} {{ ((tmax - offset) * 1e9)|sn }})
 
-* ---- driver: current of the surface at the pin voltage and time
+* ---- driver: current of the surface at the pin voltage and time, into the pin's own
+* ---- capacitance and the load
 ADRIVE %v(out) %v(clock) %id(0 out) surface
 .model surface table2D (offset=0.0 gain=1.0 order=2 file="{{ table }}")
+{% if own > 0 %}
+COWN out 0 {{ own|sn }}
+{% endif %}
 
 * ---- load
 {% for line in load_lines %}

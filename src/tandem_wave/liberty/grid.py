@@ -142,8 +142,7 @@ def playback_compare(pool, conventions, corner_name, base, probe, task):
         rising = edge == "rise"
         vectors = ccs.stored_vectors(base, state, edge)
         name = f"{task}_{state}_{edge}_{i}"
-        prepared = ccs.prepare(vectors, slews[i], corner["vdd"], rising, folder, name,
-                               ccs.input_end(slews[i], corner["header"]))
+        prepared = ccs.prepare(vectors, slews[i], corner["vdd"], rising, folder, name)
         ratios = []
         for j, load in enumerate(loads):
             try:

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
+from scipy.interpolate import PchipInterpolator
 
 from .. import measure
 from ..liberty.arcs import cap_scale, current_scale, thresholds, time_scale
 from ..spice import SimulationError, read_wrdata, render, run_deck, spice_number
 
-VOLT_ROWS     = 181         # voltage axis of the surface, between the margins
+VOLT_ROWS     = 361         # voltage axis of the surface, between the margins
 VOLT_MARGIN   = 0.25        # of VDD, beyond both rails
 VOLT_OUTER    = 3           # rows out to -VDD and to 2 VDD
 ROW_VOLTS     = 0.005       # of VDD, largest move of a trajectory between time rows
@@ -26,6 +27,9 @@ MAX_STEP      = 1e-12
 MIN_STEP      = 0.05e-12
 STEPS_PER_EDGE = 200
 EDGES         = ("rise", "fall")
+OWN_WINDOW    = (0.05, 0.30)    # of the lightest load's swing, where its share is read
+OWN_REFERENCES = 3              # heavier loads the lightest is compared with
+OWN_STEADY    = 1.5             # largest ratio of the window's two halves
 
 
 class CcsError(RuntimeError):
@@ -201,16 +205,80 @@ def check_swing(paths, v_start, v_final):
                           f"{share:.4g} of the swing")
 
 
-def trajectories(vectors, slew_index, v_start):
-    """One Trajectory for each load of a slew index, from the starting rail."""
+def trajectories(vectors, slew_index, v_start, own=0.0):
+    """One Trajectory for each load of a slew index, from the starting rail.
+
+    With the pin's own capacitance (own, F) each trajectory carries the driver's whole
+    current into the load and own together: the pin voltage is the load's, and the
+    current is the vector's times (1 + own / load).
+    """
     paths = []
     for j, load in enumerate(vectors.loads):
         key = (slew_index, j)
         time, current = vectors.time[key], vectors.current[key]
         charge = measure.running_integral(time, current)
-        paths.append(Trajectory(time - vectors.reference[key], current,
-                                v_start + charge / load, load))
+        paths.append(Trajectory(time - vectors.reference[key], current * (1 + own / load),
+                                v_start + charge / load, load + own))
     return paths
+
+
+def share_of_light(paths, v_start, v_final, low, high):
+    """Own capacitance (F) from the lightest load's window between shares low and high of
+    its swing, one value for each of the next OWN_REFERENCES loads.
+
+    Where the output stage's current does not depend on the pin voltage, each load takes
+    the share load / (load + own) of it, so the lightest load's charge over the window
+    against a heavier load's charge over the same moments gives own.
+    """
+    light = paths[0]
+    moments = np.linspace(light.time[0], light.time[-1], HALF_SAMPLES)
+    voltage, current = light.at(moments)
+    share = (voltage - v_start) / (v_final - v_start)
+    past = np.flatnonzero(share >= high)
+    end = past[0] if past.size else 0
+    inside = share[:end] > low
+    window, light_current = moments[:end][inside], current[:end][inside]
+    if window.size < 2:
+        raise CcsError(f"the vector of the lightest load {light.load:.4g} F never passes "
+                       f"{low:.1%} to {high:.1%} of its swing")
+    values = []
+    for heavy in paths[1:1 + OWN_REFERENCES]:
+        _, heavy_current = heavy.at(window)
+        heavy_current = np.where((window >= heavy.time[0]) & (window <= heavy.time[-1]),
+                                 heavy_current, 0.0)
+        ratio = np.trapezoid(light_current, window) / np.trapezoid(heavy_current, window)
+        values.append(light.load * heavy.load * (1 - ratio) / (ratio * heavy.load - light.load))
+    return float(np.median(values))
+
+
+def own_capacitance(vectors, v_start, v_final):
+    """The driver pin's own capacitance (F), read from the vectors of the fastest slew.
+
+    A vector holds the current into its load only; the rest of the driver's current
+    charges the pin's own capacitance (diffusion and the output stage's gate-drain
+    capacitance). Early in a fast edge, while the lightest load's pin is between 5% and
+    30% of its swing, a CMOS output stage is saturated and its current does not depend
+    on the pin voltage, so the loads' shares of it give own (share_of_light); the median
+    over OWN_REFERENCES heavier loads stands.
+
+    The same value must come from both halves of that window, within OWN_STEADY. A
+    driver whose current falls as the pin moves (a resistor) gives a much larger value
+    in the second half; its vectors show no saturated stage, no own capacitance is read
+    from them, and the surface holds the load's current alone (0 is returned).
+    """
+    paths = trajectories(vectors, 0, v_start)
+    check_swing(paths, v_start, v_final)
+    low, high = OWN_WINDOW
+    middle = (low + high) / 2
+    own = share_of_light(paths, v_start, v_final, low, high)
+    halves = [share_of_light(paths, v_start, v_final, low, middle),
+              share_of_light(paths, v_start, v_final, middle, high)]
+    values = [own] + halves
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        return 0.0
+    if max(halves) > OWN_STEADY * min(halves):
+        return 0.0
+    return own
 
 
 def time_rows(paths, vdd):
@@ -252,6 +320,10 @@ def samples(paths, rows, v_start, v_final):
 def slice_curve(axis, volts, currents, valid, v_final, rising):
     """The driver's I-V curve at one moment on the voltage axis.
 
+    A dozen loads sample the curve sparsely, and straight lines between the samples cut
+    under it where it bends, most near the final rail. The curve is the monotone cubic
+    (PCHIP) through the samples, which follows the bend and never overshoots them.
+
     The final rail carries no current, and so does every voltage past it: a vector
     may end a charge tolerance beyond the rail with a tail of microamperes, which,
     held further out, would carry a light load away. Toward the starting rail the
@@ -263,8 +335,12 @@ def slice_curve(axis, volts, currents, valid, v_final, rising):
     values = np.append(currents[keep], 0.0)
     unique, inverse = np.unique(points, return_inverse=True)
     merged = np.bincount(inverse, weights=values) / np.bincount(inverse)
-    curve = np.interp(axis, unique, merged)
-    curve[(axis > v_final) if rising else (axis < v_final)] = 0.0
+    inside = np.clip(axis, unique[0], unique[-1])
+    if unique.size >= 3:
+        curve = PchipInterpolator(unique, merged)(inside)
+    else:
+        curve = np.interp(inside, unique, merged)
+    curve[(axis >= v_final) if rising else (axis <= v_final)] = 0.0
     return curve
 
 
@@ -313,19 +389,15 @@ def between_slews(lower, upper, share, v_start, v_final):
     return mixed
 
 
-def surface(vectors, slew, vdd, rising, input_end=None):
-    """Current into the load over (time from reference, pin voltage) at the input slew.
+def surface(vectors, slew, vdd, rising, own=0.0):
+    """Current over (time from reference, pin voltage) at the input slew.
 
     Between two slew indices the trajectories are mixed load by load (between_slews).
-    The rows run until the heaviest vector ends.
+    The rows run until the heaviest vector ends. Each row is the I-V curve through the
+    loads' samples at that moment (slice_curve).
 
-    A dozen loads sample the curve sparsely, and straight lines between samples fall
-    short of the driver's current where the curve bends, most near the final rail. Once
-    the input edge has ended (input_end, s after the reference), the current at each
-    voltage only grows until the edge is over, so every row keeps the largest current
-    that any row since input_end held at that voltage. Before input_end the input still
-    couples into the output against the edge, so those rows stand as sampled and do not
-    feed the maximum.
+    With the pin's own capacitance (own, F) the surface holds the driver's whole current
+    (trajectories), and the playback deck puts own on the pin beside the load.
     """
     slews = vectors.slews
     if not slews[0] <= slew <= slews[-1]:
@@ -333,28 +405,20 @@ def surface(vectors, slew, vdd, rising, input_end=None):
                        f"{slews[-1]:.4g} s")
     v_start, v_final = (0.0, vdd) if rising else (vdd, 0.0)
     if slew in slews:
-        paths = trajectories(vectors, slews.index(slew), v_start)
+        paths = trajectories(vectors, slews.index(slew), v_start, own)
         check_swing(paths, v_start, v_final)
     else:
         k = int(np.searchsorted(slews, slew)) - 1
         share = (slew - slews[k]) / (slews[k + 1] - slews[k])
-        lower = trajectories(vectors, k, v_start)
-        upper = trajectories(vectors, k + 1, v_start)
+        lower = trajectories(vectors, k, v_start, own)
+        upper = trajectories(vectors, k + 1, v_start, own)
         check_swing(lower + upper, v_start, v_final)
         paths = between_slews(lower, upper, share, v_start, v_final)
     rows = time_rows(paths, vdd)
     axis = voltage_axis(vdd)
-
-    sense = 1.0 if rising else -1.0
-    table = np.zeros((rows.size, axis.size))
     volts, currents, valid = samples(paths, rows, v_start, v_final)
-    envelope = np.full(axis.size, -np.inf * sense)
-    for row in range(rows.size):
-        curve = slice_curve(axis, volts[row], currents[row], valid[row], v_final, rising)
-        if input_end is not None and rows[row] >= input_end:
-            curve = sense * np.maximum(sense * curve, sense * envelope)
-            envelope = curve
-        table[row] = curve
+    table = np.array([slice_curve(axis, volts[row], currents[row], valid[row], v_final, rising)
+                      for row in range(rows.size)])
     return rows, axis, table
 
 
@@ -413,17 +477,20 @@ class Prepared:
     table: Path
     offset: float           # s of playback before the first row
     heaviest: float         # s, end of the heaviest vector after the reference
+    own: float = 0.0        # F, the pin's own capacitance, on the pin in the deck
 
 
-def prepare(vectors, slew, vdd, rising, folder, name, input_end=None):
-    """Build the surface at the input slew and write its table into folder."""
-    times, volts, table = surface(vectors, slew, vdd, rising, input_end)
+def prepare(vectors, slew, vdd, rising, folder, name):
+    """Build the surface at the input slew, with the pin's own capacitance read from the
+    vectors, and write its table into folder."""
+    own = own_capacitance(vectors, *((0.0, vdd) if rising else (vdd, 0.0)))
+    times, volts, table = surface(vectors, slew, vdd, rising, own)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     offset = LEAD - times[0]
     path = folder / f"{name}.table"
     write_table(path, times, volts, table, -offset, times[-1] + TAIL_WINDOW + 1e-12)
-    return Prepared(path, offset, times[-1])
+    return Prepared(path, offset, times[-1], own)
 
 
 def play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, folder,
@@ -438,7 +505,8 @@ def play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, fo
     tmax = offset + heaviest + TAIL_WINDOW
     step = step_for(vectors, slew, load)
     text = render("ccs.sp.j2", title=name, corner=corner, offset=offset, tmax=tmax,
-                  table=str(prepared.table), load_lines=load.lines(), nodes=load.nodes(),
+                  table=str(prepared.table), own=prepared.own, load_lines=load.lines(),
+                  nodes=load.nodes(),
                   v_start=0.0 if rising else vdd, last=last_threshold, rising=rising,
                   tend=offset + heaviest, tstep=step, maxstep=step)
     log = run_deck(text, name, folder, spiceinit)
@@ -453,10 +521,9 @@ def play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, fo
     return wave["time"] - offset, wave["v(out)"]
 
 
-def play(vectors, slew, load, vdd, rising, last_threshold, folder, spiceinit, name, corner,
-         input_end=None):
+def play(vectors, slew, load, vdd, rising, last_threshold, folder, spiceinit, name, corner):
     """One surface into one load."""
-    prepared = prepare(vectors, slew, vdd, rising, folder, name, input_end)
+    prepared = prepare(vectors, slew, vdd, rising, folder, name)
     return play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, folder,
                          spiceinit, name, corner)
 
@@ -472,19 +539,6 @@ def delay_and_slew(time, voltage, vdd, rising, limits, derate=1.0):
                                       derate)
     except measure.MeasurementError as error:
         raise CcsMiss(f"playback never crosses a threshold: {error}") from None
-
-
-def input_end(slew, header):
-    """Time from the input's delay threshold to the end of its straight ramp, the later
-    of the two input edges."""
-    ends = []
-    for rising in (True, False):
-        limits = thresholds(header, rising)
-        ramp = measure.full_ramp(slew, (limits["lower"] / 100, limits["upper"] / 100),
-                                 header["slew_derate_from_library"])
-        share = limits["input"] / 100 if rising else 1 - limits["input"] / 100
-        ends.append(ramp * (1 - share))
-    return max(ends)
 
 
 def last_threshold(corner, rising):
@@ -504,7 +558,6 @@ def measure_prepared(prepared, vectors, slew, load, corner, rising, folder, spic
 
 def measure_case(vectors, slew, load, corner, rising, folder, spiceinit, name):
     """Driver-pin delay and slew of one case, by the corner's library thresholds."""
-    prepared = prepare(vectors, slew, corner["vdd"], rising, folder, name,
-                       input_end(slew, corner["header"]))
+    prepared = prepare(vectors, slew, corner["vdd"], rising, folder, name)
     return measure_prepared(prepared, vectors, slew, load, corner, rising, folder, spiceinit,
                             name)

@@ -139,6 +139,11 @@ def unseen_stage(pool, conventions, build, cells, corners, resistances, pending,
     rows, plans, simulated = unseen.run(pool, conventions, build, cells, corners, resistances)
     print_unseen(rows)
     print_worst(rows)
+    say()
+    say("own capacitance of the driver pin, read by the playback from the vectors")
+    for cell_name, corner_name, edge, value in unseen.own_capacitances(conventions, plans):
+        text = f"{value * 1e15:.3f} fF" if isinstance(value, float) else f"none: {value}"
+        say(f"  {cell_name:14s} {corner_name:3s} {edge:4s}  {text}")
     write_rows(Path(build) / "gates" / "unseen.csv", rows, UNSEEN_COLUMNS)
 
     tool_rows = calculators.run(pool, build, conventions, plans, simulated)

@@ -284,6 +284,23 @@ def playback_job(conventions, cell_name, corner_name, pin, items, liberty):
     return run
 
 
+def own_capacitances(conventions, plans):
+    """The pin's own capacitance that the playback reads from each library's vectors:
+    (cell, corner, edge, farads), or the miss that a vector off its swing gives."""
+    found = []
+    for cell_name, corner_name, pin, _, liberty in plans:
+        vdd = conventions["corners"][corner_name]["vdd"]
+        for edge in EDGES:
+            vectors = ccs.read_vectors(liberty, cell_name, pin, edge)
+            try:
+                value = ccs.own_capacitance(vectors, *((0.0, vdd) if edge == "rise"
+                                                       else (vdd, 0.0)))
+            except ccs.CcsMiss as miss:
+                value = miss
+            found.append((cell_name, corner_name, edge, value))
+    return found
+
+
 def base_row(cell_name, corner_name, pin, case, edge):
     output = get_cell(cell_name).output
     return {"cell": cell_name, "pin": pin, "arc": f"{pin}->{output}", "edge": edge,
