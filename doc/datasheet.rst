@@ -5,8 +5,8 @@ tandem-wave datasheet
 tandem-wave characterises cells of the ihp-sg13g2 kit's sg13g2_stdcell
 library in ngspice and writes a CCS/NLDM Liberty library per corner. Every
 figure below names the run that made it, by the commit it ran on. All runs
-were made on 2026-12-19, on an 8-core machine unless the table says
-otherwise. The IBIS-style driver tables of all six cells are written
+were made on 2026-12-19 or 2026-12-20, on an 8-core machine unless the table
+says otherwise. The IBIS-style driver tables of all six cells are written
 (section 6), and their playback runs on the study's check set (section 7).
 The study over all loads, cells and points is not run yet.
 
@@ -42,11 +42,9 @@ candidate libraries (``build/lib/candidate/CORNER/``) hold every
 characterised arc and are what the accuracy gates judge. The written
 libraries (``build/lib/CORNER/tandem_wave_CORNER.lib``) leave out each arc
 listed in ``signoff/pending`` as ``arc:CELL/PIN/CORNER``. In this release
-sg13g2_inv_1 at tt and ss meets the unseen-points gate and is written whole,
-with its timing, CCS and internal power groups. The other four arcs stand
-listed with their measured errors (section 5), so at those corners the written
-libraries carry the cell's pins, capacitance, receiver capacitance and
-leakage, but no timing or internal power group.
+every arc of both cells meets the unseen-points gate at all three corners
+(section 5), so the written libraries hold both cells whole, with their
+timing, CCS and internal power groups, and no arc is listed.
 
 2 Corners and conventions
 =========================
@@ -94,51 +92,76 @@ the output stays in it, and it ends at the first sample past 99.9% of the
 swing. Its charge is checked against C times the change from the starting
 rail, where a reader integrates it from.
 
-The indices were refined by ``tandem-wave lib --refine`` (run *b7885a1*)
-until bilinear interpolation at every cell centre lay within 1.5% or 0.6 ps.
-Every table converged within four rounds, as the table below shows.
+The indices were refined by ``tandem-wave lib --refine`` (run *f945e5f*, 5
+workers, 73 minutes). Each round simulates the centre of every grid cell, the
+slew midpoints on every grid load and the load midpoints on every grid slew,
+and judges them twice against their own transistor runs: by bilinear
+interpolation of the tables, and by the CCS playback of the grid's vectors
+into a lumped load of the probe's capacitance at the probe's slew (section 5).
+A centre that misses 1.5% or 0.6 ps either way adds a midpoint, for at most
+four rounds and 15 points an axis. The playback's misses are charged to the
+load axis, because it samples the driver's curve load by load. No table met
+the bound at every centre within those limits. The table gives the indices
+that are committed and each table's worst centre, as a multiple of the bound,
+after its last round.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - tt (slews by loads)
-     - ss
-     - ff
-     - Worst centre error after the last round
-   * - sg13g2_inv_1
+   * - Cell and corner
+     - Slews by loads
+     - Centres missing
+     - Worst, either way
+     - Worst, playback
+   * - sg13g2_inv_1, tt
      - 15 by 15
-     - 15 by 14
-     - 15 by 14
-     - 3.8% (tt), within 0.6 ps
-   * - sg13g2_buf_8
-     - 13 by 10
-     - 12 by 11
-     - 13 by 11
-     - 3.1% (ff), within 0.6 ps
+     - 17
+     - 1.71
+     - 1.06
+   * - sg13g2_inv_1, ss
+     - 15 by 15
+     - 21
+     - 1.66
+     - 1.36
+   * - sg13g2_inv_1, ff
+     - 15 by 15
+     - 14
+     - 1.78
+     - 0.99
+   * - sg13g2_buf_8, tt
+     - 11 by 13
+     - 2
+     - 1.13
+     - 1.01
+   * - sg13g2_buf_8, ss
+     - 11 by 14
+     - 4
+     - 1.57
+     - 1.57
+   * - sg13g2_buf_8, ff
+     - 11 by 14
+     - 1
+     - 1.01
+     - 0.97
 
-``tandem-wave lib --refine`` now also plays the CCS vectors of the grid back
-at every probe point (section 5) and judges them against the transistor run
-with the same 1.5% or 0.6 ps. It was run twice while the playback was built,
-on the tree of *b6e4838* with earlier versions of the surface. In the first
-run no table converged within four rounds and 15 points an axis, with a worst
-playback miss of 1.8 to 29.5 times the bound at a centre, and on those indices
-the light lumped cases of the unseen-points gate missed by more than on the
-committed ones (sg13g2_inv_1 at tt, 1.876 fF, 2073 ps: slew 17.7% against 3.5%
-at worst on the committed indices). The second run stopped after sg13g2_inv_1
-at tt, which ended at 15 by 15 with 34 centres missing by up to 5.3 times the
-bound. The indices of the table above stay committed, and the row
-``playback:ccs`` of ``signoff/pending`` holds this.
+The worst centres of sg13g2_inv_1 are misses of bilinear interpolation, which
+the indices of run *b7885a1*, refined on interpolation alone, brought within
+the bound at 15 by 15 and 15 by 14; here the playback took load points that
+interpolation would have spent elsewhere. The bound leaves the margin to the
+specification's 5% or 2 ps for the delay calculator and for the playback, and
+signoff's check between grid points and the unseen-points gate both pass on
+these indices (sections 3 and 5). The row ``playback:ccs`` of
+``signoff/pending`` holds each table's figures.
 
 3 Signoff verdict
 =================
 
 ``make test`` runs ``signoff run signoff/tandem_wave.toml`` twice. The
-candidate libraries are judged first, by the model checks alone, so that the
-left-out tables are still checked against ngspice and the kit. The written
+candidate libraries are judged first, by the model checks alone, so that a
+left-out table would still be checked against ngspice and the kit. The written
 libraries are judged last and whole, and that verdict is the one that counts.
-The figures below come from those two runs on *b6e4838*, and the faults from
-``.ci/run`` (section 8).
+The figures below come from those two runs on *f945e5f*. In this release no arc
+is left out, so both sets of libraries hold the same tables.
 
 .. list-table::
    :header-rows: 1
@@ -151,15 +174,14 @@ The figures below come from those two runs on *b6e4838*, and the faults from
      - pass
    * - liberty
      - open: the four cells not built yet
-     - open: the four cells not built yet, and a note of the left-out arcs
+     - open: the four cells not built yet
    * - arcs
      - pass, 78 of 78 items (delay and slew on and between grid points,
        capacitance, leakage, energy)
-     - pass, 42 of 42 items (sg13g2_inv_1's tables at tt and ss, and every
-       capacitance and leakage)
+     - pass, 78 of 78 items
    * - reference
      - pass, 3 of 3 corners
-     - pass, tt and ss (no timing table is written at ff)
+     - pass, 3 of 3 corners
    * - faults
      - not run
      - pass, 4 of 4 (sections 5 and 7)
@@ -174,31 +196,30 @@ The written library is not signed off. Its open items are the rows of
 =======================
 
 The median error of delays and slews against the kit's own tables of the
-same corner is taken by ``signoff run`` on *b6e4838*. The candidate figures
-cover both cells and match those of run *b7885a1*, because the NLDM tables
-did not change. The written figures cover sg13g2_inv_1 alone. The bound for
-plain netlists is 25%.
+same corner is taken by ``signoff run`` on *f945e5f*, over both cells. The
+bound for plain netlists is 25%. The figures of run *b6e4838*, on the indices
+refined by interpolation alone, stand beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Candidate libraries (%)
-     - Written libraries (%)
+     - Written libraries, *f945e5f* (%)
+     - Candidate libraries, *b6e4838* (%)
    * - tt
+     - 6.19
      - 6.34
-     - 6.49
    * - ss
+     - 5.59
      - 5.91
-     - 5.37
    * - ff
+     - 5.68
      - 6.29
-     - no timing table
 
 5 Unseen points and timed paths
 ===============================
 
-``tandem-wave gates`` (run *b6e4838*) judges each arc on cases that no grid
+``tandem-wave gates`` (run *f945e5f*) judges each arc on cases that no grid
 point holds: slews and loads one third of the way, in log, into the first and
 last grid intervals (four lumped cases), and two pi loads of 0.1 C_max, R and
 0.3 C_max with R of 0.3 and 1 R_fixture at the same two slews. R_fixture is
@@ -210,24 +231,52 @@ which takes a lumped load from the NLDM tables) and through the CCS playback,
 and the pi cases through the playback alone.
 
 The CCS playback plays the candidate library's own output_current vectors
-into the load in ngspice. Each vector at the case's slew index is integrated
-from the starting rail into a trajectory of pin voltage and current, and at
-any time the trajectories of all loads sample one I-V curve of the driver. A
-load before its vector sits at the starting rail with no current, after it
-the final rail stands for it with no current, and past the final rail the
-current is zero. The samples are interpolated on a voltage axis of 10 mV rows
-and on time rows that no trajectory crosses faster than 0.5% of VDD, until
-the heaviest vector ends, and the table is played by XSPICE's table2D with a
+into the load in ngspice. A vector holds the current into its load only; the
+rest of the driver's current charges the pin's own capacitance (diffusion and
+the output stage's gate-drain capacitance), which is about 1.8 fF at
+sg13g2_inv_1 and 11 to 13 fF at sg13g2_buf_8, against a first load point of
+1 fF (table below). The
+playback reads that capacitance from the vectors of the fastest slew. While
+the lightest load's pin is between 5% and 30% of its swing, a CMOS output
+stage is saturated, so each load takes the share C / (C + C_own) of one
+current, and the lightest load's charge against each of the next three loads'
+charge over the same moments gives C_own; the median of the three stands. Both
+halves of that window must give the same value within a factor of 1.5. A
+resistive driver, whose current falls as the pin moves, gives halves a factor
+of 2.8 apart, and no own capacitance is read from its vectors.
+
+Each vector at the case's slew index is integrated from the starting rail into
+a trajectory of pin voltage, and its current is scaled by 1 + C_own / C to the
+driver's whole current, so that at any time the trajectories of all loads
+sample one I-V curve of the driver; the deck puts C_own on the pin beside the
+load. A load before its vector sits at the starting rail with no current,
+after it the final rail stands for it with no current, and at and past the
+final rail the current is zero. Each time row is the monotone cubic (PCHIP)
+through the loads' samples, which follows the curve's bend toward the rail
+where straight lines between a dozen samples cut under it, on a voltage axis of
+5 mV rows and on time rows that no trajectory crosses faster than 0.5% of VDD,
+until the heaviest vector ends. The table is played by XSPICE's table2D with a
 clock node for time. Between two slew indices each pair of vectors is aligned
-at its half-swing time and mixed by the slew share. After the input edge has
-ended, each time row keeps the largest current that an earlier row held at
-that voltage, because the driver only turns further on, which puts back the
-current that straight lines between a dozen loads leave out where the curve
-bends. A playback that never passes its last slew threshold, or a vector that
-does not carry its load within 5% from rail to rail, is a miss of that case.
+at its half-swing time and mixed by the slew share. A playback that never
+passes its last slew threshold, or a vector that does not carry its load within
+5% from rail to rail, is a miss of that case.
+
 On a linear driver (a ramp through 2 kohm) the playback gives the heaviest grid
-load's own delay and slew within 0.5%, and a pi load within 1% of a direct
-ngspice run (``tests/test_ccs_playback.py``).
+load's own delay and slew within 0.9%, and a pi load within 1% of a direct
+ngspice run. On a saturating driver with an own capacitance of 10 fF (a current
+source that falls only near the final rail), the vectors give C_own within 3%,
+and a load of 2.7 fF inside the first load interval of 1 to 20 fF plays back
+within 0.3% in delay and 2.4% in slew; with no own capacitance the same load
+comes out 7.6% slow, and with twice the value 3.8% to 4.2% fast
+(``tests/test_ccs_playback.py``).
+
+The surface of *b6e4838* kept, after the input edge, the largest current that
+any earlier row had held at each voltage. With the own capacitance taken out,
+that maximum picked up the few percent by which the lightest loads' scaled
+samples stand above the heavier ones at one voltage (sg13g2_inv_1 at ss, half
+swing: 118 uA from the 1 fF vector against 112 uA from the 23 fF vector), and
+the pi load with R = 1 R_fixture came out 6.6% fast; the maximum was dropped
+for the monotone cubic.
 
 The table gives the worst error of each class in percent, delay and slew. A
 figure marked (2 ps) is within the 2 ps floor, and an asterisk marks a miss.
@@ -243,49 +292,99 @@ figure marked (2 ps) is within the 2 ps floor, and an asterisk marks a miss.
      - Verdict
    * - sg13g2_inv_1
      - tt
-     - 1.0 / 2.8 (2 ps)
-     - 0.9 / 2.4
-     - 2.4 / 3.5
+     - 2.0 / 0.8
+     - 0.6 / 1.0
+     - 0.5 / 1.6
      - pass, written
    * - sg13g2_inv_1
      - ss
-     - 1.4 (2 ps) / 1.1
-     - 1.1 (2 ps) / 0.9
-     - 2.2 / 3.2
+     - 1.9 / 1.1
+     - 1.6 (2 ps) / 0.9
+     - 0.6 / 0.9
      - pass, written
    * - sg13g2_inv_1
      - ff
-     - 1.1 / 6.7 (2 ps)
-     - 1.3 / 4.0
-     - 2.2 / 6.4*
-     - miss, listed
+     - 2.4 / 5.6 (2 ps)
+     - 0.6 / 5.4 (2 ps)
+     - 0.9 / 3.2
+     - pass, written
    * - sg13g2_buf_8
      - tt
-     - 0.4 / 2.3 (2 ps)
-     - 8.1* / 32.7*
-     - 3.1 / 10.8*
-     - miss, listed
+     - 0.3 / 2.3 (2 ps)
+     - 0.9 / 2.8 (2 ps)
+     - 1.3 / 4.5
+     - pass, written
    * - sg13g2_buf_8
      - ss
      - 0.4 / 1.8 (2 ps)
-     - 13.2* / 15.4*
-     - 2.7 / 5.0
-     - miss, listed
+     - 1.2 / 3.5 (2 ps)
+     - 1.4 / 1.7
+     - pass, written
    * - sg13g2_buf_8
      - ff
      - 0.4 (2 ps) / 0.3
-     - 7.4* / 39.3*
-     - 2.3 / 11.3*
-     - miss, listed
+     - 0.6 / 1.0
+     - 0.9 / 3.5
+     - pass, written
 
-sg13g2_inv_1 meets the bound at tt and ss and is written whole at those
-corners. At ff its pi load with R = 1 R_fixture at the fast slew comes out
-6.4% slow in slew (11.2 ps against a limit of 8.7 ps). sg13g2_buf_8 misses
-on its light lumped cases, which sit in a first load interval from 1 fF to
-19 or 24 fF, so that the playback interpolates between two trajectories more
-than a factor of 19 apart, and on the pi load at the slow slew (11.3% at ff).
-OpenSTA passes every lumped case from the NLDM tables, which the refinement
-holds to 1.5% or 0.6 ps.
+Every arc meets the bound at every corner and is written. The closest is the
+pi load with R = 1 R_fixture at the fast slew of sg13g2_buf_8 at tt, 4.5% in
+slew. Run *b6e4838*, before the own capacitance and the monotone cubic, left
+four arcs out: sg13g2_buf_8 missed on its light lumped cases inside a first
+load interval of 1 to 19 or 24 fF (up to 39% in slew) and on the pi load at
+the slow slew (11.3%), and sg13g2_inv_1 at ff on a pi load (6.4%). The lumped
+cases through OpenSTA take the NLDM tables.
+
+The own capacitance that the playback reads from each library, in fF, is set
+beside C_comp of the IBIS tables (section 6, run *f945e5f*), which is measured
+with the input held and a small AC signal on the output, the mean of the
+driver high and low. The IBIS typ, min and max columns are the tt, ss and ff
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Rising output
+     - Falling output
+     - C_comp
+   * - sg13g2_inv_1
+     - tt
+     - 1.812
+     - 1.818
+     - 1.801
+   * - sg13g2_inv_1
+     - ss
+     - 1.829
+     - 1.833
+     - 1.867
+   * - sg13g2_inv_1
+     - ff
+     - 1.819
+     - 1.793
+     - 1.760
+   * - sg13g2_buf_8
+     - tt
+     - 11.49
+     - 13.35
+     - 10.28
+   * - sg13g2_buf_8
+     - ss
+     - 11.93
+     - 13.44
+     - 10.46
+   * - sg13g2_buf_8
+     - ff
+     - 11.26
+     - 12.97
+     - 10.21
+
+At sg13g2_inv_1 the two agree within 3%. At sg13g2_buf_8 the vectors give 10%
+to 30% more, most on the falling output: C_comp is taken with the output stage
+held, while the playback reads the pin during the edge, near the starting rail,
+where the drain junctions are least reverse-biased and the output stage's gate
+still moves.
 
 OpenSTA's calculators cannot judge the vectors on pi loads, so every one of
 them is run on the 96 pi figures at every landing and printed beside the gate,
@@ -302,37 +401,37 @@ three corners, and the count of figures within the bound.
      - Worst slew error (%)
      - Within the bound
    * - OpenSTA ccs_ceff
-     - 47.3 (inv_1, ff, R = 1 R_fixture)
-     - 13.7 (inv_1, ff)
-     - 64 of 96
+     - 47.4 (inv_1, ff, R = 1 R_fixture)
+     - 13.8 (inv_1, ff)
+     - 63 of 96
    * - OpenSTA dmp_ceff_elmore
      - 14.9 (inv_1, ff)
      - 16.5 (buf_8, ff)
-     - 70 of 96
+     - 69 of 96
    * - OpenSTA dmp_ceff_two_pole
      - 14.9 (inv_1, ff)
      - 16.5 (buf_8, ff)
-     - 70 of 96
+     - 69 of 96
    * - OpenSTA prima
-     - 154 (inv_1, ff, a negative delay)
-     - 18.4 (inv_1, ff)
+     - 155 (inv_1, ff, a negative delay)
+     - 18.9 (inv_1, ff)
      - 51 of 96
    * - OpenSTA arnoldi
      - 36.2 (inv_1, tt)
      - 52.9 (inv_1, ff)
      - 44 of 96
    * - ccs_ceff recomputed, 2^(-t/RC)
-     - 47.3 (inv_1, ff)
-     - 13.7 (inv_1, ff)
-     - 64 of 96
+     - 47.4 (inv_1, ff)
+     - 13.8 (inv_1, ff)
+     - 63 of 96
    * - ccs_ceff recomputed, e^(-t/RC)
      - 7.6 (inv_1, ff)
-     - 11.5 (buf_8, ss)
-     - 75 of 96
+     - 11.6 (buf_8, ss)
+     - 76 of 96
    * - CCS playback in ngspice
-     - 3.1 (buf_8, tt)
-     - 11.3 (buf_8, ff)
-     - 91 of 96
+     - 1.4 (buf_8, ss)
+     - 4.5 (buf_8, tt)
+     - 96 of 96
 
 The recomputation with 2^(-t/RC) gives OpenSTA's ccs_ceff figures on every
 case, and e^(-t/RC) removes most of its delay error but not its slew error,
@@ -345,21 +444,25 @@ The timed-paths gate runs a chain of the two cells (in, buf_8, inv_1, inv_1,
 buf_8, inv_1, out, with two taps) with RC on every net through OpenSTA with
 ccs_ceff and through ngspice on the transistor netlists. All 18 paths (three
 endpoints, two edges, three corners) lie within the 10% bound. The worst is
-3.5% (ss, in to out, input rising). Yosys maps the RTL of the same design
+3.5% (ss, in to out, input rising), on run *f945e5f* as on *b6e4838*. Yosys
+maps the RTL of the same design
 with each written library to 2 sg13g2_buf_8 and 5 sg13g2_inv_1. ABC refuses
 a library of fewer than three cell classes, so the mapping goes through a
 techmap generated from the library's own function attributes. OpenSTA reads
 every written and candidate Liberty, SPEF and SDF with no warning.
 
-Two CCS faults are planted by ``signoff run`` in a copy of the project. The
-one that writes the currents 1000 times too large makes every vector carry
-its load 1000 times its swing, so every playback misses, and the gate reports
+Two CCS faults are planted by ``signoff run`` in a copy of the project, and
+the unseen-points gate catches both on arcs that pass without them. The one
+that writes the currents 1000 times too large makes every vector carry its
+load 1000 times its swing, so every playback misses, and the gate reports
 ``arc:sg13g2_inv_1/A/tt`` as a miss that is not listed. The one that writes
-the rising and falling vectors of sg13g2_buf_8 in place of each other cannot
-turn a gate item from pass to miss, because every arc of that cell stands
-listed, so it is caught by the timed-paths gate, where all 18 paths miss.
-Both were tried in a copy of the tree of *b6e4838* before their entries were
-set.
+the rising and falling vectors of sg13g2_buf_8 in place of each other makes
+each vector carry its load away from its final rail, so every playback of that
+cell misses and the gate reports ``arc:sg13g2_buf_8/A/tt`` (and ss and ff);
+the timed-paths gate misses all 18 paths under it as well. The exchanged
+vectors were tried by hand in a copy of the tree before the change of
+*f945e5f* was committed, and both faults pass in signoff's own run on
+*f945e5f* (section 3).
 
 6 IBIS driver tables
 ====================
@@ -718,10 +821,11 @@ points. A grid point holds a rising and a falling input edge.
      -
      - *1f5db6c*, one run
    * - ``tandem-wave lib --refine`` with the playback judging every probe
-       point, both cells at three corners, 6 cores
-     - 38 minutes (refinement, then the library)
+       point, both cells at three corners, 5 workers
+     - 73 minutes (refinement, then the library)
      -
-     - tree of *b6e4838* with an earlier surface, one run
+     - sources of *f945e5f* before the gate printed the own capacitance,
+       one run beside other work on the remaining cores
    * - ``tandem-wave ibis``, six cells at nine points, 8 cores
      - 42 s
      -

@@ -5,9 +5,10 @@ tandem-wave design review table
 Two design reviews of the plan came before the build. The first gave nine
 findings (R1 to R9), and a second reading of the plan gave four cases (S1 to
 S4). A review of the change that made the CCS playback the judge of the
-vectors gave five more (C1 to C5). The tables below restate each finding in
-the project's terms and name the test or run that covers it. A finding on a part that is not built yet says
-so and names the row of ``signoff/pending`` that holds the part.
+vectors gave five more (C1 to C5), and the build of the playback two (P1, P2).
+The tables below restate each finding in the project's terms and name the test or
+run that covers it. A finding on a part that is not built yet says so and names the
+row of ``signoff/pending`` that holds the part.
 
 1 First review
 ==============
@@ -240,7 +241,8 @@ review of that change gave five cases.
        ``test_ccs_vector_with_a_dip_integrates_from_the_starting_rail``;
        ``tests/test_grid.py::test_playback_miss_just_past_one_and_a_half_percent``
        and ``test_playback_miss_just_past_0_6_ps``; the committed grids of
-       ``tandem-wave lib --refine``.
+       ``tandem-wave lib --refine``, which did not meet the bound at every
+       centre (row ``playback:ccs``).
    * - C3
      - Once the playback alone judged the pi loads, OpenSTA could be far off
        on them while CI stayed green.
@@ -270,3 +272,51 @@ review of that change gave five cases.
      - Not built yet. The rule stands in the row
        ``liberty:three_state:sg13g2_ebufn_2``.
 
+
+5 Findings while building the playback
+======================================
+
+Two cases came up while the playback was run on the gate's cases, after the
+review of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A vector holds the current into its load only, while the driver also
+       charges the pin's own capacitance, so at one pin voltage and time the
+       light loads carried a far smaller share of the driver's current than
+       the heavy ones, and the surface between them was not one I-V curve
+       (sg13g2_buf_8 at tt, 2.9 fF inside a first load interval of 1 to
+       24 fF: slew 33% too slow, delay 8% too fast).
+     - high
+     - The playback reads the pin's own capacitance from the vectors of the
+       fastest slew, scales each vector to the driver's whole current, and
+       puts that capacitance on the pin in the deck. The estimate needs a
+       saturated output stage, checked by both halves of its window agreeing
+       within a factor of 1.5.
+     - ``tests/test_ccs_playback.py``: the saturating driver's own 10 fF
+       read within 3%, the linear driver read as none, the halves' rule
+       just inside and past 1.5 in both orders, a light load in the first
+       interval within 1% in delay, and none or twice the value missing it;
+       the unseen-points gate.
+   * - P2
+     - After the input edge the surface kept the largest current that any
+       earlier row held at each voltage. That maximum took up the few percent
+       by which the lightest loads' scaled samples stand above the heavier
+       ones, so a pi load came out 6.6% fast (sg13g2_inv_1 at ss, R =
+       1 R_fixture).
+     - high
+     - The maximum is dropped. Each time row is the monotone cubic through
+       the loads' samples, which follows the bend toward the rail that
+       straight lines cut under, and the voltage axis has 5 mV rows.
+     - ``tests/test_ccs_playback.py``: the slice's cubic against hand values
+       on a line and at a bend, never outside its two neighbours, and the
+       heaviest grid load of the linear driver within 1%; the unseen-points
+       gate.
