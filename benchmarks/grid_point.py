@@ -16,7 +16,11 @@ parser.add_argument("--pin", default="A")
 parser.add_argument("--build", default="build/bench")
 args = parser.parse_args()
 
+# the kit stage keeps the conventions of the built cells; a cell not built yet has its
+# own read from the kit
 conventions = kit.load_conventions("build/kit.json")
+if args.cell not in conventions["corners"][args.corner]["header"]["cells"]:
+    conventions = kit.build_conventions([args.cell])
 header = conventions["corners"][args.corner]["header"]
 index_1, index_2 = grid.pin_grid(conventions, args.corner, args.cell, args.pin)
 pool = Pool(args.build, conventions["paths"]["spiceinit"], jobs=1)

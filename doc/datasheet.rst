@@ -808,14 +808,33 @@ points. A grid point holds a rising and a falling input edge.
      - Value
      - Target
      - Run
+   * - sg13g2_inv_1 at ss, 15 by 15 grid of *f945e5f*
+     - 0.185 core-s per grid point (41.7 s for 225 points)
+     - at most 0.3
+     - *0e7c883*, three runs on a quiet machine
+   * - sg13g2_inv_1 at ss, 15 by 14 grid of *b7885a1*, same code
+     - 0.206 core-s per grid point (43.4 s for 210 points)
+     - at most 0.3
+     - *0e7c883*, two runs
    * - sg13g2_inv_1 at ss, 15 by 14 grid
      - 0.098 core-s per grid point (20.6 s for 210 points)
      - at most 0.3
      - *1f5db6c*, three runs
+   * - sg13g2_buf_8 at ss, 11 by 14 grid of *f945e5f*
+     - 0.339 core-s per grid point (52.3 s for 154 points)
+     - at most 0.3
+     - *0e7c883*, three runs beside ``.ci/run`` on two other cores
    * - sg13g2_buf_8 at ss, 12 by 11 grid
      - 0.178 core-s per grid point (23.6 s for 132 points)
      - at most 0.3
      - *1f5db6c*, three runs
+   * - sg13g2_mux2_1 at ss, A0 and S on the kit's 7 by 7 grid, two side states
+       each, so four edge runs a grid point
+     - 1.47 and 1.53 core-s per grid point (71.8 s and 75.2 s for 49 points,
+       0.37 and 0.38 s an edge run)
+     - at most 0.3
+     - *0e7c883* with the benchmark reading the kit for a cell not built,
+       three runs each beside ``.ci/run``
    * - ``make run`` on 8 cores, from a fresh clone (install, refinement, library)
      - 436 s
      -
@@ -835,8 +854,20 @@ points. A grid point holds a rising and a falling input edge.
        75 s, study reproduction 22 s, signoff's four faults 242 s)
      - at most 45 minutes
      - *11f6eab*, one run
+   * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
+     - 1022 s for ``make test`` (unit tests 113 s, the gates 169 s, IBIS files
+       55 s, signoff's four faults 396 s), 17 minutes in all
+     - at most 45 minutes
+     - *0e7c883*, one run beside the benchmarks on four other cores
 
 The ``.ci/run`` time grew from 157 s with the IBIS files, the study's check
 set and its two faults, the CCS playback and the calculators on the pi loads.
+The core-seconds per grid point of sg13g2_inv_1 doubled between *1f5db6c* and
+*0e7c883* on the same indices; the cause is not traced yet. In a profile of a
+subset of that grid, ngspice took about 72% of the time and the resampling of
+the CCS vectors about 26%. The three multi-input cells hold 30 edge tables a
+corner. At 0.37 s an edge run, they add about 27 core-minutes to CI on the
+kit's 7 by 7 grids and about 125 core-minutes on refined grids of 15 by 15,
+which would take ``.ci/run`` on 2 cores well past 45 minutes.
 It was also taken on *490664d* (534 s) and *40e4a04* (627 s), while other
 runs shared the machine's remaining cores.

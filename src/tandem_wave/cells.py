@@ -87,6 +87,51 @@ CELLS = {
 }
 
 
+# ------------------------------------------------------------------------------
+# Side states against the function
+# ------------------------------------------------------------------------------
+
+class CellError(ValueError):
+    pass
+
+
+def check_state(cell, pin, state):
+    """A side state ties every other input to 0 or 1, leaves the output driven, and
+    sensitises the arc: the output follows the pin, in the state's sense."""
+    where = f"{cell.name}/{pin} side state '{state.when}'"
+    sides = dict(state.sides)
+    others = set(cell.inputs) - {pin}
+    if len(sides) != len(state.sides) or set(sides) != others:
+        raise CellError(f"{where} ties {sorted(p for p, _ in state.sides)}, not each of the "
+                        f"other inputs {sorted(others)} once")
+    if any(level not in (0, 1) for level in sides.values()):
+        raise CellError(f"{where} holds a level other than 0 or 1")
+    outputs = []
+    for level in (0, 1):
+        levels = dict(sides, **{pin: level})
+        if cell.three_state and evaluate(cell.three_state, levels):
+            raise CellError(f"{where} leaves {cell.output} in high impedance "
+                            f"(three_state {cell.three_state})")
+        outputs.append(evaluate(cell.function, levels))
+    if outputs[0] == outputs[1]:
+        raise CellError(f"{where} does not sensitise the arc: {cell.output} is "
+                        f"{outputs[0]} whether {pin} is 0 or 1")
+    sense = POS if outputs[1] > outputs[0] else NEG
+    if sense != state.sense:
+        raise CellError(f"{where} is listed {state.sense}, but the function "
+                        f"{cell.function} makes it {sense}")
+
+
+def check_cell(cell):
+    for related in cell.related:
+        if related.pin not in cell.inputs:
+            raise CellError(f"{cell.name}: related pin {related.pin} is not an input")
+        if len(set(related.states)) != len(related.states):
+            raise CellError(f"{cell.name}/{related.pin}: a side state is listed twice")
+        for state in related.states:
+            check_state(cell, related.pin, state)
+
+
 def built_cells():
     return [name for name, cell in CELLS.items() if cell.built]
 
@@ -113,3 +158,7 @@ def evaluate(function, levels):
     expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     expression = expression.replace("^", " != ")
     return int(bool(eval(expression, {}, {k: bool(v) for k, v in levels.items()})))
+
+
+for _cell in CELLS.values():
+    check_cell(_cell)
