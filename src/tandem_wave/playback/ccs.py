@@ -521,13 +521,6 @@ def play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, fo
     return wave["time"] - offset, wave["v(out)"]
 
 
-def play(vectors, slew, load, vdd, rising, last_threshold, folder, spiceinit, name, corner):
-    """One surface into one load."""
-    prepared = prepare(vectors, slew, vdd, rising, folder, name)
-    return play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, folder,
-                         spiceinit, name, corner)
-
-
 def delay_and_slew(time, voltage, vdd, rising, limits, derate=1.0):
     """Delay from time zero and slew, by the library's thresholds of the full swing.
 
