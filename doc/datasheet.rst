@@ -862,10 +862,12 @@ points. A grid point holds a rising and a falling input edge.
 
 The ``.ci/run`` time grew from 157 s with the IBIS files, the study's check
 set and its two faults, the CCS playback and the calculators on the pi loads.
-The core-seconds per grid point of sg13g2_inv_1 doubled between *1f5db6c* and
-*0e7c883* on the same indices; the cause is not traced yet. In a profile of a
-subset of that grid, ngspice took about 72% of the time and the resampling of
-the CCS vectors about 26%. The three multi-input cells hold 30 edge tables a
+The core-seconds per grid point of sg13g2_inv_1 doubled between the runs of
+*1f5db6c* and *0e7c883* on the same indices. The code of *1f5db6c*, run again
+on the machine of *0e7c883*, takes 41.7 core-s for its 210 points (0.199
+core-s per grid point, one run), so that machine is about twice as slow, and
+the code did not change the figure. In a profile of sg13g2_mux2_1/A0 at ss
+with one worker, ngspice took 67 of 71 s and the measurements 3.5 s. The three multi-input cells hold 30 edge tables a
 corner. At 0.37 s an edge run, they add about 27 core-minutes to CI on the
 kit's 7 by 7 grids and about 125 core-minutes on refined grids of 15 by 15,
 which would take ``.ci/run`` on 2 cores well past 45 minutes.
