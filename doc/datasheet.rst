@@ -264,7 +264,7 @@ passes its last slew threshold, or a vector that does not carry its load within
 On a linear driver (a ramp through 2 kohm) the playback gives the heaviest grid
 load's own delay and slew within 0.9%, and a pi load within 1% of a direct
 ngspice run. On a saturating driver with an own capacitance of 10 fF (a current
-source that falls only near the final rail), the vectors give C_own within 3%,
+source that falls only near the final rail), the vectors give C_own as 10.01 fF,
 and a load of 2.7 fF inside the first load interval of 1 to 20 fF plays back
 within 0.3% in delay and 2.4% in slew; with no own capacitance the same load
 comes out 7.6% slow, and with twice the value 3.8% to 4.2% fast

@@ -302,7 +302,7 @@ review of section 4.
        saturated output stage, checked by both halves of its window agreeing
        within a factor of 1.5.
      - ``tests/test_ccs_playback.py``: the saturating driver's own 10 fF
-       read within 3%, the linear driver read as none, the halves' rule
+       read within 1%, the linear driver read as none, the halves' rule
        just inside and past 1.5 in both orders, a light load in the first
        interval within 1% in delay, and none or twice the value missing it;
        the unseen-points gate.

@@ -704,7 +704,7 @@ def saturating_driver(request, tmp_path_factory):
 def test_own_capacitance_of_the_saturating_driver_is_its_capacitor(saturating_driver):
     v_start, v_final = rails(saturating_driver["rising"])
     own = ccs.own_capacitance(saturating_driver["vectors"], v_start, v_final)
-    assert own == pytest.approx(OWN_CAP, rel=0.03, abs=0)
+    assert own == pytest.approx(OWN_CAP, rel=0.01, abs=0)
 
 
 def test_the_linear_driver_shows_no_saturated_stage(linear_driver):
