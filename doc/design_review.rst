@@ -303,7 +303,8 @@ review of section 4.
        within a factor of 1.5.
      - ``tests/test_ccs_playback.py``: the saturating driver's own 10 fF
        read within 1%, the linear driver read as none, the halves' rule
-       just inside and past 1.5 in both orders, a light load in the first
+       just inside and past 1.5 in both orders, a value that cannot be
+       computed refused, a light load in the first
        interval within 1% in delay, and none or twice the value missing it;
        the unseen-points gate.
    * - P2

@@ -740,29 +740,43 @@ def test_playback_without_the_right_own_capacitance_misses_the_light_load(satura
     assert abs(delay / saturating_driver["light"][0] - 1) > 0.03
 
 
-@pytest.mark.parametrize("halves, steady", [
-    ((10.0, 14.9), True), ((14.9, 10.0), True), ((10.0, 15.1), False), ((15.1, 10.0), False),
-    ((10.0, -12.0), False), ((-12.0, 10.0), False), ((10.0, np.nan), False)])
-def test_own_capacitance_needs_both_halves_of_the_window_to_agree(monkeypatch, halves,
-                                                                  steady):
-    def share(paths, v_start, v_final, low, high):
+def with_shares(monkeypatch, whole, halves):
+    """own_capacitance on made-up vectors whose window gives the whole value and the two
+    halves' values, in fF."""
+    def share(paths, sampled, low, high):
         if (low, high) == ccs.OWN_WINDOW:
-            return 12 * FF
+            return whole * FF
         return halves[0] * FF if low == ccs.OWN_WINDOW[0] else halves[1] * FF
 
     monkeypatch.setattr(ccs, "share_of_light", share)
     monkeypatch.setattr(ccs, "check_swing", lambda paths, v_start, v_final: None)
-    own = ccs.own_capacitance(made_vectors(True), 0.0, VDD)
-    assert own == (12 * FF if steady else 0.0)
+    return ccs.own_capacitance(made_vectors(True), 0.0, VDD)
+
+
+@pytest.mark.parametrize("whole, halves, steady", [
+    (12.0, (10.0, 14.9), True), (12.0, (14.9, 10.0), True), (12.0, (10.0, 15.1), False),
+    (12.0, (15.1, 10.0), False), (12.0, (10.0, -12.0), False), (12.0, (-12.0, 10.0), False),
+    (-1.0, (10.0, 12.0), False)])
+def test_own_capacitance_needs_both_halves_of_the_window_to_agree(monkeypatch, whole, halves,
+                                                                  steady):
+    own = with_shares(monkeypatch, whole, halves)
+    assert own == (whole * FF if steady else 0.0)
+
+
+@pytest.mark.parametrize("whole, halves", [(12.0, (10.0, np.nan)), (np.nan, (10.0, 11.0)),
+                                           (12.0, (np.inf, 11.0))])
+def test_own_capacitance_that_cannot_be_computed_fails(monkeypatch, whole, halves):
+    with pytest.raises(CcsError, match="no readable own capacitance"):
+        with_shares(monkeypatch, whole, halves)
 
 
 def test_own_capacitance_from_a_lightest_load_that_never_moves_fails():
     vectors = made_vectors(True)
     path = ccs.trajectories(vectors, 0, 0.0)
+    still = ccs.Trajectory(path[0].time, path[0].current * 0.0, path[0].voltage * 0.0,
+                           path[0].load)
     with pytest.raises(CcsError, match="never passes"):
-        ccs.share_of_light([ccs.Trajectory(path[0].time, path[0].current * 0.0,
-                                           path[0].voltage * 0.0, path[0].load)] + path[1:],
-                           0.0, VDD, 0.05, 0.3)
+        ccs.share_of_light([still] + path[1:], ccs.swing_samples(still, 0.0, VDD), 0.05, 0.3)
 
 
 # ------------------------------------------------------------------------------

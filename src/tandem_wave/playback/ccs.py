@@ -222,18 +222,17 @@ def trajectories(vectors, slew_index, v_start, own=0.0):
     return paths
 
 
-def share_of_light(paths, v_start, v_final, low, high):
+def share_of_light(paths, sampled, low, high):
     """Own capacitance (F) from the lightest load's window between shares low and high of
-    its swing, one value for each of the next OWN_REFERENCES loads.
+    its swing (sampled: its swing_samples), the median of one value for each of the next
+    OWN_REFERENCES loads.
 
     Where the output stage's current does not depend on the pin voltage, each load takes
     the share load / (load + own) of it, so the lightest load's charge over the window
     against a heavier load's charge over the same moments gives own.
     """
     light = paths[0]
-    moments = np.linspace(light.time[0], light.time[-1], HALF_SAMPLES)
-    voltage, current = light.at(moments)
-    share = (voltage - v_start) / (v_final - v_start)
+    moments, share, current = sampled
     past = np.flatnonzero(share >= high)
     end = past[0] if past.size else 0
     inside = share[:end] > low
@@ -263,20 +262,24 @@ def own_capacitance(vectors, v_start, v_final):
 
     The same value must come from both halves of that window, within OWN_STEADY. A
     driver whose current falls as the pin moves (a resistor) gives a much larger value
-    in the second half; its vectors show no saturated stage, no own capacitance is read
-    from them, and the surface holds the load's current alone (0 is returned).
+    in the second half, and one whose lightest load carries the larger share gives none
+    at all; their vectors show no saturated stage, no own capacitance is read from them,
+    and the surface holds the load's current alone (0 is returned). A value that cannot
+    be computed is an error.
     """
     paths = trajectories(vectors, 0, v_start)
     check_swing(paths, v_start, v_final)
+    sampled = swing_samples(paths[0], v_start, v_final)
     low, high = OWN_WINDOW
     middle = (low + high) / 2
-    own = share_of_light(paths, v_start, v_final, low, high)
-    halves = [share_of_light(paths, v_start, v_final, low, middle),
-              share_of_light(paths, v_start, v_final, middle, high)]
+    own = share_of_light(paths, sampled, low, high)
+    halves = [share_of_light(paths, sampled, low, middle),
+              share_of_light(paths, sampled, middle, high)]
     values = [own] + halves
-    if not all(np.isfinite(value) and value > 0 for value in values):
-        return 0.0
-    if max(halves) > OWN_STEADY * min(halves):
+    if not all(np.isfinite(values)):
+        raise CcsError(f"the vectors of the fastest slew give no readable own capacitance "
+                       f"({', '.join(f'{v:.4g}' for v in values)} F)")
+    if min(values) <= 0 or max(halves) > OWN_STEADY * min(halves):
         return 0.0
     return own
 
@@ -353,11 +356,17 @@ def voltage_axis(vdd):
     return np.concatenate([below, inner, above])
 
 
+def swing_samples(path, v_start, v_final):
+    """HALF_SAMPLES moments across a trajectory, with its share of the swing and its
+    current at each."""
+    moments = np.linspace(path.time[0], path.time[-1], HALF_SAMPLES)
+    voltage, current = path.at(moments)
+    return moments, (voltage - v_start) / (v_final - v_start), current
+
+
 def half_swing_time(path, v_start, v_final):
     """Time at which a trajectory first crosses half its swing."""
-    moments = np.linspace(path.time[0], path.time[-1], HALF_SAMPLES)
-    voltage, _ = path.at(moments)
-    share = (voltage - v_start) / (v_final - v_start)
+    moments, share, _ = swing_samples(path, v_start, v_final)
     passed = np.flatnonzero(share >= 0.5)
     if passed.size == 0 or passed[0] == 0:
         raise CcsError("a vector never crosses half its swing")
@@ -389,6 +398,11 @@ def between_slews(lower, upper, share, v_start, v_final):
     return mixed
 
 
+def rails(vdd, rising):
+    """Starting and final rail of an output edge."""
+    return (0.0, vdd) if rising else (vdd, 0.0)
+
+
 def surface(vectors, slew, vdd, rising, own=0.0):
     """Current over (time from reference, pin voltage) at the input slew.
 
@@ -403,7 +417,7 @@ def surface(vectors, slew, vdd, rising, own=0.0):
     if not slews[0] <= slew <= slews[-1]:
         raise CcsError(f"slew {slew:.4g} s lies outside the index {slews[0]:.4g} to "
                        f"{slews[-1]:.4g} s")
-    v_start, v_final = (0.0, vdd) if rising else (vdd, 0.0)
+    v_start, v_final = rails(vdd, rising)
     if slew in slews:
         paths = trajectories(vectors, slews.index(slew), v_start, own)
         check_swing(paths, v_start, v_final)
@@ -483,7 +497,7 @@ class Prepared:
 def prepare(vectors, slew, vdd, rising, folder, name):
     """Build the surface at the input slew, with the pin's own capacitance read from the
     vectors, and write its table into folder."""
-    own = own_capacitance(vectors, *((0.0, vdd) if rising else (vdd, 0.0)))
+    own = own_capacitance(vectors, *rails(vdd, rising))
     times, volts, table = surface(vectors, slew, vdd, rising, own)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)

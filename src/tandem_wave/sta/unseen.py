@@ -293,8 +293,7 @@ def own_capacitances(conventions, plans):
         for edge in EDGES:
             vectors = ccs.read_vectors(liberty, cell_name, pin, edge)
             try:
-                value = ccs.own_capacitance(vectors, *((0.0, vdd) if edge == "rise"
-                                                       else (vdd, 0.0)))
+                value = ccs.own_capacitance(vectors, *ccs.rails(vdd, edge == "rise"))
             except ccs.CcsMiss as miss:
                 value = miss
             found.append((cell_name, corner_name, edge, value))
