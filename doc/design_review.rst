@@ -5,7 +5,7 @@ tandem-wave design review table
 Two design reviews of the plan came before the build. The first gave nine
 findings (R1 to R9), and a second reading of the plan gave four cases (S1 to
 S4). A review of the change that made the CCS playback the judge of the
-vectors gave five more (C1 to C5), and the build of the playback two (P1, P2).
+vectors gave five more (C1 to C5), and the build of the playback four (P1 to P4).
 The tables below restate each finding in the project's terms and name the test or
 run that covers it. A finding on a part that is not built yet says so and names the
 row of ``signoff/pending`` that holds the part.
@@ -321,3 +321,49 @@ review of section 4.
        on a line and at a bend, never outside its two neighbours, and the
        heaviest grid load of the linear driver within 1%; the unseen-points
        gate.
+   * - P3
+     - A vector was picked from the raw samples until the straight lines
+       between picks strayed less than 1% of the peak from the raw current.
+       Those chords cut under the bowed current, and the playback of a grid
+       point's own vectors came out about 0.5% slow in slew and 0.2% early in
+       delay (sg13g2_inv_1 at ss), which took a third of the 1.5% that
+       refinement allows and sent marginal centres of the playback (1.0 to
+       1.2 times the bound) to the load axis, until no table met the bound
+       within 15 points an axis.
+     - high
+     - The picks go on until the chords stray less than 0.2% of the peak or
+       the vector holds 60 points; the charge and peak limits are unchanged,
+       and where the shape points push the charge past its limit at 60
+       points, the last pick that met both limits stands. The same grid
+       points then play back within about 0.1%.
+     - ``tests/test_measure.py``: the chords of a smooth pulse within the
+       aim, a noisy pulse that met the limits and fills the vector kept
+       within them (seeds 0 and 1), the comb that fits in 59 points and the
+       one that cannot fit; the refinement run of section 2 of the
+       datasheet.
+   * - P4
+     - Between two slew indices each pair of vectors was aligned at its
+       half-swing time and the currents were mixed by the slew share, which
+       adds two shifted pulses instead of moving one. On the slew midpoints
+       at grid loads (sg13g2_inv_1 at ss) the playback missed by up to 1.98
+       times the refinement bound, with slews 1.5% fast at slow input slews and
+       light loads, where linear interpolation of the tables missed by 0.4%.
+       Refinement charged those misses to the load axis, which could not
+       mend them.
+     - high
+     - Each edge is stepped through its dip in time and through its rise in
+       share of the swing: the first tenth of the rise's steps bring it back
+       to the starting rail, and the rest are levels of the swing, the same
+       levels for both edges. The time of each step and the change per step
+       are mixed by the slew share, so the mixed edge reaches every level at
+       the mix of the two times, as linear interpolation places a delay and a
+       slew. The surface's time rows start from the two indices' own vector
+       times. Refinement judges the slew midpoints by the playback too, a
+       centre's miss goes to the axis whose edge probes miss, and in the last
+       round a missing centre splits both axes where they have room.
+     - ``tests/test_ccs_playback.py``: an edge moved, not smeared; the 20-80%
+       time of two unequal bells mixed by the share in both orders with the
+       charge kept; the dips of two edges mixed; ``tests/test_grid.py``: a
+       playback miss between two slews splits the slew axis and one between
+       two loads the load axis, and the last round splits both;
+       ``tests/test_grid.py::test_candidates_in_the_last_round_split_both_axes_with_room``.

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from tandem_wave.cells import get_cell
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
@@ -102,9 +104,11 @@ def fake_log(script_text, extra=""):
 
 def plan_and_spice():
     cases = unseen.make_cases([10e-12, 100e-12, 1e-9], [1e-15, 10e-15, 100e-15], 2e3)
-    simulated = {(CELL, "tt", case, edge): (101e-12, 203e-12)
+    plan = unseen.Plan(CELL, "tt", "A", get_cell(CELL).related_pin("A").states[0],
+                       tuple(cases), LINEAR)
+    simulated = {unseen.simulated_key(plan, case, edge): (101e-12, 203e-12)
                  for case in cases for edge in unseen.EDGES}
-    return [(CELL, "tt", "A", cases, LINEAR)], simulated
+    return [plan], simulated
 
 
 CONVENTIONS = {"corners": {"tt": {"vdd": VDD}}}
@@ -121,7 +125,7 @@ def test_a_crashed_calculator_is_a_row_without_a_figure(tmp_path, monkeypatch, c
     plans, simulated = plan_and_spice()
     rows = calculators.run(SerialPool(tmp_path), tmp_path, CONVENTIONS, plans, simulated)
 
-    pi_count = sum(case.kind == "pi" for case in plans[0][3])
+    pi_count = sum(case.kind == "pi" for case in plans[0].cases)
     models = [f"opensta {name}" for name in calculators.CALCULATORS] + list(calculators.REGION)
     for model in models:
         assert sum(r["model"] == model for r in rows) == pi_count * 2 * 2
@@ -138,7 +142,7 @@ def test_a_crashed_calculator_is_a_row_without_a_figure(tmp_path, monkeypatch, c
     figure = worst["opensta ccs_ceff"]
     assert (figure["quantity"], figure["result"]) == ("delay", "pass")
     assert (figure["model_ps"], figure["spice_ps"]) == pytest.approx((103.0, 101.0), rel=1e-9)
-    assert (tmp_path / "gates" / "calculators" / "tt" / CELL / "prima" / "calculator.v").is_file()
+    assert (tmp_path / "gates" / "calculators" / "tt" / CELL / "A" / "all" / "prima" / "calculator.v").is_file()
 
 
 def test_a_warning_from_a_clean_exit_raises(tmp_path, monkeypatch):
@@ -169,7 +173,7 @@ def test_a_missing_spice_result_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(unseen.opensta, "launch",
                         lambda text, name, folder: (0, fake_log(text)))
     plans, simulated = plan_and_spice()
-    simulated.pop(next(key for key in simulated if key[2].kind == "pi"))
+    simulated.pop(next(key for key in simulated if key[4].kind == "pi"))
     with pytest.raises(calculators.CalculatorError, match="no ngspice result"):
         calculators.run(SerialPool(tmp_path), tmp_path, CONVENTIONS, plans, simulated)
 

@@ -299,14 +299,43 @@ def bell_path(width, load=10 * FF):
     return ccs.Trajectory(time, current, charge / load, load)
 
 
-def test_between_slews_mixes_unequal_shapes_by_the_share_in_both_orders():
-    # both bells cross half their swing at 80 ps, so the mix is plain in current
+def test_between_slews_places_each_level_by_the_share_in_both_orders():
+    # both bells cross half their swing at 80 ps; the mix crosses every level at the
+    # share's mix of the two times, so its 20-80% time is the mix of theirs, as linear
+    # interpolation of a slew table gives it, and its half crossing stays at 80 ps
     narrow, wide = bell_path(15 * PS), bell_path(30 * PS)
+    rise = lambda path: crossing_time(path, 0.8) - crossing_time(path, 0.2)
     for first, second in ((narrow, wide), (wide, narrow)):
         mixed, = ccs.between_slews([first], [second], 0.25, 0.0, VDD)
-        expected = 0.75 * first.current.max() + 0.25 * second.current.max()
-        assert mixed.current.max() == pytest.approx(expected, rel=1e-3, abs=0)
+        expected = 0.75 * rise(first) + 0.25 * rise(second)
+        assert rise(mixed) == pytest.approx(expected, rel=2e-3, abs=0)
+        assert crossing_time(mixed, 0.5) == pytest.approx(80 * PS, rel=0, abs=0.05 * PS)
         assert mixed.voltage[-1] == pytest.approx(VDD, rel=1e-3, abs=0)
+        # the charge that the current carries is the swing that the voltage makes
+        charge = np.trapezoid(mixed.current, mixed.time) / mixed.load
+        assert charge == pytest.approx(mixed.voltage[-1] - mixed.voltage[0], rel=2e-3)
+
+
+def dipping_path(dip, load=10 * FF):
+    """A bell that first pulls the pin dip of the swing below its starting rail."""
+    time = np.linspace(0.0, 160 * PS, 321)
+    current = np.exp(-(((time - 80 * PS) / (20 * PS)) ** 2))
+    current *= load * VDD / np.trapezoid(current, time)
+    pull = np.exp(-(((time - 15 * PS) / (5 * PS)) ** 2))
+    current -= pull * dip * load * VDD / np.trapezoid(pull, time)
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2
+                                              * np.diff(time))])
+    return ccs.Trajectory(time, current, charge / load, load)
+
+
+def test_between_slews_mixes_the_dips_of_both_edges():
+    shallow, deep = dipping_path(0.01), dipping_path(0.05)
+    lowest = lambda path: path.at(np.linspace(path.time[0], path.time[-1], 20001))[0].min()
+    for first, second in ((shallow, deep), (deep, shallow)):
+        mixed, = ccs.between_slews([first], [second], 0.5, 0.0, VDD)
+        expected = (lowest(first) + lowest(second)) / 2
+        assert lowest(mixed) == pytest.approx(expected, rel=0.02)
+        assert lowest(mixed) < 0
 
 
 @pytest.mark.parametrize("rising", [True, False])

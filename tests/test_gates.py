@@ -475,6 +475,40 @@ def test_garbled_function_fails(tmp_path):
         mapping.read_library(write_liberty(tmp_path, [("odd", 1.0, ["A"], "Y", "A + + ")]))
 
 
+XNOR = ("xnor_small", 6.0, ["A", "B"], "Y", "!(A^B)")
+MUX = ("mux_small", 7.0, ["A0", "A1", "S"], "X", "(A0&!S)|(A1&S)")
+AOI = ("aoi_small", 6.0, ["A1", "A2", "B1"], "Y", "!((A1&A2)|B1)")
+
+
+def test_techmap_maps_each_gate_that_a_cell_computes(tmp_path):
+    cells = mapping.read_library(write_liberty(tmp_path, [INVERTER, BUFFER, XNOR, MUX, AOI]))
+    text = mapping.techmap_text(cells)
+    assert "xnor_small _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));" in text
+    assert "mux_small _TECHMAP_REPLACE_ (.A0(A), .A1(B), .S(S), .X(Y));" in text
+    assert "aoi_small _TECHMAP_REPLACE_ (.A1(A), .A2(B), .B1(C), .Y(Y));" in text
+    assert "$_NAND_" not in text and "$_XOR_" not in text and "$_NMUX_" not in text
+
+
+def test_techmap_binds_swapped_inputs_and_takes_the_smaller_cell(tmp_path):
+    swapped = ("aoi_swapped", 5.0, ["A", "B", "C"], "Y", "!((B&C)|A)")
+    for cells in ([AOI, swapped], [swapped, AOI]):
+        (tmp_path / str(len(list(tmp_path.iterdir())))).mkdir()
+        folder = sorted(tmp_path.iterdir())[-1]
+        library = mapping.read_library(write_liberty(folder, [INVERTER] + cells))
+        text = mapping.techmap_text(library)
+        assert "aoi_swapped _TECHMAP_REPLACE_ (.B(A), .C(B), .A(C), .Y(Y));" in text
+        assert "aoi_small" not in text
+
+
+def test_abc_needs_an_and_class_cell(tmp_path):
+    cells = mapping.read_library(write_liberty(tmp_path, [INVERTER, BUFFER, XNOR, MUX, AOI]))
+    flow, reason = mapping.choose_flow(cells)
+    assert flow == "techmap" and "AND2, NAND2, OR2 or NOR2" in reason
+    (tmp_path / "nand").mkdir()
+    cells = mapping.read_library(write_liberty(tmp_path / "nand", [INVERTER, BUFFER, XNOR, NAND]))
+    assert mapping.choose_flow(cells)[0] == "abc"
+
+
 def test_cell_classes_decide_the_flow(tmp_path):
     swapped = ("nand_swapped", 5.0, ["A", "B"], "Y", "!(B*A)")
     two = mapping.read_library(write_liberty(tmp_path, [INVERTER, BUFFER]))
@@ -525,6 +559,12 @@ def test_playback_figure_row_is_compared_like_opensta():
 # Own capacitance printed beside the gate
 # ------------------------------------------------------------------------------
 
+def one_plan(cell_name, corner, pin, state, liberty, cases=()):
+    related = get_cell(cell_name).related_pin(pin)
+    return unseen.Plan(cell_name, corner, pin, related.states[state], tuple(cases), liberty,
+                       related.group_when(related.states[state]))
+
+
 def test_own_capacitance_per_edge_from_the_rails_of_its_corner(monkeypatch):
     from tandem_wave.playback import ccs
 
@@ -533,14 +573,36 @@ def test_own_capacitance_per_edge_from_the_rails_of_its_corner(monkeypatch):
             raise ccs.CcsMiss("carries its load to -1 of the swing")
         return (v_final - v_start) * 1e-15
 
-    monkeypatch.setattr(ccs, "read_vectors", lambda liberty, cell, pin, edge: edge)
+    asked = []
+
+    def read_vectors(liberty, cell, pin, edge, when=""):
+        asked.append((cell, pin, edge, when))
+        return edge
+
+    monkeypatch.setattr(ccs, "read_vectors", read_vectors)
     monkeypatch.setattr(ccs, "own_capacitance", own)
     conventions = {"corners": {"ss": {"vdd": 1.08}}}
-    found = unseen.own_capacitances(conventions, [("sg13g2_inv_1", "ss", "A", [], "x.lib")])
-    assert [item[:3] for item in found] == [("sg13g2_inv_1", "ss", "rise"),
-                                            ("sg13g2_inv_1", "ss", "fall")]
-    assert found[0][3] == pytest.approx(1.08e-15, rel=1e-12)
-    assert isinstance(found[1][3], ccs.CcsMiss)
+    plan = one_plan("sg13g2_inv_1", "ss", "A", 0, "x.lib")
+    found = unseen.own_capacitances(conventions, [plan])
+    assert [(item[0], item[1]) for item in found] == [(plan, "rise"), (plan, "fall")]
+    assert found[0][2] == pytest.approx(1.08e-15, rel=1e-12)
+    assert isinstance(found[1][2], ccs.CcsMiss)
+    assert asked == [("sg13g2_inv_1", "A", "rise", ""), ("sg13g2_inv_1", "A", "fall", "")]
+
+
+def test_own_capacitance_reads_the_vectors_of_the_plans_side_state(monkeypatch):
+    from tandem_wave.playback import ccs
+    asked = []
+
+    def read_vectors(liberty, cell, pin, edge, when=""):
+        asked.append((pin, when))
+        return edge
+
+    monkeypatch.setattr(ccs, "read_vectors", read_vectors)
+    monkeypatch.setattr(ccs, "own_capacitance", lambda vectors, a, b: 1e-15)
+    plan = one_plan("sg13g2_mux2_1", "tt", "S", 1, "x.lib")
+    unseen.own_capacitances({"corners": {"tt": {"vdd": 1.2}}}, [plan])
+    assert asked == [("S", "A0&!A1")] * 2
 
 
 def test_own_capacitance_of_a_garbled_library_fails(tmp_path):
@@ -549,4 +611,259 @@ def test_own_capacitance_of_a_garbled_library_fails(tmp_path):
     garbled.write_text("library (x) { cell (sg13g2_inv_1) { \n")
     conventions = {"corners": {"tt": {"vdd": 1.2}}}
     with pytest.raises(CcsError, match="cannot be parsed"):
-        unseen.own_capacitances(conventions, [("sg13g2_inv_1", "tt", "A", [], garbled)])
+        unseen.own_capacitances(conventions, [one_plan("sg13g2_inv_1", "tt", "A", 0, garbled)])
+
+
+# ------------------------------------------------------------------------------
+# Side states: one plan each, held by set_case_analysis in OpenSTA
+# ------------------------------------------------------------------------------
+
+def built_indices(build, corner, cell_name, pins):
+    for pin in pins:
+        path = build / "char" / corner / cell_name / f"{pin}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text('{"slews": [1e-11, 1e-10, 1e-9], "loads": [1e-15, 1e-14, 1e-13]}')
+    library = build / "lib" / "candidate" / corner / "tandem_wave_tt.lib"
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text("library (x) {}\n")
+
+
+def test_every_side_state_of_every_pin_is_a_plan(tmp_path):
+    built_indices(tmp_path, "tt", "sg13g2_mux2_1", ("A0", "A1", "S"))
+    plans = unseen.make_plans(tmp_path, ["sg13g2_mux2_1"], ["tt"], {"sg13g2_mux2_1": 3e3})
+    assert [(plan.pin, plan.when) for plan in plans] == [
+        ("A0", "!S&!A1"), ("A0", "!S&A1"), ("A1", "S&!A0"), ("A1", "S&A0"),
+        ("S", "!A0&A1"), ("S", "A0&!A1")]
+    assert all(len(plan.cases) == 8 for plan in plans)
+    assert [plan.group_when for plan in plans] == [plan.when for plan in plans]
+    assert plans[5].state.sense == "negative_unate"
+
+
+def test_a_pin_with_one_side_state_reads_its_one_group_without_when(tmp_path):
+    built_indices(tmp_path, "tt", "sg13g2_a21oi_2", ("A1", "A2", "B1"))
+    plans = unseen.make_plans(tmp_path, ["sg13g2_a21oi_2"], ["tt"], {"sg13g2_a21oi_2": 3e3})
+    assert [(plan.pin, plan.when, plan.group_when) for plan in plans] == [
+        ("A1", "A2&!B1", ""), ("A2", "A1&!B1", ""), ("B1", "!A1&!A2", "!A1&!A2"),
+        ("B1", "!A1&A2", "!A1&A2"), ("B1", "A1&!A2", "A1&!A2")]
+
+
+def test_a_cell_without_r_fixture_has_no_plan(tmp_path):
+    built_indices(tmp_path, "tt", "sg13g2_mux2_1", ("A0", "A1", "S"))
+    with pytest.raises(unseen.UnseenError, match="no R_fixture for sg13g2_mux2_1"):
+        unseen.make_plans(tmp_path, ["sg13g2_mux2_1"], ["tt"], {"sg13g2_inv_1": 3e3})
+
+
+def test_a_missing_pin_result_stops_the_plans(tmp_path):
+    built_indices(tmp_path, "tt", "sg13g2_mux2_1", ("A0", "A1"))
+    with pytest.raises(unseen.UnseenError, match="S.json not found"):
+        unseen.make_plans(tmp_path, ["sg13g2_mux2_1"], ["tt"], {"sg13g2_mux2_1": 3e3})
+
+
+def test_sta_holds_the_side_inputs_of_the_state():
+    state = get_cell("sg13g2_mux2_1").related_pin("S").states[1]
+    cases = unseen.make_cases([1e-11, 1e-10, 1e-9], [1e-15, 1e-14, 1e-13], 3e3)
+    top, ports, nets, verilog = unseen.sta_design("sg13g2_mux2_1", "S", state, cases)
+    assert ("side_a0", "I") in ports and ("side_a1", "I") in ports
+    assert "sg13g2_mux2_1 u0 (.S(in0), .A0(side_a0), .A1(side_a1), .X(out0));" in verilog
+    script = unseen.sta_script("x.lib", "x.v", top, "x.spef", cases, "ccs_ceff", state.sides)
+    assert "set_case_analysis 1 [get_ports side_a0]" in script.splitlines()
+    assert "set_case_analysis 0 [get_ports side_a1]" in script.splitlines()
+
+
+def test_a_single_state_cell_has_no_side_port():
+    state = get_cell("sg13g2_inv_1").related_pin("A").states[0]
+    cases = unseen.make_cases([1e-11, 1e-10, 1e-9], [1e-15, 1e-14, 1e-13], 3e3)
+    top, ports, nets, verilog = unseen.sta_design("sg13g2_inv_1", "A", state, cases)
+    assert not any(name.startswith("side_") for name, _ in ports)
+    assert "set_case_analysis" not in unseen.sta_script("x.lib", "x.v", top, "x.spef", cases)
+
+
+# ------------------------------------------------------------------------------
+# report_edges: the timing group that constants leave enabled
+# ------------------------------------------------------------------------------
+
+EDGES_B1 = """B1 -> Y combinational
+  Disabled by constant
+  ^ -> v 0.02:0.02
+  v -> ^ 0.05:0.05
+B1 -> Y combinational
+  Disabled by constant
+  Condition: !A1*!A2
+  ^ -> v 0.02:0.02
+  v -> ^ 0.04:0.04
+B1 -> Y combinational
+  Condition: !A1*A2
+  ^ -> v 0.02:0.02
+  v -> ^ 0.03:0.03
+B1 -> Y combinational
+  Disabled by constant
+  Condition: A1*!A2
+  ^ -> v 0.02:0.02
+  v -> ^ 0.05:0.05
+"""
+
+
+def test_edges_report_gives_each_group_and_whether_constants_disable_it():
+    groups = opensta.parse_edges(EDGES_B1)
+    assert [(g.condition, g.disabled) for g in groups] == [
+        ("", True), ("!A1&!A2", True), ("!A1&A2", False), ("!A2&A1", True)]
+
+
+def test_the_group_of_the_tied_state_is_the_one_left():
+    groups = opensta.parse_edges(EDGES_B1)
+    assert opensta.selected_group(groups, "!A1&A2").condition == "!A1&A2"
+    assert opensta.selected_group(groups, "A2&!A1").condition == "!A1&A2"
+
+
+def test_another_state_than_the_tied_one_fails():
+    groups = opensta.parse_edges(EDGES_B1)
+    with pytest.raises(opensta.StaError, match="keeps the group of when '!A1&A2'"):
+        opensta.selected_group(groups, "A1&!A2")
+
+
+def test_a_default_group_left_enabled_fails():
+    text = EDGES_B1.replace("  Disabled by constant\n  ^ -> v 0.02:0.02\n  v -> ^ 0.05:0.05",
+                            "  ^ -> v 0.02:0.02\n  v -> ^ 0.05:0.05", 1)
+    with pytest.raises(opensta.StaError, match="2 timing groups stay enabled"):
+        opensta.selected_group(opensta.parse_edges(text), "!A1&A2")
+
+
+def test_no_group_left_enabled_fails():
+    text = EDGES_B1.replace("  Condition: !A1*A2", "  Disabled by constant\n  Condition: !A1*A2")
+    with pytest.raises(opensta.StaError, match="0 timing groups stay enabled"):
+        opensta.selected_group(opensta.parse_edges(text), "!A1&A2")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "names no timing group"),
+    ("  Condition: B\n", "before any timing group"),
+    ("A -> Y combinational\n  Condition: B\n", "lists no edge"),
+    ("A -> Y combinational\n  ^ -> ^ 0.06:0.06\n  something else\n", "unparsed line"),
+    ("A -> Y combinational\n  Condition: B|C\n  ^ -> ^ 0.06:0.06\n", "not a product of pins"),
+])
+def test_garbled_edges_report_fails(text, message):
+    with pytest.raises(opensta.StaError, match=message):
+        groups = opensta.parse_edges(text)
+        opensta.selected_group(groups, "B")
+
+
+# ------------------------------------------------------------------------------
+# Side inputs tied in the timed-paths design
+# ------------------------------------------------------------------------------
+
+TIED = """module tied (in, out);
+  input in;
+  output out;
+  wire n1;
+  wire n2;
+  sg13g2_xnor2_1 u1 (.A(in), .B(1'b1), .Y(n1));
+  sg13g2_mux2_1 u2 (.A0(n1), .A1(1'b1), .S(1'b0), .X(n2));
+  sg13g2_a21oi_2 u3 (.A1(1'b0), .A2(1'b1), .B1(n2), .Y(out));
+endmodule
+"""
+
+
+def tied_design(tmp_path, text=TIED):
+    (tmp_path / "tied.v").write_text(text)
+    return read_structural(tmp_path / "tied.v")
+
+
+def test_tied_inputs_are_constants_in_the_logic(tmp_path):
+    design = tied_design(tmp_path)
+    assert design.ties() == [("u1", "B", 1), ("u2", "A1", 1), ("u2", "S", 0), ("u3", "A1", 0),
+                             ("u3", "A2", 1)]
+    for level in (0, 1):
+        levels = logic_levels(design, {"in": level})
+        # xnor with B = 1 follows, the mux passes A0, a21oi with A1 = 0 inverts B1
+        assert (levels["n1"], levels["n2"], levels["out"]) == (level, level, 1 - level)
+
+
+def test_each_tied_arc_expects_the_group_of_its_state(tmp_path):
+    from tandem_wave.sta import paths
+    design = tied_design(tmp_path)
+    assert paths.conditional_arcs(design) == [("u1", "A", "Y", "B"), ("u2", "A0", "X", "!S&A1"),
+                                              ("u3", "B1", "Y", "!A1&A2")]
+
+
+def test_a_single_state_pin_expects_its_one_group(tmp_path):
+    from tandem_wave.sta import paths
+    text = TIED.replace("(.A1(1'b0), .A2(1'b1), .B1(n2)", "(.A1(n2), .A2(1'b1), .B1(1'b0)")
+    assert paths.conditional_arcs(tied_design(tmp_path, text))[-1] == ("u3", "A1", "Y", "")
+
+
+def test_ties_that_are_no_side_state_fail(tmp_path):
+    from tandem_wave.sta import paths
+    text = TIED.replace(".S(1'b0)", ".S(1'b1)")
+    with pytest.raises(paths.PathError, match="u2 ties .* no side state of sg13g2_mux2_1/A0"):
+        paths.conditional_arcs(tied_design(tmp_path, text))
+
+
+def test_a_tied_output_fails(tmp_path):
+    with pytest.raises(DesignError, match="u3.Y is an output tied to 1'b0"):
+        tied_design(tmp_path, TIED.replace(".Y(out));", ".Y(1'b0));"))
+
+
+@pytest.mark.parametrize("constant", ["1'b2", "2'b1", "1'bx"])
+def test_a_garbled_constant_fails(tmp_path, constant):
+    with pytest.raises(DesignError, match="is not .PIN"):
+        tied_design(tmp_path, TIED.replace(".B(1'b1)", f".B({constant})"))
+
+
+def test_tied_inputs_sit_on_the_rails_in_ngspice_and_in_the_sta_script(tmp_path):
+    from tandem_wave.sta import paths
+    design = tied_design(tmp_path)
+    netlist = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
+        "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    instances, _, _ = paths.spice_network(design, [], netlist)
+    nodes = {i["name"]: i["nodes"] for i in instances}
+    ports = {i.name: i.cell for i in design.instances}
+    from tandem_wave.cells import subckt_ports
+    mux = dict(zip(subckt_ports(netlist, ports["u2"]), nodes["u2"]))
+    assert (mux["A1"], mux["S"], mux["A0"]) == ("vdd", "vss", "pin_u2_a0")
+    script = paths.sta_script("x.lib", design, {}, "x.sdf", False).splitlines()
+    assert "set_case_analysis 0 [get_pins u2/S]" in script
+    assert "set_case_analysis 1 [get_pins u3/A2]" in script
+    assert "tw_edges {u1 A Y u2 A0 X u3 B1 Y}" in script
+
+
+# ------------------------------------------------------------------------------
+# report_dcalc of a pin with side states: one block for each timing group
+# ------------------------------------------------------------------------------
+
+def dcalc_group(sense_edges, delay):
+    lines = ["Library: tandem_wave_tt", "Cell: sg13g2_xnor2_1", f"Arc sense: {sense_edges[0]}"]
+    for edge in sense_edges[1:]:
+        lines += [edge, f"Delay = {delay:.6f}", f"Slew = {delay / 2:.6f}"]
+    return "\n".join(lines)
+
+
+def test_dcalc_of_three_groups_gives_three_parses():
+    text = "\n".join([dcalc_group(("negative_unate", "A ^ -> Y v", "A v -> Y ^"), 0.05),
+                      dcalc_group(("non_unate", "A v -> Y v", "A ^ -> Y v", "A ^ -> Y ^",
+                                   "A v -> Y ^"), 0.07),
+                      dcalc_group(("positive_unate", "A ^ -> Y ^", "A v -> Y v"), 0.06)])
+    groups = opensta.parse_dcalc_groups(text)
+    assert [sense for sense, _ in groups] == ["negative_unate", "non_unate", "positive_unate"]
+    assert [sorted(g) for _, g in groups] == [
+        [("^", "v"), ("v", "^")], [("^", "^"), ("^", "v"), ("v", "^"), ("v", "v")],
+        [("^", "^"), ("v", "v")]]
+    assert groups[1][1][("^", "v")]["Delay"] == pytest.approx(0.07)
+    assert [opensta.EDGE_COUNTS[sense] for sense, _ in groups] == [2, 4, 2]
+
+
+def test_dcalc_of_one_group_is_the_plain_parse():
+    text = DCALC.replace("Cell: sg13g2_inv_1", "Cell: sg13g2_inv_1\nArc sense: negative_unate")
+    assert opensta.parse_dcalc_groups(text) == [("negative_unate", opensta.parse_dcalc(text))]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "names no arc"),
+    ("Cell: sg13g2_inv_1\n" + DCALC, "before any Library line"),
+    (DCALC, "no readable Arc sense"),
+    (DCALC.replace("Cell: sg13g2_inv_1", "Arc sense: sideways_unate"), "no readable Arc sense"),
+    (DCALC.replace("Cell: sg13g2_inv_1", "Arc sense: negative_unate").replace(
+        "Slew = 0.208685", ""), "has no Slew"),
+])
+def test_garbled_dcalc_groups_fail(text, message):
+    with pytest.raises(StaError, match=message):
+        opensta.parse_dcalc_groups(text)

@@ -224,3 +224,132 @@ def test_playback_miss_just_past_0_6_ps(tmp_path, monkeypatch, played, ratio_abo
 def test_playback_that_never_crosses_misses_without_bound(tmp_path, monkeypatch):
     ratio = played_ratio(tmp_path, monkeypatch, None, None, 100.0, 20.0)
     assert np.isinf(ratio[0, 0])
+
+
+# ------------------------------------------------------------------------------
+# Points kept from round to round
+# ------------------------------------------------------------------------------
+
+def test_a_cached_point_is_not_run_again(monkeypatch, kit_conventions):
+    from tandem_wave.liberty import arcs
+    runs = []
+
+    def measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs=True):
+        runs.append([(p.slew, p.load) for p in points])
+        return [{"delay": p.slew + p.load * 1e3, "slew": p.slew, "energy": 0.0,
+                 "reference_time": 0.0, "receiver": [0.0, 0.0], "pin_capacitance": 0.0,
+                 "ccs_time": [], "ccs_current": [], "ccs_charge_error": 0.0} for p in points]
+
+    monkeypatch.setattr(arcs, "measure_points", measure_points)
+    cache = {}
+    first = arcs.characterise_pin(None, kit_conventions, "tt", "sg13g2_inv_1", "A",
+                                  [1e-11, 3e-11], [1e-15, 5e-15], cache=cache)
+    second = arcs.characterise_pin(None, kit_conventions, "tt", "sg13g2_inv_1", "A",
+                                   [1e-11, 2e-11, 3e-11], [1e-15, 5e-15], cache=cache)
+    assert len(runs[0]) == 2 * 4 and len(runs[1]) == 2 * 2
+    assert {load for _, load in runs[1]} == {1e-15, 5e-15}
+    assert {slew for slew, _ in runs[1]} == {2e-11}
+    for edge in ("rise", "fall"):
+        assert second["states"][0][edge]["delay"][0] == first["states"][0][edge]["delay"][0]
+        assert second["states"][0][edge]["delay"][2] == first["states"][0][edge]["delay"][1]
+        assert second["states"][0][edge]["delay"][1][1] == pytest.approx(2e-11 + 5e-12)
+
+
+def test_a_point_measured_without_vectors_is_run_again_for_them(monkeypatch, kit_conventions):
+    from tandem_wave.liberty import arcs
+    runs = []
+
+    def measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs=True):
+        runs.append(with_ccs)
+        return [{"delay": 1e-11, "slew": 1e-11, "energy": 0.0, "reference_time": 0.0,
+                 "receiver": [0.0, 0.0], "pin_capacitance": 0.0, "ccs_time": [],
+                 "ccs_current": [], "ccs_charge_error": 0.0} for p in points]
+
+    monkeypatch.setattr(arcs, "measure_points", measure_points)
+    cache = {}
+    arcs.characterise_pin(None, kit_conventions, "tt", "sg13g2_inv_1", "A", [1e-11, 3e-11],
+                          [1e-15, 5e-15], with_ccs=False, cache=cache)
+    arcs.characterise_pin(None, kit_conventions, "tt", "sg13g2_inv_1", "A", [1e-11, 3e-11],
+                          [1e-15, 5e-15], with_ccs=True, cache=cache)
+    assert runs == [False, True]
+
+
+# ------------------------------------------------------------------------------
+# The refinement loop on exact tables, with the playback standing in
+# ------------------------------------------------------------------------------
+
+def plane_tables(slews, loads):
+    """Delay and slew planes in slew and load: bilinear interpolation is exact on them."""
+    delay = [[100e-12 + 0.5 * s + 1e3 * c for c in loads] for s in slews]
+    slew = [[50e-12 + 0.3 * s + 2e3 * c for c in loads] for s in slews]
+    edge = {"delay": delay, "slew": slew}
+    return {"slews": list(slews), "loads": list(loads), "states": [{"rise": edge, "fall": edge}]}
+
+
+def refine_with_playback(monkeypatch, kit_conventions, missing):
+    """refine_pin of sg13g2_inv_1 at tt where the playback misses every probe that missing
+    (probe slew, probe load, base slews, base loads) marks."""
+    monkeypatch.setattr(grid, "characterise_pin",
+                        lambda pool, conventions, corner, cell, pin, slews, loads, **kw:
+                        plane_tables(slews, loads))
+
+    def playback(pool, conventions, corner, base, probe, task):
+        return np.array([[2.0 if missing(s, c, base["slews"], base["loads"]) else 0.1
+                          for c in probe["loads"]] for s in probe["slews"]])
+
+    monkeypatch.setattr(grid, "playback_compare", playback)
+    return grid.refine_pin(None, kit_conventions, "tt", "sg13g2_inv_1", "A", log=lambda t: None)
+
+
+def wide_interval(value, index, low, high):
+    """value lies between low and high, in an interval of index wider than half of it."""
+    k = int(np.searchsorted(index, value)) - 1
+    return low < value < high and index[k + 1] - index[k] > (high - low) / 2 * 1.0001
+
+
+def test_a_playback_miss_between_two_slews_splits_the_slew_axis(monkeypatch, kit_conventions):
+    slews, loads = grid.kit_grid(kit_conventions, "tt", "sg13g2_inv_1")
+    low, high = slews[4] * 1e-9, slews[5] * 1e-9
+    index_1, index_2, report = refine_with_playback(
+        monkeypatch, kit_conventions,
+        lambda s, c, base_s, base_c: s not in base_s and wide_interval(s, base_s, low, high))
+    assert index_1 == pytest.approx(sorted(slews + [(slews[4] + slews[5]) / 2]))
+    assert index_2 == pytest.approx(loads)
+    assert report["converged"] and report["rounds"] == 1
+
+
+def test_a_playback_miss_between_two_loads_splits_the_load_axis(monkeypatch, kit_conventions):
+    slews, loads = grid.kit_grid(kit_conventions, "tt", "sg13g2_inv_1")
+    low, high = loads[1] * 1e-12, loads[2] * 1e-12
+    index_1, index_2, report = refine_with_playback(
+        monkeypatch, kit_conventions,
+        lambda s, c, base_s, base_c: c not in base_c and wide_interval(c, base_c, low, high))
+    assert index_1 == pytest.approx(slews)
+    assert index_2 == pytest.approx(sorted(loads + [(loads[1] + loads[2]) / 2]))
+    assert report["converged"] and report["rounds"] == 1
+
+
+def test_candidates_in_the_last_round_split_both_axes_with_room():
+    centre = np.array([[1.4]])
+    for along_slew, along_load in ((np.array([[0.9, 0.2]]), np.array([[0.3], [0.1]])),
+                                   (np.array([[0.3, 0.1]]), np.array([[0.9], [0.2]]))):
+        slew_score, load_score = grid.candidates(centre, along_slew, along_load, last=True)
+        assert (slew_score[0], load_score[0]) == (1.4, 1.4)
+    slew_score, load_score = grid.candidates(centre, np.array([[0.9, 0.2]]),
+                                             np.array([[0.3], [0.1]]), load_full=True, last=True)
+    assert (slew_score[0], load_score[0]) == (1.4, 0.0)
+    slew_score, load_score = grid.candidates(np.array([[0.99]]), np.array([[0.9, 0.2]]),
+                                             np.array([[0.3], [0.1]]), last=True)
+    assert (slew_score[0], load_score[0]) == (0.0, 0.0)
+
+
+def test_the_last_round_splits_both_intervals_of_a_missing_centre(monkeypatch, kit_conventions):
+    monkeypatch.setattr(grid, "MAX_ROUNDS", 1)
+    slews, loads = grid.kit_grid(kit_conventions, "tt", "sg13g2_inv_1")
+    low, high = slews[4] * 1e-9, slews[5] * 1e-9
+    index_1, index_2, report = refine_with_playback(
+        monkeypatch, kit_conventions,
+        lambda s, c, base_s, base_c: s not in base_s and wide_interval(s, base_s, low, high))
+    assert index_1 == pytest.approx(sorted(slews + [(slews[4] + slews[5]) / 2]))
+    assert index_2 == pytest.approx(sorted(loads + grid.midpoints(loads)))
+    assert report["converged"] and report["rounds"] == 1

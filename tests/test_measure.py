@@ -306,11 +306,12 @@ def pulse(sign=1.0):
     return time, sign * 1e-3 * (time / 2e-10) * np.exp(1 - time / 2e-10)
 
 
-def comb(spikes):
-    """Single-sample spikes on a flat floor. Each spike costs three vector points."""
+def comb(spikes, height=5e-4):
+    """Single-sample spikes on a flat floor. Each spike costs three vector points, and at
+    the default height carries about 0.4% of the charge, so none may be left out."""
     time = np.linspace(0.0, 1 * NS, 1001)
     current = np.full(time.size, 1e-4)
-    current[50 + 40 * np.arange(spikes)] = 3e-4
+    current[50 + 40 * np.arange(spikes)] = height
     return time, current
 
 
@@ -411,3 +412,29 @@ def test_running_integral_by_hand():
     np.testing.assert_allclose(found, [0.0, 3.0, 7.0], rtol=1e-15, atol=0)
     assert measure.running_integral([0.0, 1.0, 3.0], [2.0, 4.0, 0.0])[-1] == \
         pytest.approx(measure.integrate([0.0, 1.0, 3.0], [2.0, 4.0, 0.0]))
+
+
+def noisy_pulse(seed, spread=0.01):
+    """The pulse with 1% sample noise (fixed seed): no 60 chords follow it within the
+    shape aim, and the shape points move the charge."""
+    time, current = pulse()
+    rng = np.random.default_rng(seed)
+    return time, current * (1 + spread * rng.standard_normal(time.size))
+
+
+@pytest.mark.parametrize("seed", [0, 1])
+def test_resample_vector_that_met_the_limits_keeps_that_pick_when_full(seed):
+    time, current = noisy_pulse(seed)
+    picked_time, picked_current, charge_error, peak_error = measure.resample_vector(time, current)
+    assert len(picked_time) <= 60
+    total = np.trapezoid(current, time)
+    assert abs(np.trapezoid(picked_current, picked_time) - total) / abs(total) <= 0.002
+    assert charge_error <= 0.002 and peak_error <= 0.003
+
+
+def test_resample_vector_follows_the_shape_within_the_aim():
+    time, current = pulse()
+    picked_time, picked_current, _, _ = measure.resample_vector(time, current)
+    rebuilt = np.interp(time, picked_time, picked_current)
+    assert np.abs(rebuilt - current).max() <= measure.CCS_SHAPE_AIM * np.abs(current).max()
+    assert measure.CCS_SHAPE_AIM == 0.002

@@ -22,6 +22,11 @@ class RelatedPin:
     pin: str
     states: tuple
 
+    def group_when(self, state):
+        """The when of the state's timing group: a pin with one side state has one group
+        and no when."""
+        return state.when if len(self.states) > 1 else ""
+
 
 @dataclass(frozen=True)
 class Cell:

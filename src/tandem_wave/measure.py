@@ -9,7 +9,7 @@ CCS_END_SWING = 0.999
 CCS_MAX_POINTS = 60
 CCS_CHARGE_TOLERANCE = 0.002
 CCS_PEAK_TOLERANCE = 0.003
-CCS_SHAPE_AIM = 0.01
+CCS_SHAPE_AIM = 0.002         # of the peak, largest gap between the raw and the picked current
 CHARGE_CHECK_TOLERANCE = 0.01
 
 
@@ -167,7 +167,16 @@ def ccs_span(time, current, v_out, v_start, v_final):
 
 
 def resample_vector(time, current):
-    """Pick raw samples so that charge and peak stay within the CCS limits."""
+    """Pick raw samples so that charge and peak stay within the CCS limits.
+
+    Once the limits are met, points go where the straight lines between picked samples
+    stray most from the raw current, until they stray less than CCS_SHAPE_AIM of the
+    peak or the vector holds CCS_MAX_POINTS. Chords through a bowed current cut under it,
+    which a reader plays back as a slower edge: at an aim of 1% the playback of a grid
+    point's own vector came out about 0.5% slow in slew (sg13g2_inv_1 at ss), at 0.2%
+    about 0.1%. Where the shape points move the charge past its limit again and the
+    vector is full, the last pick that met both limits stands.
+    """
     time = np.asarray(time, float)
     current = np.asarray(current, float)
     require_finite("CCS vector", time, current)
@@ -177,6 +186,7 @@ def resample_vector(time, current):
     if total == 0 or peak == 0:
         raise MeasurementError("CCS vector carries no charge")
     chosen = sorted({0, peak_index, time.size - 1})
+    last_met = None
     while True:
         picked_t, picked_i = time[chosen], current[chosen]
         charge_error = abs(np.trapezoid(picked_i, picked_t) - total) / abs(total)
@@ -184,10 +194,14 @@ def resample_vector(time, current):
         rebuilt = np.interp(time, picked_t, picked_i)
         deviation = np.abs(rebuilt - current)
         limits_met = charge_error <= CCS_CHARGE_TOLERANCE and peak_error <= CCS_PEAK_TOLERANCE
+        if limits_met:
+            last_met = (picked_t, picked_i, charge_error, peak_error)
         if limits_met and (deviation.max() <= CCS_SHAPE_AIM * peak
                            or len(chosen) >= CCS_MAX_POINTS):
-            return picked_t, picked_i, charge_error, peak_error
+            return last_met
         if len(chosen) >= CCS_MAX_POINTS:
+            if last_met is not None:
+                return last_met
             raise MeasurementError(
                 f"CCS vector needs more than {CCS_MAX_POINTS} points "
                 f"(charge {charge_error:.3%}, peak {peak_error:.3%})")

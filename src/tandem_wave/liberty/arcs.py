@@ -260,9 +260,18 @@ def measure_points(pool, conventions, corner_name, cell, pin, points, task, with
 # One related pin over its grid
 # ------------------------------------------------------------------------------
 
+def point_key(point):
+    """A point's state, input edge, slew and load, the same for the same run."""
+    return (point.state, point.input_rising, f"{point.slew:.9e}", f"{point.load:.9e}")
+
+
 def characterise_pin(pool, conventions, corner_name, cell_name, pin, slews, loads, with_ccs=True,
-                     task="arcs"):
-    """slews in s and loads in F; returns per state, per output edge, tables of [slew][load]."""
+                     task="arcs", cache=None):
+    """slews in s and loads in F; returns per state, per output edge, tables of [slew][load].
+
+    With a cache (a dict kept by the caller), a point already measured with the same CCS
+    setting is taken from it instead of being run again, and new points are added to it.
+    """
     cell = get_cell(cell_name)
     corner = conventions["corners"][corner_name]
     header = corner["header"]
@@ -270,7 +279,17 @@ def characterise_pin(pool, conventions, corner_name, cell_name, pin, slews, load
     if min(loads) < MIN_LOAD * (1 - 1e-9):
         raise CharacterisationError(f"{cell_name}: load {min(loads):.3e} F is below 1 fF")
     points = make_points(cell, pin, slews, loads)
-    results = measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs)
+    if cache is None:
+        results = measure_points(pool, conventions, corner_name, cell, pin, points, task,
+                                 with_ccs)
+    else:
+        keys = [point_key(point) + (with_ccs,) for point in points]
+        new = [k for k, key in enumerate(keys) if key not in cache]
+        measured = measure_points(pool, conventions, corner_name, cell, pin,
+                                  [points[k] for k in new], task, with_ccs) if new else []
+        for k, result in zip(new, measured):
+            cache[keys[k]] = result
+        results = [cache[key] for key in keys]
 
     shape = (len(slews), len(loads))
     states = []

@@ -163,20 +163,23 @@ def playback_compare(pool, conventions, corner_name, base, probe, task):
     return ratio
 
 
-def candidates(centre, along_slew, along_load, slew_full=False, load_full=False):
+def candidates(centre, along_slew, along_load, slew_full=False, load_full=False,
+               last=False):
     """Scores of the slew and load intervals whose centres miss.
 
     along_slew holds the slew midpoints on every grid load and along_load the load
     midpoints on every grid slew. They only decide which axis a missing centre splits: the
     axis whose edges miss, both where both miss, else the one closer to missing, or the
-    other one when that axis already holds its last point.
+    other one when that axis already holds its last point. In the last round (last) a
+    missing centre splits both axes where they have room, because no later round can
+    mend a wrong choice.
     """
     slew_score = np.zeros(centre.shape[0])
     load_score = np.zeros(centre.shape[1])
     for i, j in zip(*np.nonzero(centre > 1)):
         slew_side = max(along_slew[i, j], along_slew[i, j + 1])
         load_side = max(along_load[i, j], along_load[i + 1, j])
-        if slew_side > 1 and load_side > 1:
+        if (slew_side > 1 and load_side > 1) or (last and not slew_full and not load_full):
             to_slew, to_load = True, True
         else:
             to_slew = slew_side >= load_side
@@ -207,29 +210,32 @@ def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
     header = conventions["corners"][corner_name]["header"]
     t_unit, c_unit = time_scale(header), cap_scale(header)
     index_1, index_2 = kit_grid(conventions, corner_name, cell_name)
-    run = lambda s, c, ccs_too=False: characterise_pin(
+    # probes are measured with their vectors too, so that a probe that becomes a grid
+    # point in the next round is taken from the cache instead of being run again
+    cache = {}
+    run = lambda s, c: characterise_pin(
         pool, conventions, corner_name, cell_name, pin, [x * t_unit for x in s],
-        [x * c_unit for x in c], with_ccs=ccs_too, task="refine")
+        [x * c_unit for x in c], with_ccs=True, task="refine", cache=cache)
     report = {"rounds": 0}
     for round_number in range(1, MAX_ROUNDS + 2):
         slews, loads = [x * t_unit for x in index_1], [x * c_unit for x in index_2]
-        base = run(index_1, index_2, True)
+        base = run(index_1, index_2)
         centre_s, centre_c = midpoints(index_1), midpoints(index_2)
         ratios, played = {}, {}
         worst = 0.0
-        # the playback samples the driver's curve load by load, so its misses are
-        # charged to the load axis: it is judged at the centres and on the load
-        # midpoints, while the slew midpoints are judged by interpolation alone
-        for name, probe_s, probe_c, playback in (("centre", centre_s, centre_c, True),
-                                                 ("along_slew", centre_s, index_2, False),
-                                                 ("along_load", index_1, centre_c, True)):
+        # every probe is judged by interpolation and by the playback: on a slew
+        # midpoint at a grid load the playback mixes the vectors of two slews, and on
+        # a load midpoint at a grid slew it reads the surface between two loads, so
+        # a centre's miss goes to the axis whose edge probes miss (candidates)
+        for name, probe_s, probe_c in (("centre", centre_s, centre_c),
+                                       ("along_slew", centre_s, index_2),
+                                       ("along_load", index_1, centre_c)):
             probe = run(probe_s, probe_c)
             table_ratio, table_worst = compare(base, probe, slews, loads)
             ratios[name] = table_ratio
-            if playback:
-                played[name] = playback_compare(pool, conventions, corner_name, base, probe,
-                                                f"refine_{name}")
-                ratios[name] = np.maximum(table_ratio, played[name])
+            played[name] = playback_compare(pool, conventions, corner_name, base, probe,
+                                            f"refine_{name}")
+            ratios[name] = np.maximum(table_ratio, played[name])
             worst = max(worst, table_worst)
         centre = ratios["centre"]
         missed = int((centre > 1).sum())
@@ -248,7 +254,8 @@ def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
             break
         slew_score, load_score = candidates(centre, ratios["along_slew"], ratios["along_load"],
                                             len(index_1) >= MAX_POINTS,
-                                            len(index_2) >= MAX_POINTS)
+                                            len(index_2) >= MAX_POINTS,
+                                            last=round_number == MAX_ROUNDS)
         new_1 = add_midpoints(index_1, slew_score)
         new_2 = add_midpoints(index_2, load_score)
         if new_1 == index_1 and new_2 == index_2:

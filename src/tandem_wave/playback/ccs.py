@@ -30,6 +30,9 @@ EDGES         = ("rise", "fall")
 OWN_WINDOW    = (0.05, 0.30)    # of the lightest load's swing, where its share is read
 OWN_REFERENCES = 3              # heavier loads the lightest is compared with
 OWN_STEADY    = 1.5             # largest ratio of the window's two halves
+DIP_STEPS     = 41              # steps of an edge's dip, in time
+RISE_STEPS    = 121             # steps of an edge's rise, in share and in time
+RECOVERY      = 0.1             # steps of the rise back to the starting rail
 
 
 class CcsError(RuntimeError):
@@ -284,10 +287,11 @@ def own_capacitance(vectors, v_start, v_final):
     return own
 
 
-def time_rows(paths, vdd):
-    """The vectors' own sample times, halved until no trajectory moves more than
-    ROW_VOLTS of VDD from one row to the next."""
-    rows = np.unique(np.concatenate([path.time for path in paths]))
+def time_rows(paths, vdd, start=None):
+    """The vectors' own sample times (or the times start gives), halved until no
+    trajectory moves more than ROW_VOLTS of VDD from one row to the next."""
+    rows = np.unique(np.concatenate([path.time for path in paths] if start is None
+                                    else [start]))
     while True:
         moves = np.zeros(rows.size - 1)
         for path in paths:
@@ -375,26 +379,111 @@ def half_swing_time(path, v_start, v_final):
         / (share[k] - share[k - 1])
 
 
+@dataclass
+class Progress:
+    """A trajectory through its edge: the dip from the vector's start to its lowest
+    share, stepped in time, then the rise from there, read at any step u from 0 to 1.
+    The rise back to the starting rail takes the steps up to RECOVERY, the rest of the
+    swing the steps after it, so that two edges share every level of the swing at the
+    same step."""
+    path: Trajectory
+    dip_time: np.ndarray
+    dip_length: float           # s, from the vector's start to its lowest share
+    rise_moments: np.ndarray    # dense moments of the rise
+    rise_shares: np.ndarray     # their shares, strictly increasing
+    swing: float                # V, the signed swing
+
+    def shares(self, steps):
+        """Share of the swing at each step, and its change per step."""
+        lowest, last = self.rise_shares[0], self.rise_shares[-1]
+        below = min(lowest, 0.0)
+        back = np.where(steps <= RECOVERY, below + (0.0 - below) * steps / RECOVERY, 0.0)
+        up = np.where(steps > RECOVERY, (steps - RECOVERY) / (1 - RECOVERY) * last, 0.0)
+        share = np.maximum(back + up, lowest)
+        per_step = np.where(steps <= RECOVERY, (0.0 - below) / RECOVERY, last / (1 - RECOVERY))
+        return share, per_step
+
+    def steps(self, moments):
+        """The steps that the edge reaches at the moments."""
+        share = np.interp(moments, self.rise_moments, self.rise_shares)
+        lowest, last = self.rise_shares[0], self.rise_shares[-1]
+        below = min(lowest, 0.0)
+        back = RECOVERY * (share - below) / (0.0 - below) if below < 0 else np.zeros_like(share)
+        up = RECOVERY + (1 - RECOVERY) * share / last
+        return np.clip(np.where(share < 0, back, up), 0.0, 1.0)
+
+    def at_steps(self, steps):
+        """Time, current and share change per step of the rise at the steps."""
+        share, per_step = self.shares(steps)
+        time = np.interp(share, self.rise_shares, self.rise_moments)
+        return time, self.path.at(time)[1], per_step
+
+
+def progress(path, v_start, v_final):
+    """A trajectory split at its lowest share into its dip and its rise."""
+    moments, share, _ = swing_samples(path, v_start, v_final)
+    low = int(np.argmin(share))
+    dip_time = moments[0] + np.linspace(0.0, 1.0, DIP_STEPS) * (moments[low] - moments[0])
+    # the rise, made strictly increasing so that it can be read backwards
+    rising = np.maximum.accumulate(share[low:])
+    rising = rising + np.arange(rising.size) * 1e-12
+    return Progress(path, dip_time, float(moments[low] - moments[0]), moments[low:], rising,
+                    v_final - v_start)
+
+
+def rise_steps(a, b):
+    """Steps where both edges are read: RISE_STEPS even steps, and the steps that each
+    edge reaches at RISE_STEPS even steps of its own time, so that the samples are close
+    where the share moves fast and where it moves slowly."""
+    even = np.linspace(0.0, 1.0, RISE_STEPS)
+    own = [edge.steps(edge.rise_moments[0] + even * (edge.rise_moments[-1]
+                                                     - edge.rise_moments[0]))
+           for edge in (a, b)]
+    return np.unique(np.concatenate([even] + own))[1:]
+
+
 def between_slews(lower, upper, share, v_start, v_final):
     """Trajectories at a slew between two indices, load by load.
 
-    Each pair of vectors is aligned at its half-swing time, the currents are mixed by
-    the slew share, and the result is placed at the mixed half-swing time, so that the
-    edge moves with the slew instead of being smeared across both positions.
+    Each pair is taken step by step through its edge (progress): the dip at the same
+    fractions of its length, the rise at the same steps, which above the starting rail
+    are the same levels of the swing. The time of each step is mixed by the slew share,
+    and so is the change per step, so the current is the mixed change over the mixed
+    time per step (each edge's time per step is its change per step over its current).
+    The voltage is the integral of that current from the starting rail. An edge
+    between two slews is so placed and shaped between the two, as linear
+    interpolation of the tables places its delay and its slew, instead of being the
+    sum of two shifted currents.
     """
     mixed = []
+    mix = lambda x, y: (1 - share) * x + share * y
     for low, high in zip(lower, upper):
-        t_low = half_swing_time(low, v_start, v_final)
-        t_high = half_swing_time(high, v_start, v_final)
-        aligned = np.union1d(low.time - t_low, high.time - t_high)
-        current = 0.0
-        for weight, path, t_half in ((1 - share, low, t_low), (share, high, t_high)):
-            inside = (aligned >= path.time[0] - t_half) & (aligned <= path.time[-1] - t_half)
-            _, values = path.at(np.clip(aligned + t_half, path.time[0], path.time[-1]))
-            current = current + weight * np.where(inside, values, 0.0)
-        time = aligned + (1 - share) * t_low + share * t_high
-        charge = measure.running_integral(time, current)
-        mixed.append(Trajectory(time, current, v_start + charge / low.load, low.load))
+        for path in (low, high):
+            half_swing_time(path, v_start, v_final)
+        a, b = progress(low, v_start, v_final), progress(high, v_start, v_final)
+        lengths = mix(a.dip_length, b.dip_length)
+        dip_a, dip_b = low.at(a.dip_time)[1], high.at(b.dip_time)[1]
+        if lengths > 0:
+            dip_current = mix(dip_a * a.dip_length, dip_b * b.dip_length) / lengths
+        else:
+            dip_current = mix(dip_a, dip_b)
+        steps = rise_steps(a, b)
+        time_a, current_a, per_a = a.at_steps(steps)
+        time_b, current_b, per_b = b.at_steps(steps)
+        charge = low.load * abs(a.swing)
+        floor = 1e-9 * max(np.abs(current_a).max(), np.abs(current_b).max())
+        slope_a = np.maximum(np.abs(current_a), floor) / charge       # share per second
+        slope_b = np.maximum(np.abs(current_b), floor) / charge
+        per_step = mix(per_a, per_b)
+        seconds = mix(per_a / slope_a, per_b / slope_b)
+        keep = per_step > 0
+        rise_current = np.sign(a.swing) * charge * per_step[keep] / seconds[keep]
+        time = np.concatenate([mix(a.dip_time, b.dip_time), mix(time_a, time_b)[keep]])
+        current = np.concatenate([dip_current, rise_current])
+        time, first = np.unique(time, return_index=True)
+        current = current[first]
+        integral = measure.running_integral(time, current)
+        mixed.append(Trajectory(time, current, v_start + integral / low.load, low.load))
     return mixed
 
 
@@ -418,6 +507,7 @@ def surface(vectors, slew, vdd, rising, own=0.0):
         raise CcsError(f"slew {slew:.4g} s lies outside the index {slews[0]:.4g} to "
                        f"{slews[-1]:.4g} s")
     v_start, v_final = rails(vdd, rising)
+    start = None
     if slew in slews:
         paths = trajectories(vectors, slews.index(slew), v_start, own)
         check_swing(paths, v_start, v_final)
@@ -428,7 +518,10 @@ def surface(vectors, slew, vdd, rising, own=0.0):
         upper = trajectories(vectors, k + 1, v_start, own)
         check_swing(lower + upper, v_start, v_final)
         paths = between_slews(lower, upper, share, v_start, v_final)
-    rows = time_rows(paths, vdd)
+        # the mixed edges are sampled densely, so the rows start from the two indices'
+        # own vector times, which span them, and are halved where the mixed edges move
+        start = np.concatenate([path.time for path in lower + upper])
+    rows = time_rows(paths, vdd, start)
     axis = voltage_axis(vdd)
     volts, currents, valid = samples(paths, rows, v_start, v_final)
     table = np.array([slice_curve(axis, volts[row], currents[row], valid[row], v_final, rising)

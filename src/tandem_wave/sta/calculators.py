@@ -21,10 +21,10 @@ class CalculatorError(RuntimeError):
 # Rows
 # ------------------------------------------------------------------------------
 
-def spice_values(simulated, cell_name, corner_name, case, edge):
-    key = (cell_name, corner_name, case, edge)
+def spice_values(simulated, plan, case, edge):
+    key = unseen.simulated_key(plan, case, edge)
     if key not in simulated:
-        raise CalculatorError(f"no ngspice result for {cell_name} {corner_name} "
+        raise CalculatorError(f"no ngspice result for {plan.cell} {plan.label} {plan.corner} "
                               f"{case.label} {edge}")
     return simulated[key]
 
@@ -32,24 +32,25 @@ def spice_values(simulated, cell_name, corner_name, case, edge):
 def run(pool, build, conventions, plans, simulated):
     """Rows of every calculator and of the region recompute on every pi case and edge."""
     jobs, keys = [], []
-    for cell_name, corner_name, pin, cases, liberty in plans:
-        pi_cases = [case for case in cases if case.kind == "pi"]
+    for plan in plans:
+        pi_cases = [case for case in plan.cases if case.kind == "pi"]
         if not pi_cases:
-            raise CalculatorError(f"{cell_name} {corner_name}: plan holds no pi case")
+            raise CalculatorError(f"{plan.cell} {plan.label} {plan.corner}: plan holds no "
+                                  f"pi case")
         for calculator in CALCULATORS:
-            folder = Path(build) / "gates" / "calculators" / corner_name / cell_name / calculator
-            jobs.append(unseen.sta_job(build, cell_name, corner_name, pi_cases, liberty,
-                                       calculator, folder, NAME, keep_crash=True))
-            keys.append((cell_name, corner_name, pin, pi_cases, liberty, calculator))
+            folder = unseen.plan_folder(build, plan, "calculators") / calculator
+            jobs.append(unseen.sta_job(build, plan, pi_cases, calculator, folder, NAME,
+                                       keep_crash=True))
+            keys.append((plan, pi_cases, calculator))
     results = pool.map(lambda job, folder: job(), jobs)
 
     rows = []
-    for (cell_name, corner_name, pin, pi_cases, _, calculator), timed in zip(keys, results):
+    for (plan, pi_cases, calculator), timed in zip(keys, results):
         model = f"opensta {calculator}"
         for case in pi_cases:
             for edge in unseen.EDGES:
-                base = unseen.base_row(cell_name, corner_name, pin, case, edge)
-                spice = spice_values(simulated, cell_name, corner_name, case, edge)
+                base = unseen.base_row(plan, case, edge)
+                spice = spice_values(simulated, plan, case, edge)
                 for index, quantity in enumerate(QUANTITIES):
                     value = timed if isinstance(timed, unseen.Crash) else \
                         timed[(case, edge)][index]
@@ -57,14 +58,14 @@ def run(pool, build, conventions, plans, simulated):
                                                     spice[index]))
 
     # region recompute
-    for cell_name, corner_name, pin, cases, liberty in plans:
-        vdd = conventions["corners"][corner_name]["vdd"]
-        for case in (case for case in cases if case.kind == "pi"):
+    for plan in plans:
+        vdd = conventions["corners"][plan.corner]["vdd"]
+        for case in (case for case in plan.cases if case.kind == "pi"):
             for edge in unseen.EDGES:
-                base = unseen.base_row(cell_name, corner_name, pin, case, edge)
-                spice = spice_values(simulated, cell_name, corner_name, case, edge)
-                found = region.recompute(liberty, cell_name, edge, case.slew, case.c1, case.r,
-                                         case.c2, vdd)
+                base = unseen.base_row(plan, case, edge)
+                spice = spice_values(simulated, plan, case, edge)
+                found = region.recompute(plan.liberty, plan.cell, edge, case.slew, case.c1,
+                                         case.r, case.c2, vdd, plan.pin, plan.group_when)
                 for model in REGION:
                     for index, quantity in enumerate(QUANTITIES):
                         rows.append(unseen.compared_row(base, quantity, model,

@@ -11,6 +11,7 @@ from ..cells import CELLS, evaluate
 from .spef import Connection, Net, SpefError, check_net
 
 CAP_UNITS = {"F": 1.0, "pF": 1e-12, "fF": 1e-15}
+CONSTANTS = {"1'b0": 0, "1'b1": 1}      # a side input tied to a rail
 RES_UNITS = {"ohm": 1.0, "kohm": 1e3}
 
 
@@ -40,6 +41,11 @@ class Design:
 
     def outputs(self):
         return [p for p, d in self.ports.items() if d == "output"]
+
+    def ties(self):
+        """(instance, pin, level) of every input tied to a constant, in netlist order."""
+        return [(i.name, pin, CONSTANTS[net]) for i in self.instances
+                for pin, net in i.pins.items() if net in CONSTANTS]
 
 
 # ------------------------------------------------------------------------------
@@ -84,9 +90,10 @@ def read_structural(path):
             raise DesignError(f"{path}: {instance} is of unknown cell {cell}")
         pins = {}
         for item in [s.strip() for s in body_pins.split(",") if s.strip()]:
-            pin = re.fullmatch(r"\.(\w+)\s*\(\s*(\w+)\s*\)", item)
+            pin = re.fullmatch(r"\.(\w+)\s*\(\s*(\w+|1'b[01])\s*\)", item)
             if not pin:
-                raise DesignError(f"{path}: {instance} connection '{item}' is not .PIN(net)")
+                raise DesignError(f"{path}: {instance} connection '{item}' is not .PIN(net) "
+                                  f"or .PIN(1'b0) or .PIN(1'b1)")
             pins[pin.group(1)] = pin.group(2)
         instances.append(Instance(instance, cell, pins))
 
@@ -108,7 +115,9 @@ def check_design(design, path):
             raise DesignError(f"{path}: {instance.name} connects {sorted(instance.pins)}, "
                               f"{instance.cell} has {sorted(expected)}")
         for pin, net in instance.pins.items():
-            if net not in nets:
+            if net in CONSTANTS and pin == cell.output:
+                raise DesignError(f"{path}: {instance.name}.{pin} is an output tied to {net}")
+            if net not in nets and net not in CONSTANTS:
                 raise DesignError(f"{path}: {instance.name}.{pin} is on undeclared net {net}")
 
 
@@ -120,6 +129,8 @@ def connections(design):
     for instance in design.instances:
         cell = CELLS[instance.cell]
         for pin, net in instance.pins.items():
+            if net in CONSTANTS:
+                continue
             table[net].append(Connection(f"{instance.name}:{pin}",
                                          "O" if pin == cell.output else "I"))
     for net, items in table.items():
@@ -128,8 +139,9 @@ def connections(design):
 
 
 def logic_levels(design, levels):
-    """Settled level of every net for the given input port levels."""
-    known = dict(levels)
+    """Settled level of every net for the given input port levels, tied inputs at
+    their constants."""
+    known = dict(CONSTANTS, **levels)
     remaining = list(design.instances)
     while remaining:
         ready = [i for i in remaining

@@ -28,7 +28,7 @@ ERRORS  = (KitError, SimulationError, MeasurementError, StaError, SpefError, Des
            CharacterisationError, drive.DriveError, unseen.UnseenError, paths.PathError,
            MappingError, verdict.VerdictError, calculators.CalculatorError,
            region.RegionError, ccs.CcsError)
-UNSEEN_COLUMNS = ["cell", "arc", "edge", "corner", "case", "kind", "slew_ps", "c1_fF", "r_ohm",
+UNSEEN_COLUMNS = ["cell", "arc", "when", "edge", "corner", "case", "kind", "slew_ps", "c1_fF", "r_ohm",
                   "c2_fF", "model", "quantity", "model_ps", "spice_ps", "error_ps", "error_pct",
                   "limit_ps", "result", "note"]
 ARC_COLUMNS = ["cell", "pin", "corner", "delay_pct", "delay_ps", "delay_limit_ps", "delay_edge",
@@ -51,11 +51,11 @@ def say(text=""):
 # ------------------------------------------------------------------------------
 
 def print_unseen(rows):
-    say(f"{'cell':<13} {'arc':<5} {'edge':<4} {'corner':<6} {'case':<22} {'model':<16} "
+    say(f"{'cell':<14} {'arc':<6} {'when':<7} {'edge':<4} {'corner':<6} {'case':<22} {'model':<16} "
         f"{'':<5} {'model ps':>9} {'ngspice ps':>10} {'error ps':>8} {'error %':>7} "
         f"{'limit ps':>8}  result")
     for row in rows:
-        say(f"{row['cell']:<13} {row['arc']:<5} {row['edge']:<4} {row['corner']:<6} "
+        say(f"{row['cell']:<14} {row['arc']:<6} {row['when'] or '-':<7} {row['edge']:<4} {row['corner']:<6} "
             f"{row['case']:<22} {row['model']:<16} {row['quantity']:<5} "
             f"{row['model_ps']:>9.3f} {row['spice_ps']:>10.3f} {row['error_ps']:>8.3f} "
             f"{row['error_pct']:>7.2f} {row['limit_ps']:>8.3f}  {row['result']}"
@@ -141,9 +141,9 @@ def unseen_stage(pool, conventions, build, cells, corners, resistances, pending,
     print_worst(rows)
     say()
     say("own capacitance of the driver pin, read by the playback from the vectors")
-    for cell_name, corner_name, edge, value in unseen.own_capacitances(conventions, plans):
+    for plan, edge, value in unseen.own_capacitances(conventions, plans):
         text = f"{value * 1e15:.3f} fF" if isinstance(value, float) else f"none: {value}"
-        say(f"  {cell_name:14s} {corner_name:3s} {edge:4s}  {text}")
+        say(f"  {plan.cell:14s} {plan.label:14s} {plan.corner:3s} {edge:4s}  {text}")
     write_rows(Path(build) / "gates" / "unseen.csv", rows, UNSEEN_COLUMNS)
 
     tool_rows = calculators.run(pool, build, conventions, plans, simulated)
@@ -194,6 +194,9 @@ def readback_stage(pool, build, corners, cases, timed):
             say(f"{kind:<9} {corner}: Liberty, SPEF and {sdf} ({iopaths}) read without "
                 f"warnings, {entry['annotated']} arcs annotated from SDF, report_dcalc on "
                 f"{entry['arcs']} of {entry['design_arcs']} arcs under dmp_ceff_elmore")
+            for instance, pin, when in entry["conditional"]:
+                say(f"{kind:<9} {corner}: {instance}/{pin} keeps its timing group when {when} "
+                    f"under the tied side inputs, every other group of the arc disabled")
         if kind == "candidate":
             timed.update(results)
 

@@ -53,6 +53,18 @@ proc tw_dcalc {arcs} {
 }
 
 # ------------------------------------------------------------------------------
+# Timing groups left enabled by the constants, one report per instance arc
+# ------------------------------------------------------------------------------
+
+proc tw_edges {arcs} {
+  foreach {instance from to} $arcs {
+    puts "tandem-wave edges $instance/$from-$to begin"
+    report_edges -from $instance/$from -to $instance/$to
+    puts "tandem-wave edges $instance/$from-$to end"
+  }
+}
+
+# ------------------------------------------------------------------------------
 # SDF round trip
 # ------------------------------------------------------------------------------
 

@@ -17,6 +17,26 @@ ABC_CLASSES     = 3
 PERMUTED_INPUTS = 5
 INVERTER        = (1, 0)
 BUFFER          = (0, 1)
+# two-input functions ABC needs one of to match an AND node in either phase
+AND_CLASS       = {(0, 0, 0, 1), (1, 1, 1, 0), (0, 1, 1, 1), (1, 0, 0, 0)}
+
+# Yosys's internal gates of two to four inputs: ports and function
+YOSYS_GATES = {
+    "$_AND_": (("A", "B"), lambda a, b: a & b),
+    "$_NAND_": (("A", "B"), lambda a, b: 1 - (a & b)),
+    "$_OR_": (("A", "B"), lambda a, b: a | b),
+    "$_NOR_": (("A", "B"), lambda a, b: 1 - (a | b)),
+    "$_XOR_": (("A", "B"), lambda a, b: a ^ b),
+    "$_XNOR_": (("A", "B"), lambda a, b: 1 - (a ^ b)),
+    "$_ANDNOT_": (("A", "B"), lambda a, b: a & (1 - b)),
+    "$_ORNOT_": (("A", "B"), lambda a, b: a | (1 - b)),
+    "$_MUX_": (("A", "B", "S"), lambda a, b, s: b if s else a),
+    "$_NMUX_": (("A", "B", "S"), lambda a, b, s: 1 - (b if s else a)),
+    "$_AOI3_": (("A", "B", "C"), lambda a, b, c: 1 - ((a & b) | c)),
+    "$_OAI3_": (("A", "B", "C"), lambda a, b, c: 1 - ((a | b) & c)),
+    "$_AOI4_": (("A", "B", "C", "D"), lambda a, b, c, d: 1 - ((a & b) | (c & d))),
+    "$_OAI4_": (("A", "B", "C", "D"), lambda a, b, c, d: 1 - ((a | b) & (c | d))),
+}
 
 
 class MappingError(RuntimeError):
@@ -34,6 +54,7 @@ class LibraryCell:
     sequential: bool
     three_state: bool
     dont_use: bool
+    groups: dict = None     # (related pin, output pin) -> number of timing groups
 
     def single_output(self):
         """The output pin of a usable one-output combinational cell, else None."""
@@ -100,13 +121,15 @@ def parsed_library(path, modified, size):
         pins = group.get_groups("pin")
         inputs = tuple(sorted(text_value(p.args[0]) for p in pins
                               if text_value(p.get("direction")) == "input"))
-        functions, tables, arcs = {}, {}, set()
+        functions, tables, arcs, groups = {}, {}, set(), {}
         three_state = False
         for pin in pins:
             pin_name = text_value(pin.args[0])
             for timing in pin.get_groups("timing"):
                 if timing.get("related_pin") is not None:
-                    arcs.add((text_value(timing.get("related_pin")), pin_name))
+                    arc = (text_value(timing.get("related_pin")), pin_name)
+                    arcs.add(arc)
+                    groups[arc] = groups.get(arc, 0) + 1
             if text_value(pin.get("direction")) != "output" or pin.get("function") is None:
                 continue
             functions[pin_name] = text_value(pin.get("function"))
@@ -122,7 +145,7 @@ def parsed_library(path, modified, size):
         sequential = any(group.get_groups(kind) for kind in ("ff", "latch", "statetable"))
         dont_use = text_value(group.get("dont_use", "false")).lower() == "true"
         cells[name] = LibraryCell(name, area, inputs, functions, tables, frozenset(arcs),
-                                  sequential, three_state, dont_use)
+                                  sequential, three_state, dont_use, groups)
     if not cells:
         raise MappingError(f"{path} holds no cell")
     return cells
@@ -167,16 +190,33 @@ def smallest(cells, table):
     return min(matches, key=lambda cell: (cell.area, cell.name))
 
 
+def has_and_class(cells):
+    """Whether a usable two-input cell is an AND, NAND, OR or NOR."""
+    for cell in cells.values():
+        output = cell.single_output()
+        if output is not None and len(cell.inputs) == 2 and cell.tables[output] in AND_CLASS:
+            return True
+    return False
+
+
 def choose_flow(cells):
-    """('abc' or 'techmap', reason)."""
+    """('abc' or 'techmap', reason).
+
+    ABC needs at least ABC_CLASSES cell classes, and its mappers (map and &nf in Yosys
+    0.69) stop on a library without an AND2, NAND2, OR2 or NOR2 equivalent ("Could not
+    match both phases of AIG node"), because every AND node of its graph must match.
+    """
     classes = cell_classes(cells)
     described = ", ".join(cells[names[0]].functions[cells[names[0]].single_output()]
                           for names in classes.values())
-    if len(classes) >= ABC_CLASSES:
-        return "abc", (f"the library holds {len(classes)} cell classes and ABC needs at least "
-                       f"{ABC_CLASSES}")
-    return "techmap", (f"ABC refuses a library with fewer than {ABC_CLASSES} cell classes and "
-                       f"this one holds {len(classes)} ({described or 'none'})")
+    if len(classes) < ABC_CLASSES:
+        return "techmap", (f"ABC refuses a library with fewer than {ABC_CLASSES} cell classes "
+                           f"and this one holds {len(classes)} ({described or 'none'})")
+    if not has_and_class(cells):
+        return "techmap", (f"ABC needs an AND2, NAND2, OR2 or NOR2 equivalent and none of the "
+                           f"library's {len(classes)} cell classes is one ({described})")
+    return "abc", (f"the library holds {len(classes)} cell classes, an AND2-class cell among "
+                   f"them, and ABC needs at least {ABC_CLASSES}")
 
 
 # ------------------------------------------------------------------------------
@@ -192,8 +232,37 @@ def map_module(gate, cell):
             "endmodule", ""]
 
 
+def gate_match(cell, ports, function):
+    """{gate port: cell input} under which the cell computes the gate's function, or
+    None."""
+    output = cell.single_output()
+    if output is None or len(cell.inputs) != len(ports):
+        return None
+    table = cell.tables[output]
+    rows = list(product((0, 1), repeat=len(ports)))
+    for order in permutations(cell.inputs):
+        binding = dict(zip(ports, order))
+        position = {name: k for k, name in enumerate(cell.inputs)}
+        if all(table[int("".join(str(levels[ports.index(p)]) for p in sorted(
+                ports, key=lambda p: position[binding[p]])), 2)] == function(*levels)
+               for levels in rows):
+            return binding
+    return None
+
+
+def gate_module(gate, ports, cell, binding):
+    connections = ", ".join(f".{binding[p]}({p})" for p in ports)
+    return [f"module \\{gate} ({', '.join(ports)}, Y);",
+            f"  input  {', '.join(ports)};",
+            "  output Y;",
+            f"  {cell.name} _TECHMAP_REPLACE_ ({connections}, .{cell.single_output()}(Y));",
+            "endmodule", ""]
+
+
 def techmap_text(cells, source="the library"):
-    """Yosys techmap of $_NOT_ and, where the library has a buffer, $_BUF_."""
+    """Yosys techmap of $_NOT_, of $_BUF_ where the library has a buffer, and of each of
+    Yosys's internal gates of two to four inputs that a library cell computes, the
+    smallest such cell."""
     inverter = smallest(cells, INVERTER)
     if inverter is None:
         raise MappingError(f"{source} holds no one-input cell whose function is the inverse "
@@ -203,6 +272,12 @@ def techmap_text(cells, source="the library"):
     buffer = smallest(cells, BUFFER)
     if buffer is not None:
         lines += map_module("$_BUF_", buffer)
+    for gate, (ports, function) in YOSYS_GATES.items():
+        matches = [(cell.area, cell.name, cell, binding) for cell in cells.values()
+                   for binding in [gate_match(cell, ports, function)] if binding is not None]
+        if matches:
+            _, _, cell, binding = min(matches, key=lambda m: (m[0], m[1]))
+            lines += gate_module(gate, ports, cell, binding)
     return "\n".join(lines)
 
 

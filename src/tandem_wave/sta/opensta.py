@@ -14,7 +14,7 @@ TIMEOUT    = 600         # s, one OpenSTA run
 TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 
 PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
-MARK = re.compile(r"^tandem-wave (path|dcalc|sdf) (\S+) (begin|end)$")
+MARK = re.compile(r"^tandem-wave (path|dcalc|sdf|edges) (\S+) (begin|end)$")
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 PIN_LINE = re.compile(rf"^\s*(?P<numbers>(?:{NUMBER}\s+)+)(?P<edge>[\^v])\s+"
                       rf"(?P<name>[^\s()]+)\s+\((?P<what>[^)]*)\)\s*$")
@@ -24,6 +24,9 @@ RULE = re.compile(r"^-{20,}$")
 HEADER = re.compile(r"^\s*Slew\s+Delay\s+Time\s+Description\s*$")
 ARC_LINE = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
 VALUE_LINE = re.compile(rf"^(Delay|Slew) = ({NUMBER})$")
+EDGE_COUNTS = {"positive_unate": 2, "negative_unate": 2, "non_unate": 4}
+EDGE_SET = re.compile(r"^(\S+) -> (\S+) (\w+)$")
+EDGE_LINE = re.compile(rf"^[\^v] -> [\^v] {NUMBER}:{NUMBER}( disabled)?$")
 
 
 class StaError(RuntimeError):
@@ -237,6 +240,32 @@ def parse_dcalc(text, label="dcalc"):
     return arcs
 
 
+def parse_dcalc_groups(text, label="dcalc"):
+    """(sense, parse_dcalc) for each timing group of a report_dcalc, in report order: a
+    pin with side states has a group for each state and a default group, each opening
+    with its own Library line and naming its sense on an Arc sense line."""
+    blocks, current = [], None
+    for line in text.splitlines():
+        if line.strip().startswith("Library:"):
+            current = []
+            blocks.append(current)
+        if current is None:
+            if line.strip():
+                raise StaError(f"{label}: '{line.strip()}' before any Library line")
+            continue
+        current.append(line)
+    if not blocks:
+        raise StaError(f"{label}: report names no arc")
+    groups = []
+    for k, block in enumerate(blocks):
+        senses = [line.split(":", 1)[1].strip() for line in block
+                  if line.strip().startswith("Arc sense:")]
+        if len(senses) != 1 or senses[0] not in EDGE_COUNTS:
+            raise StaError(f"{label} group {k + 1}: no readable Arc sense line")
+        groups.append((senses[0], parse_dcalc("\n".join(block), f"{label} group {k + 1}")))
+    return groups
+
+
 # ------------------------------------------------------------------------------
 # SDF annotation
 # ------------------------------------------------------------------------------
@@ -268,3 +297,69 @@ def annotation_rows(text, label="sdf"):
     if "cell arcs" not in found:
         raise StaError(f"{label}: report_annotated_delay has no cell arcs row")
     return found
+
+
+# ------------------------------------------------------------------------------
+# Timing edges of one instance arc
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class EdgeSet:
+    """One timing group between two pins as report_edges prints it."""
+    condition: str          # the group's when, terms joined by &; empty for the default
+    disabled: bool          # the whole group disabled by a constant
+
+
+def condition_terms(text):
+    """A product of literals as a set, whether joined by & (Liberty) or * (OpenSTA)."""
+    terms = [term.strip() for term in re.split(r"[&*]", text)] if text.strip() else []
+    if any(not re.fullmatch(r"!?\w+", term) for term in terms):
+        raise StaError(f"condition '{text}' is not a product of pins")
+    return frozenset(terms)
+
+
+def parse_edges(text, label="edges"):
+    """The timing groups of one report_edges, in report order."""
+    groups, current = [], None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if EDGE_SET.match(line):
+            if current is not None:
+                groups.append(current)
+            current = {"condition": "", "disabled": False, "edges": 0}
+            continue
+        if current is None:
+            raise StaError(f"{label}: '{line}' before any timing group")
+        if line == "Disabled by constant":
+            current["disabled"] = True
+        elif line.startswith("Condition: "):
+            current["condition"] = line[len("Condition: "):].strip()
+        elif EDGE_LINE.match(line):
+            current["edges"] += 1
+        else:
+            raise StaError(f"{label}: unparsed line '{line}'")
+    if current is not None:
+        groups.append(current)
+    if not groups:
+        raise StaError(f"{label}: report names no timing group")
+    for group in groups:
+        if group["edges"] == 0:
+            raise StaError(f"{label}: a timing group lists no edge")
+    return [EdgeSet("&".join(sorted(condition_terms(g["condition"]))), g["disabled"])
+            for g in groups]
+
+
+def selected_group(groups, when, label="edges"):
+    """Check that constants leave exactly the group of when enabled, every other group
+    (the default too) disabled, and return it."""
+    wanted = condition_terms(when)
+    enabled = [g for g in groups if not g.disabled]
+    if len(enabled) != 1:
+        raise StaError(f"{label}: {len(enabled)} timing groups stay enabled under the "
+                       f"constants, expected only the one of when '{when}'")
+    if condition_terms(enabled[0].condition) != wanted:
+        raise StaError(f"{label}: OpenSTA keeps the group of when '{enabled[0].condition or '(default)'}', "
+                       f"expected '{when}'")
+    return enabled[0]

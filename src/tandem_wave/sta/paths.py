@@ -12,7 +12,7 @@ from ..liberty.arcs import MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, thresh
 from ..spice import SimulationError, render, run_settled_points
 from . import opensta
 from .compare import compare
-from .design import logic_levels, read_parasitics, read_structural
+from .design import CONSTANTS, logic_levels, read_parasitics, read_structural
 from .spef import write_spef
 from .mapping import MappingError, map_design, read_library
 from .unseen import LIBRARY_KINDS, library_path, ramp_and_reference
@@ -66,7 +66,9 @@ def spice_network(design, nets, netlist):
     for instance in design.instances:
         nodes = []
         for port in subckt_ports(netlist, instance.cell):
-            if port in instance.pins:
+            if instance.pins.get(port) in CONSTANTS:
+                nodes.append("vdd" if CONSTANTS[instance.pins[port]] else "vss")
+            elif port in instance.pins:
                 nodes.append(spice_node(f"{instance.name}:{port}"))
             elif port.upper() in ("VDD", "VSS"):
                 nodes.append(port.lower())
@@ -150,12 +152,39 @@ def instance_arcs(design):
     return arcs
 
 
+def conditional_arcs(design):
+    """(instance, switching pin, output pin, when) of every arc whose side inputs are tied:
+    the timing group of the state whose sides are the tied levels, which OpenSTA must
+    keep (no when where the pin has one state and so one group)."""
+    found = []
+    for instance in design.instances:
+        cell = CELLS[instance.cell]
+        tied = {pin: CONSTANTS[net] for pin, net in instance.pins.items() if net in CONSTANTS}
+        if not tied:
+            continue
+        for related in cell.related:
+            if related.pin in tied:
+                continue
+            states = [s for s in related.states if dict(s.sides) == tied]
+            if len(states) != 1:
+                raise PathError(f"{design.name}: {instance.name} ties {tied}, which is no side "
+                                f"state of {cell.name}/{related.pin}")
+            found.append((instance.name, related.pin, cell.output,
+                          related.group_when(states[0])))
+    return found
+
+
 def sta_script(liberty, design, edges_out, sdf, report_paths):
     source = design.inputs()[0]
     lines = [f"source {opensta.tcl_word(opensta.TCL)}",
              f"tw_load {opensta.tcl_word(liberty)} {DESIGN}.v {design.name} {DESIGN}.spef",
              "tw_calculator ccs_ceff",
              f"set_input_transition {INPUT_SLEW / 1e-12:.6f} [get_ports {source}]"]
+    for instance, pin, level in design.ties():
+        lines.append(f"set_case_analysis {level} [get_pins {instance}/{pin}]")
+    conditional = [word for arc in conditional_arcs(design) for word in arc[:3]]
+    if conditional:
+        lines.append(f"tw_edges {{{' '.join(conditional)}}}")
     if report_paths:
         for (port, edge), out_edge in edges_out.items():
             lines.append(f"tw_path {port}_{edge} {source} {edge} {port} {out_edge}")
@@ -189,7 +218,9 @@ def check_sdf(log, sdf_path, design, expected, where):
 
 
 def check_dcalc(log, design, held, where):
-    """Two edges for each arc the library holds, an empty report for each it leaves out."""
+    """Two edges for each unate timing group and four for each non_unate one, for each
+    arc the library holds (held: cell -> (pin, output) -> number of groups), and an
+    empty report for each arc it leaves out."""
     reports = opensta.sections(log, "dcalc")
     arcs = 0
     for instance, pin, output, cell in instance_arcs(design):
@@ -201,12 +232,32 @@ def check_dcalc(log, design, held, where):
                 raise opensta.StaError(f"{where}: report_dcalc {label} reports an arc that "
                                        f"the library leaves out")
             continue
-        parsed = opensta.parse_dcalc(reports[label], f"{where} {label}")
-        if len(parsed) != 2:
-            raise opensta.StaError(f"{where}: report_dcalc {label} holds {len(parsed)} edges, "
-                                   f"expected 2")
+        groups = opensta.parse_dcalc_groups(reports[label], f"{where} {label}")
+        if len(groups) != held[cell][(pin, output)]:
+            raise opensta.StaError(f"{where}: report_dcalc {label} holds {len(groups)} timing "
+                                   f"groups, the library {held[cell][(pin, output)]}")
+        for sense, parsed in groups:
+            if len(parsed) != opensta.EDGE_COUNTS[sense]:
+                raise opensta.StaError(f"{where}: report_dcalc {label} holds {len(parsed)} "
+                                       f"edges in a {sense} group, expected "
+                                       f"{opensta.EDGE_COUNTS[sense]}")
         arcs += 1
     return arcs
+
+
+def check_conditions(log, design, where):
+    """Every arc with tied side inputs keeps the timing group of the tied state and no
+    other, the default group disabled too: (instance, pin, when) of each."""
+    reports = opensta.sections(log, "edges")
+    selected = []
+    for instance, pin, output, when in conditional_arcs(design):
+        label = f"{instance}/{pin}-{output}"
+        if label not in reports:
+            raise opensta.StaError(f"{where}: report_edges {label} missing")
+        groups = opensta.parse_edges(reports[label], f"{where} {label}")
+        opensta.selected_group(groups, when, f"{where} {label}")
+        selected.append((instance, pin, when))
+    return selected
 
 
 def sta_job(build, corner_name, kind, files, design, nets, liberty, edges_out):
@@ -222,8 +273,8 @@ def sta_job(build, corner_name, kind, files, design, nets, liberty, edges_out):
         missing = sorted({i.cell for i in design.instances} - set(library))
         if missing:
             raise opensta.StaError(f"{liberty}: cells {missing} of {design.name} not found")
-        held = {name: cell.arcs for name, cell in library.items()}
-        expected = sum((pin, output) in held[cell]
+        held = {name: cell.groups for name, cell in library.items()}
+        expected = sum(held[cell].get((pin, output), 0)
                        for _, pin, output, cell in instance_arcs(design))
 
         folder.mkdir(parents=True, exist_ok=True)
@@ -252,9 +303,11 @@ def sta_job(build, corner_name, kind, files, design, nets, liberty, edges_out):
                 delays[(port, edge)] = opensta.path_delay(reports[label], scale, source, port,
                                                           STA_EDGE[out_edge], f"{where} {label}")
 
+        selected = check_conditions(log, design, where)
         annotated, iopaths = check_sdf(log, sdf, design, expected, where)
         arcs = check_dcalc(log, design, held, where)
         return {"delays": delays, "arcs": arcs, "sdf": str(sdf), "annotated": annotated,
+                "conditional": selected,
                 "iopaths": iopaths, "design_arcs": len(instance_arcs(design)),
                 "library": str(liberty)}
 

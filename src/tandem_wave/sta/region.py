@@ -72,15 +72,15 @@ def check_header(library, path):
 # Vectors and voltage waveforms
 # ------------------------------------------------------------------------------
 
-def read_vectors(path, cell_name, edge):
-    """(slew, load) -> (reference time, time, current) of the cell's first arc, in the
-    library units the recompute is written in (ns, pF, uA)."""
+def read_vectors(path, cell_name, edge, pin=None, when=""):
+    """(slew, load) -> (reference time, time, current) of one arc (by default the cell's
+    first related pin), in the library units the recompute is written in (ns, pF, uA)."""
     if edge not in EDGES:
         raise RegionError(f"edge '{edge}' is neither rise nor fall")
     read_library(path)
     try:
-        pin = get_cell(cell_name).related[0].pin
-        vectors = ccs.read_vectors(path, cell_name, pin, edge)
+        pin = pin or get_cell(cell_name).related[0].pin
+        vectors = ccs.read_vectors(path, cell_name, pin, edge, when)
     except (KeyError, ccs.CcsError) as error:
         raise RegionError(str(error).strip('"')) from None
     found = {}
@@ -174,14 +174,15 @@ def driver_delay(waves, slew, c_near, r, c_far, vdd, base_two):
 # SI entry
 # ------------------------------------------------------------------------------
 
-def recompute(liberty, cell_name, edge, slew_s, c_near_f, r_ohm, c_far_f, vdd):
+def recompute(liberty, cell_name, edge, slew_s, c_near_f, r_ohm, c_far_f, vdd, pin=None,
+              when=""):
     """Driver-pin (delay, slew) in s, far node with 2^(-t/RC) ("exp2") and e^(-t/RC) ("exp")."""
     values = {"slew": slew_s, "near capacitance": c_near_f, "resistance": r_ohm,
               "far capacitance": c_far_f, "vdd": vdd}
     for name, value in values.items():
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise RegionError(f"{name} {value!r} must be a positive number for a pi load")
-    waves = Waveforms(read_vectors(liberty, cell_name, edge), vdd)
+    waves = Waveforms(read_vectors(liberty, cell_name, edge, pin, when), vdd)
     found = {}
     for label, base_two in BASES.items():
         delay, slew = driver_delay(waves, slew_s / TIME, c_near_f / CAP, r_ohm / RESISTANCE,

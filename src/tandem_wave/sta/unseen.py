@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import measure
-from ..cells import get_cell, subckt_ports
+from ..cells import State, get_cell, subckt_ports
 from ..liberty import writer
 from ..liberty.arcs import MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, thresholds
 from ..playback import ccs
@@ -33,6 +33,26 @@ class UnseenError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Plan:
+    """One arc of the gate: a related pin in one side state, at one corner."""
+    cell: str
+    corner: str
+    pin: str
+    state: State
+    cases: tuple
+    liberty: Path
+    group_when: str = ""    # the when of the state's timing group in the library
+
+    @property
+    def when(self):
+        return self.state.when
+
+    @property
+    def label(self):
+        return f"{self.pin}" + (f" when {self.when}" if self.when else "")
+
 
 @dataclass(frozen=True)
 class Case:
@@ -88,13 +108,6 @@ def read_indices(build, corner, cell, pin):
 # Edges and measurement
 # ------------------------------------------------------------------------------
 
-def only_state(cell, pin):
-    states = cell.related_pin(pin).states
-    if len(states) != 1:
-        raise UnseenError(f"{cell.name}/{pin}: {len(states)} side states, the gate runs one")
-    return states[0]
-
-
 def input_rising(state, edge):
     """Input edge that gives the output edge through the arc's sense."""
     output_rising = edge == "rise"
@@ -121,11 +134,11 @@ def edge_delay_and_slew(time, voltage, t_in, vdd, output_rising, header):
 # ngspice
 # ------------------------------------------------------------------------------
 
-def spice_job(conventions, cell_name, corner_name, kind, items):
-    """items: [(case, edge)] of one kind; returns a function for Pool.map."""
+def spice_job(conventions, plan, kind, items):
+    """items: [(case, edge)] of one kind; returns a function for Pool.map. The side
+    inputs sit at the plan's state."""
+    cell_name, corner_name, pin, state = plan.cell, plan.corner, plan.pin, plan.state
     cell = get_cell(cell_name)
-    pin = cell.related[0].pin
-    state = only_state(cell, pin)
     corner = conventions["corners"][corner_name]
     header = corner["header"]
     vdd = corner["vdd"]
@@ -153,7 +166,7 @@ def spice_job(conventions, cell_name, corner_name, kind, items):
                   points=points, tstep=TSTEP, saves=saves)
 
     def run(folder):
-        name = f"{task}_{cell_name}_{corner_name}"
+        name = f"{task}_{cell_name}_{pin}_{corner_name}"
         waves = run_settled_points(text, name, folder, conventions["paths"]["spiceinit"],
                                    len(items), TAIL_WINDOW)
         results = []
@@ -175,11 +188,17 @@ def spice_job(conventions, cell_name, corner_name, kind, items):
 # OpenSTA
 # ------------------------------------------------------------------------------
 
-def sta_design(cell_name, cases):
+def side_port(pin):
+    return f"side_{pin.lower()}"
+
+
+def sta_design(cell_name, pin, state, cases):
+    """One instance for each case, the related pin driven from its own port and each
+    side input from one port per pin, which the script holds by set_case_analysis."""
     cell = get_cell(cell_name)
-    pin = cell.related[0].pin
     top = f"unseen_{cell_name}"
-    ports, nets, lines = [], [], []
+    ports = [(side_port(side), "I") for side, _ in state.sides]
+    nets, lines = [], []
     for k, case in enumerate(cases):
         ports += [(f"in{k}", "I"), (f"out{k}", "O")]
         driver = f"u{k}:{cell.output}"
@@ -189,7 +208,8 @@ def sta_design(cell_name, cases):
                             [(driver, f"out{k}", case.r)]))
         else:
             nets.append(Net(f"out{k}", connections, [(driver, case.c1)]))
-        lines.append(f"  {cell_name} u{k} (.{pin}(in{k}), .{cell.output}(out{k}));")
+        sides = "".join(f", .{side}({side_port(side)})" for side, _ in state.sides)
+        lines.append(f"  {cell_name} u{k} (.{pin}(in{k}){sides}, .{cell.output}(out{k}));")
     names = [name for name, _ in ports]
     declarations = [f"  {'input' if d == 'I' else 'output'} {name};" for name, d in ports]
     verilog = "\n".join([f"module {top} ({', '.join(names)});"] + declarations + lines
@@ -197,11 +217,13 @@ def sta_design(cell_name, cases):
     return top, ports, nets, verilog
 
 
-def sta_script(liberty, verilog, top, spef, cases, calculator="ccs_ceff"):
+def sta_script(liberty, verilog, top, spef, cases, calculator="ccs_ceff", sides=()):
     lines = [f"source {opensta.tcl_word(opensta.TCL)}",
              f"tw_load {opensta.tcl_word(liberty)} {opensta.tcl_word(verilog)} {top} "
              f"{opensta.tcl_word(spef)}",
              f"tw_calculator {calculator}"]
+    for side, level in sides:
+        lines.append(f"set_case_analysis {int(level)} [get_ports {side_port(side)}]")
     for k, case in enumerate(cases):
         lines.append(f"set_input_transition {case.slew / 1e-12:.6f} [get_ports in{k}]")
     for k, _ in enumerate(cases):
@@ -217,23 +239,29 @@ class Crash:
     log: Path
 
 
-def sta_job(build, cell_name, corner_name, cases, liberty, calculator="ccs_ceff",
-            folder=None, name="unseen", keep_crash=False):
-    """(case, edge) -> driver-pin (delay, slew) under one delay calculator.
+def plan_folder(build, plan, *parts):
+    state = plan.when.replace("&", "_").replace("!", "n") or "all"
+    return Path(build).joinpath("gates", *parts, plan.corner, plan.cell, plan.pin, state)
+
+
+def sta_job(build, plan, cases, calculator="ccs_ceff", folder=None, name="unseen",
+            keep_crash=False):
+    """(case, edge) -> driver-pin (delay, slew) under one delay calculator, with the side
+    inputs held at the plan's state by set_case_analysis.
 
     With keep_crash a run that exits non-zero returns a Crash, because a calculator's
     crash is what is being measured; otherwise it raises, like every other failure.
     """
-    cell = get_cell(cell_name)
-    folder = Path(folder or Path(build) / "gates" / "unseen" / corner_name / cell_name)
+    cell = get_cell(plan.cell)
+    folder = Path(folder or plan_folder(build, plan, "unseen"))
 
     def run():
-        top, ports, nets, verilog = sta_design(cell_name, cases)
+        top, ports, nets, verilog = sta_design(plan.cell, plan.pin, plan.state, cases)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.v").write_text(verilog)
         write_spef(folder / f"{name}.spef", top, ports, nets)
-        script = sta_script(Path(liberty).resolve(), f"{name}.v", top, f"{name}.spef", cases,
-                            calculator)
+        script = sta_script(Path(plan.liberty).resolve(), f"{name}.v", top, f"{name}.spef",
+                            cases, calculator, plan.state.sides)
         code, log = opensta.launch(script, name, folder)
         where = f"{folder / name}.log"
         if code != 0:
@@ -263,20 +291,23 @@ def sta_job(build, cell_name, corner_name, cases, liberty, calculator="ccs_ceff"
 # CCS playback
 # ------------------------------------------------------------------------------
 
-def playback_job(conventions, cell_name, corner_name, pin, items, liberty):
-    """items: [(case, edge)]; each plays the library's vectors into the case's load."""
+def playback_job(conventions, plan, items):
+    """items: [(case, edge)]; each plays the vectors of the plan's state into the case's
+    load."""
+    cell_name, corner_name, pin = plan.cell, plan.corner, plan.pin
     corner = conventions["corners"][corner_name]
     spiceinit = conventions["paths"]["spiceinit"]
 
     def run(folder):
-        vectors = {edge: ccs.read_vectors(liberty, cell_name, pin, edge) for edge in EDGES}
+        vectors = {edge: ccs.read_vectors(plan.liberty, cell_name, pin, edge, plan.group_when)
+                   for edge in EDGES}
         results = {}
         for k, (case, edge) in enumerate(items):
             load = ccs.Load(case.c1, case.r, case.c2)
             try:
                 results[(case, edge)] = ccs.measure_case(
                     vectors[edge], case.slew, load, corner, edge == "rise", folder, spiceinit,
-                    f"playback_{cell_name}_{corner_name}_{k}")
+                    f"playback_{cell_name}_{pin}_{corner_name}_{k}")
             except ccs.CcsMiss as miss:
                 results[(case, edge)] = miss
         return results
@@ -285,25 +316,27 @@ def playback_job(conventions, cell_name, corner_name, pin, items, liberty):
 
 
 def own_capacitances(conventions, plans):
-    """The pin's own capacitance that the playback reads from each library's vectors:
-    (cell, corner, edge, farads), or the miss that a vector off its swing gives."""
+    """The pin's own capacitance that the playback reads from each arc's vectors:
+    (plan, edge, farads), or the miss that a vector off its swing gives."""
     found = []
-    for cell_name, corner_name, pin, _, liberty in plans:
-        vdd = conventions["corners"][corner_name]["vdd"]
+    for plan in plans:
+        vdd = conventions["corners"][plan.corner]["vdd"]
         for edge in EDGES:
-            vectors = ccs.read_vectors(liberty, cell_name, pin, edge)
+            vectors = ccs.read_vectors(plan.liberty, plan.cell, plan.pin, edge,
+                                       plan.group_when)
             try:
                 value = ccs.own_capacitance(vectors, *ccs.rails(vdd, edge == "rise"))
             except ccs.CcsMiss as miss:
                 value = miss
-            found.append((cell_name, corner_name, edge, value))
+            found.append((plan, edge, value))
     return found
 
 
-def base_row(cell_name, corner_name, pin, case, edge):
-    output = get_cell(cell_name).output
-    return {"cell": cell_name, "pin": pin, "arc": f"{pin}->{output}", "edge": edge,
-            "corner": corner_name, "case": case.label, "kind": case.kind,
+def base_row(plan, case, edge):
+    output = get_cell(plan.cell).output
+    return {"cell": plan.cell, "pin": plan.pin, "arc": f"{plan.pin}->{output}",
+            "when": plan.when, "edge": edge,
+            "corner": plan.corner, "case": case.label, "kind": case.kind,
             "slew_ps": case.slew * 1e12, "c1_fF": case.c1 * 1e15, "r_ohm": case.r,
             "c2_fF": case.c2 * 1e15}
 
@@ -341,52 +374,62 @@ def library_path(build, corner_name, kind="written"):
     return path
 
 
-def run(pool, conventions, build, cells, corners, resistances):
-    """Gate rows for every case, edge, cell and corner, the plans (cell, corner, pin,
-    cases, library) and the direct ngspice figures keyed by (cell, corner, case, edge).
+def simulated_key(plan, case, edge):
+    return (plan.cell, plan.corner, plan.pin, plan.when, case, edge)
 
-    The gate holds the lumped cases through OpenSTA and through the CCS playback, and
-    the pi cases through the playback alone.
-    """
+
+def make_plans(build, cells, corners, resistances):
+    """One plan for every related pin and side state of every cell at every corner, on
+    the pin's own indices and the cell's R_fixture."""
     plans = []
     for corner_name in corners:
         liberty = library_path(build, corner_name, "candidate")
         for cell_name in cells:
-            cell = get_cell(cell_name)
-            pin = cell.related[0].pin
-            only_state(cell, pin)
-            slews, loads = read_indices(build, corner_name, cell_name, pin)
-            cases = make_cases(slews, loads, resistances[cell_name])
-            plans.append((cell_name, corner_name, pin, cases, liberty))
+            if cell_name not in resistances:
+                raise UnseenError(f"no R_fixture for {cell_name}")
+            for related in get_cell(cell_name).related:
+                slews, loads = read_indices(build, corner_name, cell_name, related.pin)
+                cases = tuple(make_cases(slews, loads, resistances[cell_name]))
+                for state in related.states:
+                    plans.append(Plan(cell_name, corner_name, related.pin, state, cases,
+                                      liberty, related.group_when(state)))
+    return plans
+
+
+def run(pool, conventions, build, cells, corners, resistances):
+    """Gate rows for every case, edge, side state, pin, cell and corner, the plans and
+    the direct ngspice figures keyed by simulated_key.
+
+    The gate holds the lumped cases through OpenSTA and through the CCS playback, and
+    the pi cases through the playback alone.
+    """
+    plans = make_plans(build, cells, corners, resistances)
 
     spice_jobs, keys = [], []
-    for cell_name, corner_name, _, cases, _ in plans:
+    for plan in plans:
         for kind in ("lumped", "pi"):
-            items = [(c, e) for c in cases if c.kind == kind for e in EDGES]
-            spice_jobs.append(spice_job(conventions, cell_name, corner_name, kind, items))
-            keys.append((cell_name, corner_name, items))
-    sta_jobs = [sta_job(build, cell_name, corner_name, cases, liberty)
-                for cell_name, corner_name, _, cases, liberty in plans]
-    playback_jobs = [playback_job(conventions, cell_name, corner_name, pin,
-                                  [(c, e) for c in cases for e in EDGES], liberty)
-                     for cell_name, corner_name, pin, cases, liberty in plans]
+            items = [(c, e) for c in plan.cases if c.kind == kind for e in EDGES]
+            spice_jobs.append(spice_job(conventions, plan, kind, items))
+            keys.append((plan, items))
+    sta_jobs = [sta_job(build, plan, plan.cases) for plan in plans]
+    playback_jobs = [playback_job(conventions, plan, [(c, e) for c in plan.cases for e in EDGES])
+                     for plan in plans]
 
     spice_results = pool.map(lambda job, folder: job(folder), spice_jobs)
     sta_results = pool.map(lambda job, folder: job(), sta_jobs)
     playback_results = pool.map(lambda job, folder: job(folder), playback_jobs)
 
     simulated = {}
-    for (cell_name, corner_name, items), values in zip(keys, spice_results):
-        for item, value in zip(items, values):
-            simulated[(cell_name, corner_name) + item] = value
+    for (plan, items), values in zip(keys, spice_results):
+        for (case, edge), value in zip(items, values):
+            simulated[simulated_key(plan, case, edge)] = value
 
     rows = []
-    for (cell_name, corner_name, pin, cases, _), timed, played in zip(plans, sta_results,
-                                                                     playback_results):
-        for case in cases:
+    for plan, timed, played in zip(plans, sta_results, playback_results):
+        for case in plan.cases:
             for edge in EDGES:
-                base = base_row(cell_name, corner_name, pin, case, edge)
-                spice_values = simulated[(cell_name, corner_name, case, edge)]
+                base = base_row(plan, case, edge)
+                spice_values = simulated[simulated_key(plan, case, edge)]
                 models = [("playback", played[(case, edge)])]
                 if case.kind == "lumped":
                     models.append(("opensta", timed[(case, edge)]))

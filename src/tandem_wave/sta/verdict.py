@@ -61,9 +61,10 @@ class ArcVerdict:
     def errors(self):
         parts = []
         for quantity, row in (("delay", self.delay), ("slew", self.slew)):
+            state = f" when {row['when']}" if row.get("when") else ""
             parts.append(f"worst {quantity} error {row['error_pct']:.2f} % "
                          f"({row['error_ps']:.3f} ps, limit {row['limit_ps']:.3f} ps) "
-                         f"on {row['edge']}, {row['case']} ({row['model']})")
+                         f"on {row['edge']}{state}, {row['case']} ({row['model']})")
         return "; ".join(parts)
 
     def message(self, pending_path):
@@ -78,7 +79,8 @@ class ArcVerdict:
 
 
 def judge_arc(rows, listed):
-    """Verdict on the rows of one arc: every case, both output edges, delay and slew."""
+    """Verdict on the rows of one arc (a related pin): every side state and case, both
+    output edges, delay and slew."""
     rows = list(rows)
     if not rows:
         raise VerdictError("an arc with no compared rows cannot be judged")
