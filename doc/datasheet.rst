@@ -92,66 +92,79 @@ the output stays in it, and it ends at the first sample past 99.9% of the
 swing. Its charge is checked against C times the change from the starting
 rail, where a reader integrates it from.
 
-The indices were refined by ``tandem-wave lib --refine`` (run *f945e5f*, 5
-workers, 73 minutes). Each round simulates the centre of every grid cell, the
-slew midpoints on every grid load and the load midpoints on every grid slew,
-and judges them twice against their own transistor runs: by bilinear
-interpolation of the tables, and by the CCS playback of the grid's vectors
-into a lumped load of the probe's capacitance at the probe's slew (section 5).
-A centre that misses 1.5% or 0.6 ps either way adds a midpoint, for at most
-four rounds and 15 points an axis. The playback's misses are charged to the
-load axis, because it samples the driver's curve load by load. No table met
-the bound at every centre within those limits. The table gives the indices
-that are committed and each table's worst centre, as a multiple of the bound,
-after its last round.
+The indices were refined by ``tandem-wave lib --refine`` (run *f58ecb2*, one
+process a corner with 2 workers each, 36 minutes beside other runs on the same 8
+cores). Each round simulates the centre of every grid cell, the slew midpoints on
+every grid load and the load midpoints on every grid slew, and judges each of
+them twice against its own transistor run: by bilinear interpolation of the
+tables, and by the CCS playback of the grid's vectors into a lumped load of the
+probe's capacitance at the probe's slew (section 5). A centre that misses
+1.5% or 0.6 ps either way adds a midpoint to the axis whose edge probes miss,
+for at most four rounds and 15 points an axis. A point simulated in one round
+is kept for the next, so a probe that becomes a grid point is not run again.
+The table gives the indices that are committed and each table's worst centre,
+as a multiple of the bound, after its last round.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell and corner
      - Slews by loads
+     - Rounds
      - Centres missing
      - Worst, either way
      - Worst, playback
    * - sg13g2_inv_1, tt
      - 15 by 15
-     - 17
-     - 1.71
-     - 1.06
+     - 4
+     - 0
+     - 0.98
+     - 0.98
    * - sg13g2_inv_1, ss
      - 15 by 15
-     - 21
-     - 1.66
-     - 1.36
+     - 4
+     - 5
+     - 1.25
+     - 1.12
    * - sg13g2_inv_1, ff
      - 15 by 15
-     - 14
-     - 1.78
-     - 0.99
+     - 3, both axes full
+     - 21
+     - 2.10
+     - 1.98
    * - sg13g2_buf_8, tt
-     - 11 by 13
-     - 2
-     - 1.13
-     - 1.01
-   * - sg13g2_buf_8, ss
-     - 11 by 14
+     - 15 by 12
      - 4
-     - 1.57
-     - 1.57
+     - 0
+     - 0.69
+     - 0.69
+   * - sg13g2_buf_8, ss
+     - 15 by 12
+     - 4
+     - 0
+     - 0.71
+     - 0.71
    * - sg13g2_buf_8, ff
-     - 11 by 14
-     - 1
-     - 1.01
-     - 0.97
+     - 15 by 11
+     - 4
+     - 0
+     - 0.77
+     - 0.77
 
-The worst centres of sg13g2_inv_1 are misses of bilinear interpolation, which
-the indices of run *b7885a1*, refined on interpolation alone, brought within
-the bound at 15 by 15 and 15 by 14; here the playback took load points that
-interpolation would have spent elsewhere. The bound leaves the margin to the
-specification's 5% or 2 ps for the delay calculator and for the playback, and
-signoff's check between grid points and the unseen-points gate both pass on
-these indices (sections 3 and 5). The row ``playback:ccs`` of
-``signoff/pending`` holds each table's figures.
+Four of the six tables met the bound at every centre; the indices of run
+*f945e5f* met it at none. Two changes to the playback made the difference
+(design review, P3 and P4): vectors picked until their chords stray less than
+0.2% of the peak, which took the playback of a grid point's own vectors from
+about 0.5% slow in slew to about 0.1%, and edges between two slew indices
+mixed level by level instead of as two shifted currents, which took the slew
+midpoints of sg13g2_inv_1 at ss from 1.98 to 0.99 times the bound on the grid
+of *f945e5f*. sg13g2_inv_1 at ff still misses: its slew axis took its 15
+points in the first two rounds, and the fastest slew interval, where the
+output edge overlaps the input and the coupled dip is deepest, holds its worst
+centres. The bound leaves the margin to the specification's 5% or 2 ps for the
+delay calculator and for the playback, and signoff's check between grid points
+and the unseen-points gate both pass on these indices (sections 3 and 5). The
+row ``playback:ccs`` of ``signoff/pending`` holds the two tables that miss.
 
 3 Signoff verdict
 =================
@@ -160,8 +173,10 @@ these indices (sections 3 and 5). The row ``playback:ccs`` of
 candidate libraries are judged first, by the model checks alone, so that a
 left-out table would still be checked against ngspice and the kit. The written
 libraries are judged last and whole, and that verdict is the one that counts.
-The figures below come from those two runs on *f945e5f*. In this release no arc
-is left out, so both sets of libraries hold the same tables.
+The figures below come from those two runs on *f58ecb2* (the whole run after
+``tandem-wave ibis`` and the study's coefficients, as ``make test`` orders
+them). In this release no arc is left out, so both sets of libraries hold the
+same tables.
 
 .. list-table::
    :header-rows: 1
@@ -196,33 +211,41 @@ The written library is not signed off. Its open items are the rows of
 =======================
 
 The median error of delays and slews against the kit's own tables of the
-same corner is taken by ``signoff run`` on *f945e5f*, over both cells. The
-bound for plain netlists is 25%. The figures of run *b6e4838*, on the indices
-refined by interpolation alone, stand beside them.
+same corner is taken by ``signoff run`` on *f58ecb2*, over both cells. The
+bound for plain netlists is 25%. The figures of run *f945e5f*, on the indices
+that came before, stand beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Written libraries, *f58ecb2* (%)
      - Written libraries, *f945e5f* (%)
-     - Candidate libraries, *b6e4838* (%)
    * - tt
+     - 6.75 (sg13g2_buf_8 furthest, 7.04)
      - 6.19
-     - 6.34
    * - ss
+     - 5.98 (sg13g2_buf_8 furthest, 6.86)
      - 5.59
-     - 5.91
    * - ff
+     - 6.28 (sg13g2_inv_1 furthest, 6.40)
      - 5.68
-     - 6.29
+
+The kit's tables are not the project's reference; ngspice is. The medians
+rose by 0.4 to 0.6 points between the two runs; where in the tables that
+change lies was not looked into.
 
 5 Unseen points and timed paths
 ===============================
 
-``tandem-wave gates`` (run *f945e5f*) judges each arc on cases that no grid
-point holds: slews and loads one third of the way, in log, into the first and
-last grid intervals (four lumped cases), and two pi loads of 0.1 C_max, R and
-0.3 C_max with R of 0.3 and 1 R_fixture at the same two slews. R_fixture is
+``tandem-wave gates`` (run *f58ecb2*) judges each arc, every related pin in
+every side state, on cases that no grid point holds: slews and loads one third
+of the way, in log, into the first and last grid intervals of the pin's
+indices (four lumped cases), and two pi loads of 0.1 C_max, R and 0.3 C_max
+with R of 0.3 and 1 R_fixture at the same two slews. The side inputs of a state
+are held at their rails by sources in ngspice and by set_case_analysis on
+their ports in OpenSTA, and the playback reads the vectors of that state's
+timing group; an arc's verdict is the worst over its states. R_fixture is
 the cell's output resistance at mid-swing at typ: 2730 ohm for sg13g2_inv_1
 and 342 ohm for sg13g2_buf_8. Each case is compared at the driver pin with a
 direct ngspice run of the same load, in delay and in slew, against 5% or 2 ps,
@@ -256,8 +279,12 @@ through the loads' samples, which follows the curve's bend toward the rail
 where straight lines between a dozen samples cut under it, on a voltage axis of
 5 mV rows and on time rows that no trajectory crosses faster than 0.5% of VDD,
 until the heaviest vector ends. The table is played by XSPICE's table2D with a
-clock node for time. Between two slew indices each pair of vectors is aligned
-at its half-swing time and mixed by the slew share. A playback that never
+clock node for time. Between two slew indices each pair of vectors is stepped
+through its edge, the dip in time and the rise in share of the swing, and the
+time of each step and the change per step are mixed by the slew share, so that
+the mixed edge reaches every level at the mix of the two times, as linear
+interpolation of the tables places a delay and a slew (design review, P4); the
+time rows then start from the two indices' own vector times. A playback that never
 passes its last slew threshold, or a vector that does not carry its load within
 5% from rail to rail, is a miss of that case.
 
@@ -292,51 +319,53 @@ figure marked (2 ps) is within the 2 ps floor, and an asterisk marks a miss.
      - Verdict
    * - sg13g2_inv_1
      - tt
-     - 2.0 / 0.8
-     - 0.6 / 1.0
-     - 0.5 / 1.6
+     - 1.0 / 2.8 (2 ps)
+     - 0.8 / 3.6 (2 ps)
+     - 0.4 / 0.5
      - pass, written
    * - sg13g2_inv_1
      - ss
-     - 1.9 / 1.1
-     - 1.6 (2 ps) / 0.9
-     - 0.6 / 0.9
+     - 0.9 / 1.1
+     - 1.2 (2 ps) / 1.7 (2 ps)
+     - 0.4 / 0.5
      - pass, written
    * - sg13g2_inv_1
      - ff
-     - 2.4 / 5.6 (2 ps)
-     - 0.6 / 5.4 (2 ps)
-     - 0.9 / 3.2
+     - 2.2 / 8.8 (2 ps)
+     - 3.0 (2 ps) / 6.7 (2 ps)
+     - 0.5 / 2.6
      - pass, written
    * - sg13g2_buf_8
      - tt
-     - 0.3 / 2.3 (2 ps)
-     - 0.9 / 2.8 (2 ps)
-     - 1.3 / 4.5
+     - 0.3 / 2.1 (2 ps)
+     - 0.9 / 3.6 (2 ps)
+     - 0.6 / 3.5
      - pass, written
    * - sg13g2_buf_8
      - ss
-     - 0.4 / 1.8 (2 ps)
-     - 1.2 / 3.5 (2 ps)
-     - 1.4 / 1.7
+     - 0.4 / 2.3 (2 ps)
+     - 1.2 / 4.0 (2 ps)
+     - 0.7 / 1.1
      - pass, written
    * - sg13g2_buf_8
      - ff
-     - 0.4 (2 ps) / 0.3
-     - 0.6 / 1.0
-     - 0.9 / 3.5
+     - 0.3 / 1.8 (2 ps)
+     - 0.6 (2 ps) / 3.1 (2 ps)
+     - 0.5 / 2.8
      - pass, written
 
 Every arc meets the bound at every corner and is written. The closest is the
-pi load with R = 1 R_fixture at the fast slew of sg13g2_buf_8 at tt, 4.5% in
-slew. Run *b6e4838*, before the own capacitance and the monotone cubic, left
-four arcs out: sg13g2_buf_8 missed on its light lumped cases inside a first
-load interval of 1 to 19 or 24 fF (up to 39% in slew) and on the pi load at
-the slow slew (11.3%), and sg13g2_inv_1 at ff on a pi load (6.4%). The lumped
-cases through OpenSTA take the NLDM tables.
+pi load with R = 1 R_fixture at the fast slew of sg13g2_buf_8 at tt, 3.5% in
+slew (0.71 of its bound); on the indices of *f945e5f* it was the lumped case of
+sg13g2_inv_1 at ff, 5.4% in slew inside the 2 ps floor. Run *b6e4838*, before
+the own capacitance and the monotone cubic, left four arcs out: sg13g2_buf_8
+missed on its light lumped cases inside a first load interval of 1 to 19 or
+24 fF (up to 39% in slew) and on the pi load at the slow slew (11.3%), and
+sg13g2_inv_1 at ff on a pi load (6.4%). The lumped cases through OpenSTA take
+the NLDM tables.
 
 The own capacitance that the playback reads from each library, in fF, is set
-beside C_comp of the IBIS tables (section 6, run *f945e5f*), which is measured
+(run *f58ecb2*) beside C_comp of the IBIS tables (section 6, run *f945e5f*), which is measured
 with the input held and a small AC signal on the output, the mean of the
 driver high and low. The IBIS typ, min and max columns are the tt, ss and ff
 corners.
@@ -351,33 +380,33 @@ corners.
      - C_comp
    * - sg13g2_inv_1
      - tt
-     - 1.812
-     - 1.818
+     - 1.827
+     - 1.803
      - 1.801
    * - sg13g2_inv_1
      - ss
-     - 1.829
-     - 1.833
+     - 1.836
+     - 1.815
      - 1.867
    * - sg13g2_inv_1
      - ff
-     - 1.819
-     - 1.793
+     - 1.784
+     - 1.795
      - 1.760
    * - sg13g2_buf_8
      - tt
-     - 11.49
-     - 13.35
+     - 11.53
+     - 13.41
      - 10.28
    * - sg13g2_buf_8
      - ss
-     - 11.93
-     - 13.44
+     - 11.95
+     - 13.53
      - 10.46
    * - sg13g2_buf_8
      - ff
-     - 11.26
-     - 12.97
+     - 11.34
+     - 13.05
      - 10.21
 
 At sg13g2_inv_1 the two agree within 3%. At sg13g2_buf_8 the vectors give 10%
@@ -391,7 +420,7 @@ them is run on the 96 pi figures at every landing and printed beside the gate,
 and the region iteration of ccs_ceff is recomputed from the vectors with the
 far node following 2^(-t/RC), as OpenSTA 3.1.0's rampElmoreV has it, and with
 e^(-t/RC). The table gives each one's worst error over both cells and the
-three corners, and the count of figures within the bound.
+three corners, and the count of figures within the bound (run *f58ecb2*).
 
 .. list-table::
    :header-rows: 1
@@ -401,36 +430,36 @@ three corners, and the count of figures within the bound.
      - Worst slew error (%)
      - Within the bound
    * - OpenSTA ccs_ceff
-     - 47.4 (inv_1, ff, R = 1 R_fixture)
-     - 13.8 (inv_1, ff)
-     - 63 of 96
+     - 45.4 (inv_1, ff, R = 1 R_fixture)
+     - 14.6 (buf_8, ff)
+     - 50 of 96
    * - OpenSTA dmp_ceff_elmore
-     - 14.9 (inv_1, ff)
+     - 14.7 (inv_1, ff)
      - 16.5 (buf_8, ff)
-     - 69 of 96
+     - 70 of 96
    * - OpenSTA dmp_ceff_two_pole
-     - 14.9 (inv_1, ff)
+     - 14.7 (inv_1, ff)
      - 16.5 (buf_8, ff)
-     - 69 of 96
+     - 70 of 96
    * - OpenSTA prima
-     - 155 (inv_1, ff, a negative delay)
-     - 18.9 (inv_1, ff)
-     - 51 of 96
+     - 167 (inv_1, ff, a negative delay)
+     - 7.3 (inv_1, tt)
+     - 49 of 96
    * - OpenSTA arnoldi
      - 36.2 (inv_1, tt)
      - 52.9 (inv_1, ff)
      - 44 of 96
    * - ccs_ceff recomputed, 2^(-t/RC)
-     - 47.4 (inv_1, ff)
-     - 13.8 (inv_1, ff)
-     - 63 of 96
+     - 45.4 (inv_1, ff)
+     - 14.6 (buf_8, ff)
+     - 50 of 96
    * - ccs_ceff recomputed, e^(-t/RC)
-     - 7.6 (inv_1, ff)
-     - 11.6 (buf_8, ss)
-     - 76 of 96
+     - 8.2 (inv_1, ff)
+     - 13.0 (buf_8, ff)
+     - 70 of 96
    * - CCS playback in ngspice
-     - 1.4 (buf_8, ss)
-     - 4.5 (buf_8, tt)
+     - 0.7 (buf_8, ss)
+     - 3.5 (buf_8, tt)
      - 96 of 96
 
 The recomputation with 2^(-t/RC) gives OpenSTA's ccs_ceff figures on every
@@ -444,12 +473,28 @@ The timed-paths gate runs a chain of the two cells (in, buf_8, inv_1, inv_1,
 buf_8, inv_1, out, with two taps) with RC on every net through OpenSTA with
 ccs_ceff and through ngspice on the transistor netlists. All 18 paths (three
 endpoints, two edges, three corners) lie within the 10% bound. The worst is
-3.5% (ss, in to out, input rising), on run *f945e5f* as on *b6e4838*. Yosys
-maps the RTL of the same design
-with each written library to 2 sg13g2_buf_8 and 5 sg13g2_inv_1. ABC refuses
-a library of fewer than three cell classes, so the mapping goes through a
-techmap generated from the library's own function attributes. OpenSTA reads
-every written and candidate Liberty, SPEF and SDF with no warning.
+3.9% (ss, in to out, input rising) on run *f58ecb2*, against 3.5% on *f945e5f*.
+Yosys maps the RTL of the same design with each written library to
+2 sg13g2_buf_8 and 5 sg13g2_inv_1. ABC refuses a library of fewer than three
+cell classes, so the mapping goes through a techmap generated from the
+library's own function attributes; it maps $_NOT_, $_BUF_ and each of Yosys's
+gates of two to four inputs that a cell computes. ABC in Yosys 0.69 also stops
+on a library without an AND2, NAND2, OR2 or NOR2 equivalent (map: "Could not
+match both phases of AIG node"; &nf: an assertion in Nf_ManCutMatch), which
+the fixed cell set holds none of, so the techmap stays the flow for the whole
+set (row ``yosys:abc``). OpenSTA reads every written and candidate Liberty,
+SPEF and SDF with no warning.
+
+Side inputs tied to a constant in the design (``1'b0`` or ``1'b1``) sit on the
+rails in ngspice and are set by set_case_analysis in OpenSTA, and for each
+such instance the gate reads report_edges and requires that only the timing
+group of the tied state stays enabled, the default group disabled too. Tried
+on a scratch build of sg13g2_xnor2_1 at tt on the kit's 7 by 7 grid, with the
+stage ``sg13g2_xnor2_1 u8 (.A(n2), .B(1'b1))`` added to the chain, OpenSTA kept
+the group ``when B``, the path through it lay within 3.5% of ngspice, and SDF
+and report_dcalc counted the three groups of each pin (two edges for each
+unate group, four for the non_unate default). That stage comes into the
+committed design with the cell (``tandem_wave:liberty:sg13g2_xnor2_1/*/present``).
 
 Two CCS faults are planted by ``signoff run`` in a copy of the project, and
 the unseen-points gate catches both on arcs that pass without them. The one
@@ -461,8 +506,8 @@ each vector carry its load away from its final rail, so every playback of that
 cell misses and the gate reports ``arc:sg13g2_buf_8/A/tt`` (and ss and ff);
 the timed-paths gate misses all 18 paths under it as well. The exchanged
 vectors were tried by hand in a copy of the tree before the change of
-*f945e5f* was committed, and both faults pass in signoff's own run on
-*f945e5f* (section 3).
+*f945e5f* was committed, and both faults pass in signoff's own runs on
+*f945e5f* and *f58ecb2* (section 3).
 
 6 IBIS driver tables
 ====================
@@ -845,6 +890,20 @@ points. A grid point holds a rising and a falling input edge.
      -
      - sources of *f945e5f* before the gate printed the own capacitance,
        one run beside other work on the remaining cores
+   * - ``tandem-wave lib --refine``, both cells at three corners, one process a
+       corner with 2 workers, every probe judged by the playback, points kept
+       from round to round
+     - 36 minutes (refinement, then the library)
+     -
+     - *f58ecb2*, beside three runs of sg13g2_xnor2_1 on the same 8 cores for
+       its first 16 minutes
+   * - ``tandem-wave lib --refine`` of sg13g2_xnor2_1, pin A, two side states,
+       one process a corner with 2 workers
+     - 11 minutes for the first two rounds at each corner (12 by 9, 11 by 9
+       and 12 by 8 after them); stopped there, so its whole time is not
+       measured
+     -
+     - *f58ecb2* with the cell marked built in a copy, beside the run above
    * - ``tandem-wave ibis``, six cells at nine points, 8 cores
      - 42 s
      -

@@ -105,10 +105,16 @@ row of ``signoff/pending`` that holds the part.
      - medium
      - Side inputs are tied and set with set_case_analysis, and ngspice runs
        the slowest state where OpenSTA keeps the default group.
-     - Not exercised yet: sg13g2_inv_1 and sg13g2_buf_8 have one state each.
-       The timed path through sg13g2_xnor2_1 and sg13g2_a21oi_2 comes with
-       those cells (``tandem_wave:liberty:sg13g2_xnor2_1/*/present``,
-       ``tandem_wave:liberty:sg13g2_a21oi_2/*/present``).
+     - ``tests/test_gates.py``: tied inputs read as constants, on the rails
+       in ngspice and set by set_case_analysis; report_edges parsed, the tied
+       state's group the only one left, and another state's group or the
+       default group left enabled failing; ties that are no side state
+       refused. Not exercised in the committed design yet, because
+       sg13g2_inv_1 and sg13g2_buf_8 have one state each: the timed path
+       through sg13g2_xnor2_1 and sg13g2_a21oi_2 comes with those cells
+       (``tandem_wave:liberty:sg13g2_xnor2_1/*/present``,
+       ``tandem_wave:liberty:sg13g2_a21oi_2/*/present``); a scratch build of
+       sg13g2_xnor2_1 at tt kept the group when B (datasheet, section 5).
 
 2 Second review
 ===============
