@@ -46,6 +46,14 @@ every arc of both cells meets the unseen-points gate at all three corners
 (section 5), so the written libraries hold both cells whole, with their
 timing, CCS and internal power groups, and no arc is listed.
 
+sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xnor2_1 are not in this release
+(their rows in ``signoff/pending``). In a copy with sg13g2_xnor2_1 marked
+built, the refinement of its pin B at ff stopped on a CCS vector (A = 0, input
+falling, 1.263 ns, 1 fF: a coupled dip, 400 ps near zero, the edge and a long
+tail) that needs 72 raw samples to keep its charge within 0.2%, while a vector
+holds at most 60 (``tests/cases/ccs_vector_xnor2_1_B_ff.csv``, kept as a test
+of the present error).
+
 2 Corners and conventions
 =========================
 

@@ -2,6 +2,8 @@
 # test_measure.py    crossings, delay, charge and CCS vector measurements
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -11,6 +13,7 @@ from tandem_wave.measure import ChargeError, MeasurementError
 VDD = 1.2
 PS = 1e-12
 NS = 1e-9
+CASES = Path(__file__).parent / "cases"
 
 
 # ------------------------------------------------------------------------------
@@ -438,3 +441,13 @@ def test_resample_vector_follows_the_shape_within_the_aim():
     rebuilt = np.interp(time, picked_time, picked_current)
     assert np.abs(rebuilt - current).max() <= measure.CCS_SHAPE_AIM * np.abs(current).max()
     assert measure.CCS_SHAPE_AIM == 0.002
+
+
+def test_vector_of_xnor2_1_pin_b_at_ff_does_not_fit_sixty_raw_samples():
+    """A listed miss (signoff/pending, liberty:ccs:sg13g2_xnor2_1): this vector needs
+    72 raw samples to keep its charge within 0.2%. The test holds the present behaviour,
+    a clear error, and is to be turned round when the vector fits."""
+    data = np.loadtxt(CASES / "ccs_vector_xnor2_1_B_ff.csv", delimiter=",", comments="#",
+                      skiprows=3)
+    with pytest.raises(MeasurementError, match=r"more than 60 points \(charge 0\.28"):
+        measure.resample_vector(data[:, 0], data[:, 1])
