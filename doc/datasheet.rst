@@ -51,8 +51,11 @@ sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xnor2_1 are not in this release
 built, the refinement of its pin B at ff stopped on a CCS vector (A = 0, input
 falling, 1.263 ns, 1 fF: a coupled dip, 400 ps near zero, the edge and a long
 tail) that needs 72 raw samples to keep its charge within 0.2%, while a vector
-holds at most 60 (``tests/cases/ccs_vector_xnor2_1_B_ff.csv``, kept as a test
-of the present error).
+holds at most 60. A full vector that never met the charge limit now has its
+values scaled to the raw charge where the peak stays within 0.3%; this one
+then moves its peak by 0.28% (``tests/cases/ccs_vector_xnor2_1_B_ff.csv``). No
+vector of sg13g2_inv_1 or sg13g2_buf_8 takes that path, so their tables are
+those of the run above.
 
 2 Corners and conventions
 =========================

@@ -443,11 +443,34 @@ def test_resample_vector_follows_the_shape_within_the_aim():
     assert measure.CCS_SHAPE_AIM == 0.002
 
 
-def test_vector_of_xnor2_1_pin_b_at_ff_does_not_fit_sixty_raw_samples():
-    """A listed miss (signoff/pending, liberty:ccs:sg13g2_xnor2_1): this vector needs
-    72 raw samples to keep its charge within 0.2%. The test holds the present behaviour,
-    a clear error, and is to be turned round when the vector fits."""
+def test_vector_of_xnor2_1_pin_b_at_ff_is_scaled_to_its_charge():
+    """This vector needs 72 raw samples to keep its charge within 0.2%; the 60 picked
+    carry 0.28% too little, so their values are scaled to the raw charge, which moves
+    the peak by as much, inside its 0.3%."""
     data = np.loadtxt(CASES / "ccs_vector_xnor2_1_B_ff.csv", delimiter=",", comments="#",
                       skiprows=3)
-    with pytest.raises(MeasurementError, match=r"more than 60 points \(charge 0\.28"):
-        measure.resample_vector(data[:, 0], data[:, 1])
+    time, current = data[:, 0], data[:, 1]
+    picked_time, picked_current, charge_error, peak_error = measure.resample_vector(time,
+                                                                                    current)
+    assert len(picked_time) == 60 and set(picked_time) <= set(time)
+    total = np.trapezoid(current, time)
+    assert np.trapezoid(picked_current, picked_time) == pytest.approx(total, rel=1e-9)
+    assert charge_error <= 1e-9
+    assert 0.002 < peak_error <= 0.003
+    raw = current[np.isin(time, picked_time)]
+    np.testing.assert_allclose(picked_current / raw, picked_current[0] / raw[0], rtol=1e-9)
+
+
+@pytest.mark.parametrize("tolerance, fits", [(0.0027, False), (0.0029, True)])
+def test_scaling_a_full_vector_holds_the_peak_limit(monkeypatch, tolerance, fits):
+    # the xnor2_1 vector's 60 picks need a scale of about 1.0028, so a peak limit just
+    # below that refuses the vector and one just above takes it
+    data = np.loadtxt(CASES / "ccs_vector_xnor2_1_B_ff.csv", delimiter=",", comments="#",
+                      skiprows=3)
+    monkeypatch.setattr(measure, "CCS_PEAK_TOLERANCE", tolerance)
+    if fits:
+        _, _, _, peak_error = measure.resample_vector(data[:, 0], data[:, 1])
+        assert peak_error <= tolerance
+    else:
+        with pytest.raises(MeasurementError, match="more than 60 points"):
+            measure.resample_vector(data[:, 0], data[:, 1])

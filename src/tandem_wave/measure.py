@@ -175,7 +175,10 @@ def resample_vector(time, current):
     which a reader plays back as a slower edge: at an aim of 1% the playback of a grid
     point's own vector came out about 0.5% slow in slew (sg13g2_inv_1 at ss), at 0.2%
     about 0.1%. Where the shape points move the charge past its limit again and the
-    vector is full, the last pick that met both limits stands.
+    vector is full, the last pick that met both limits stands. A full vector that never
+    met the charge limit (a long tail beside a short edge) has its values scaled so that
+    it carries the raw charge, where the peak then stays within its limit; else it is an
+    error.
     """
     time = np.asarray(time, float)
     current = np.asarray(current, float)
@@ -202,6 +205,11 @@ def resample_vector(time, current):
         if len(chosen) >= CCS_MAX_POINTS:
             if last_met is not None:
                 return last_met
+            scaled = picked_i * total / np.trapezoid(picked_i, picked_t)
+            scaled_peak = abs(np.abs(scaled).max() - peak) / peak
+            if scaled_peak <= CCS_PEAK_TOLERANCE:
+                scaled_charge = abs(np.trapezoid(scaled, picked_t) - total) / abs(total)
+                return picked_t, scaled, scaled_charge, scaled_peak
             raise MeasurementError(
                 f"CCS vector needs more than {CCS_MAX_POINTS} points "
                 f"(charge {charge_error:.3%}, peak {peak_error:.3%})")
