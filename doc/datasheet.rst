@@ -163,16 +163,21 @@ as a multiple of the bound, after its last round.
      - 0.77
 
 Four of the six tables met the bound at every centre; the indices of run
-*f945e5f* met it at none. Two changes to the playback made the difference
-(design review, P3 and P4): vectors picked until their chords stray less than
-0.2% of the peak, which took the playback of a grid point's own vectors from
-about 0.5% slow in slew to about 0.1%, and edges between two slew indices
-mixed level by level instead of as two shifted currents, which took the slew
-midpoints of sg13g2_inv_1 at ss from 1.98 to 0.99 times the bound on the grid
-of *f945e5f*. sg13g2_inv_1 at ff still misses: its slew axis took its 15
-points in the first two rounds, and the fastest slew interval, where the
-output edge overlaps the input and the coupled dip is deepest, holds its worst
-centres. The bound leaves the margin to the specification's 5% or 2 ps for the
+*f945e5f* met it at none. The changes of design review P3 and P4 stand
+between the two: vectors picked until their chords stray less than 0.2% of the
+peak, which took the playback of a grid point's own vectors from about 0.5%
+slow in slew to about 0.1%; edges between two slew indices mixed level by level
+instead of as two shifted currents, which took the slew midpoints of
+sg13g2_inv_1 at ss from 1.98 to 0.99 times the bound on the grid of
+*f945e5f*; and a refinement that judges the slew midpoints by the playback too
+and splits both axes of a missing centre in its last round. Which of them each
+table owes its result to was not taken apart. sg13g2_inv_1 at ff still misses
+with both axes full, its slew axis after the first two rounds. By bilinear
+interpolation the misses lie in the lightest load interval (1 to 3.8 fF) at
+every slew, 0.8 to 1.9 ps, and are worst in the fastest slew interval (18.6 to
+57.6 ps, 2.10 times); by the playback they lie in that fastest interval alone
+(1.98 times, 4.4% early in delay at the lightest load), where the output edge
+overlaps the input and the coupled dip is deepest. The bound leaves the margin to the specification's 5% or 2 ps for the
 delay calculator and for the playback, and signoff's check between grid points
 and the unseen-points gate both pass on these indices (sections 3 and 5). The
 row ``playback:ccs`` of ``signoff/pending`` holds the two tables that miss.
@@ -929,6 +934,11 @@ points. A grid point holds a rising and a falling input edge.
        55 s, signoff's four faults 396 s), 17 minutes in all
      - at most 45 minutes
      - *0e7c883*, one run beside the benchmarks on four other cores
+   * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
+     - 738 s for ``make test`` (unit tests 70 s, the gates 111 s, IBIS files
+       56 s, signoff's four faults 278 s), 12 minutes 18 s in all
+     - at most 45 minutes
+     - *db71205*, one run beside three refinement runs on the other six cores
 
 The ``.ci/run`` time grew from 157 s with the IBIS files, the study's check
 set and its two faults, the CCS playback and the calculators on the pi loads.
