@@ -368,17 +368,6 @@ def swing_samples(path, v_start, v_final):
     return moments, (voltage - v_start) / (v_final - v_start), current
 
 
-def half_swing_time(path, v_start, v_final):
-    """Time at which a trajectory first crosses half its swing."""
-    moments, share, _ = swing_samples(path, v_start, v_final)
-    passed = np.flatnonzero(share >= 0.5)
-    if passed.size == 0 or passed[0] == 0:
-        raise CcsError("a vector never crosses half its swing")
-    k = passed[0]
-    return moments[k - 1] + (0.5 - share[k - 1]) * (moments[k] - moments[k - 1]) \
-        / (share[k] - share[k - 1])
-
-
 @dataclass
 class Progress:
     """A trajectory through its edge: the dip from the vector's start to its lowest
@@ -420,8 +409,12 @@ class Progress:
 
 
 def progress(path, v_start, v_final):
-    """A trajectory split at its lowest share into its dip and its rise."""
+    """A trajectory split at its lowest share into its dip and its rise. One that never
+    crosses half its swing after its start has no edge to mix and is refused."""
     moments, share, _ = swing_samples(path, v_start, v_final)
+    passed = np.flatnonzero(share >= 0.5)
+    if passed.size == 0 or passed[0] == 0:
+        raise CcsError("a vector never crosses half its swing")
     low = int(np.argmin(share))
     dip_time = moments[0] + np.linspace(0.0, 1.0, DIP_STEPS) * (moments[low] - moments[0])
     # the rise, made strictly increasing so that it can be read backwards
@@ -458,8 +451,6 @@ def between_slews(lower, upper, share, v_start, v_final):
     mixed = []
     mix = lambda x, y: (1 - share) * x + share * y
     for low, high in zip(lower, upper):
-        for path in (low, high):
-            half_swing_time(path, v_start, v_final)
         a, b = progress(low, v_start, v_final), progress(high, v_start, v_final)
         lengths = mix(a.dip_length, b.dip_length)
         dip_a, dip_b = low.at(a.dip_time)[1], high.at(b.dip_time)[1]

@@ -242,10 +242,10 @@ def gate_match(cell, ports, function):
     rows = list(product((0, 1), repeat=len(ports)))
     for order in permutations(cell.inputs):
         binding = dict(zip(ports, order))
-        position = {name: k for k, name in enumerate(cell.inputs)}
-        if all(table[int("".join(str(levels[ports.index(p)]) for p in sorted(
-                ports, key=lambda p: position[binding[p]])), 2)] == function(*levels)
-               for levels in rows):
+        # the cell's table runs over its own inputs, the first the most significant bit
+        index = lambda levels: int("".join(str(dict(zip(order, levels))[name])
+                                           for name in cell.inputs), 2)
+        if all(table[index(levels)] == function(*levels) for levels in rows):
             return binding
     return None
 
