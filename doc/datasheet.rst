@@ -47,15 +47,16 @@ every arc of both cells meets the unseen-points gate at all three corners
 timing, CCS and internal power groups, and no arc is listed.
 
 sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xnor2_1 are not in this release
-(their rows in ``signoff/pending``). In a copy with sg13g2_xnor2_1 marked
-built, the refinement of its pin B at ff stopped on a CCS vector (A = 0, input
+(their rows in ``signoff/pending``). In a copy of *f58ecb2* with
+sg13g2_xnor2_1 marked built, the refinement of its pin B at ff stopped on a CCS vector (A = 0, input
 falling, 1.263 ns, 1 fF: a coupled dip, 400 ps near zero, the edge and a long
 tail) that needs 72 raw samples to keep its charge within 0.2%, while a vector
 holds at most 60. A full vector that never met the charge limit now has its
 values scaled to the raw charge where the peak stays within 0.3%; this one
-then moves its peak by 0.28% (``tests/cases/ccs_vector_xnor2_1_B_ff.csv``). No
-vector of sg13g2_inv_1 or sg13g2_buf_8 takes that path, so their tables are
-those of the run above.
+then moves its peak by 0.28% (*b33a455*, the test of
+``tests/cases/ccs_vector_xnor2_1_B_ff.csv``). No vector of sg13g2_inv_1 or
+sg13g2_buf_8 takes that path: ``tandem-wave lib`` on *b33a455* wrote libraries
+byte-identical to those of *f58ecb2*.
 
 2 Corners and conventions
 =========================
@@ -505,7 +506,9 @@ Side inputs tied to a constant in the design (``1'b0`` or ``1'b1``) sit on the
 rails in ngspice and are set by set_case_analysis in OpenSTA, and for each
 such instance the gate reads report_edges and requires that only the timing
 group of the tied state stays enabled, the default group disabled too. Tried
-on a scratch build of sg13g2_xnor2_1 at tt on the kit's 7 by 7 grid, with the
+(``tandem-wave gates`` on a copy of this release's sources before *f58ecb2*
+was committed) on a scratch build of sg13g2_xnor2_1 at tt on the kit's 7 by 7
+grid, with the
 stage ``sg13g2_xnor2_1 u8 (.A(n2), .B(1'b1))`` added to the chain, OpenSTA kept
 the group ``when B``, the path through it lay within 3.5% of ngspice, and SDF
 and report_dcalc counted the three groups of each pin (two edges for each
