@@ -160,28 +160,58 @@ def run_settled_points(deck_text, name, folder, spiceinit, count, window):
 # Worker pool
 # ------------------------------------------------------------------------------
 
+def available_cores():
+    """Cores this process may run on, which taskset or a CI runner can narrow."""
+    return len(os.sched_getaffinity(0))
+
+
+def clear_folder(folder):
+    """Remove a finished run's files, keeping the folder and its .spiceinit."""
+    for path in Path(folder).iterdir():
+        if path.name == ".spiceinit":
+            continue
+        if path.is_dir() and not path.is_symlink():
+            shutil.rmtree(path)
+        else:
+            path.unlink()
+
+
 class Pool:
-    """Threads that each own one run folder and start one ngspice at a time."""
+    """Threads that start one ngspice at a time, each task in a run folder of its own.
+
+    A folder is handed back and emptied once its task has stored its results, so a
+    build holds at most one folder a worker. A task that fails keeps its folder as it
+    was, because the error names it, and later tasks take a new one.
+    """
 
     def __init__(self, build, spiceinit, jobs=None):
         self.build = Path(build)
         self.spiceinit = Path(spiceinit)
-        self.jobs = max(1, int(jobs or os.cpu_count() or 1))
-        self._local = threading.local()
+        self.jobs = max(1, int(jobs or available_cores()))
+        self._free = []
         self._count = 0
         self._lock = threading.Lock()
 
-    def folder(self):
-        if not hasattr(self._local, "folder"):
-            with self._lock:
-                index = self._count
-                self._count += 1
-            self._local.folder = self.build / "runs" / f"w{index:02d}"
-        return self._local.folder
+    def _take(self):
+        with self._lock:
+            if self._free:
+                return self._free.pop()
+            index = self._count
+            self._count += 1
+        return self.build / "runs" / f"w{index:02d}"
+
+    def _give(self, folder):
+        if folder.is_dir():
+            clear_folder(folder)
+        with self._lock:
+            self._free.append(folder)
 
     def map(self, function, tasks):
         """function(task, folder) for each task; results in task order."""
         def call(task):
-            return function(task, self.folder())
+            folder = self._take()
+            result = function(task, folder)
+            self._give(folder)
+            return result
         with ThreadPoolExecutor(max_workers=self.jobs) as executor:
             return list(executor.map(call, tasks))
