@@ -272,3 +272,19 @@ def test_listed_arc_is_left_out_and_others_stay():
         cell = parse_liberty(text).get_group("cell", "sg13g2_xnor2_1")
         assert related_pins(cell, "Y") == (kept, kept)
         assert len(cell.get_groups("pin")) == 3
+
+
+def test_sample_library_is_named_apart_from_its_corner_library(tmp_path):
+    from tandem_wave import cli
+    from tandem_wave.liberty import arcs
+
+    results = inverter_results()
+    for name, data in [("A", results["pins"]["A"]), ("leakage", results["leakage"])]:
+        arcs.save(data, cli.char_path(tmp_path, "tt", "sg13g2_inv_1", name))
+    cli.write_libraries(synthetic.conventions(), tmp_path, ["sg13g2_inv_1"], ["tt"],
+                        Pending([]), lambda _: None)
+    corner = parse_liberty(cli.library_path(tmp_path, "tt").read_text())
+    sample_path = cli.sample_path(tmp_path, "tt", "sg13g2_inv_1")
+    sample = parse_liberty(sample_path.read_text())
+    assert str(corner.args[0]) == "tandem_wave_tt"
+    assert str(sample.args[0]) == sample_path.stem == "tandem_wave_tt_sg13g2_inv_1"
