@@ -2,20 +2,91 @@
 # plot.py    I-V tables and fixture waveforms of one column
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.transforms import ScaledTranslation  # noqa: E402
+
+from ..kit import PROCESS_LIBERTY_PREFIX  # noqa: E402
+
+FIGURE_SIZE = (12, 5)           # inches
+DPI         = 100
+FONTS       = {"font.size": 10, "axes.labelsize": 10, "xtick.labelsize": 9,
+               "ytick.labelsize": 9, "legend.fontsize": 9, "figure.titlesize": 12}
+PROCESSES   = tuple(f"mos_{process}" for process in PROCESS_LIBERTY_PREFIX)
+LEGEND_DROP = 36                # points below the axes
+COLUMN_NOTE = re.compile(r"\s*(typ|min|max):\s*(\S+),")
 
 
-def plot_column(ibis_file, column, path, generator):
-    """One figure: the I-V tables on the left, the four waveforms on the right."""
+# ------------------------------------------------------------------------------
+# Process corner
+# ------------------------------------------------------------------------------
+
+def column_process(ibis_file, column, process=None):
+    """MOS corner of a column, from the file's notes or else from the caller."""
+    where = ibis_file.file_name or ibis_file.component
+    valid = ", ".join(PROCESSES)
+    if process is not None and process not in PROCESSES:
+        raise ValueError(f"{where}: process '{process}' is not one of {valid}")
+    noted = None
+    for line in ibis_file.notes:
+        match = COLUMN_NOTE.match(line)
+        if match and match[1] == column:
+            noted = match[2]
+    if noted is None:
+        if process is None:
+            raise ValueError(f"{where}: the notes give no process for the {column} column, "
+                             f"so pass process as one of {valid}")
+        return process
+    if noted not in PROCESSES:
+        raise ValueError(f"{where}: the notes give process '{noted}' for the {column} "
+                         f"column, which is not one of {valid}")
+    if process is not None and process != noted:
+        raise ValueError(f"{where}: process {process} was passed, but the notes give "
+                         f"{noted} for the {column} column")
+    return noted
+
+
+# ------------------------------------------------------------------------------
+# Figure
+# ------------------------------------------------------------------------------
+
+def title(ibis_file, column, process):
+    model = ibis_file.model
+    text = f"{ibis_file.component} {column} ({process}): {model.voltage_range[column]:.2f} V"
+    if model.temperature_range:
+        text += f", {model.temperature_range[column]:g} C"
+    return text + f", R_fixture {model.r_load:g} ohm"
+
+
+def plot_column(ibis_file, column, path, generator, process=None):
+    """One figure: the I-V tables on the left, the four waveforms on the right.
+
+    The process corner is read from the column lines of the notes that the build
+    writes (typ: mos_tt, ...). A file without them needs process (mos_tt, mos_ss
+    or mos_ff).
+    """
     model = ibis_file.model
     if column not in model.columns:
-        raise ValueError(f"{ibis_file.component} has no {column} column to plot")
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+        raise ValueError(f"{ibis_file.component} has no {column} column to plot "
+                         f"(it holds {', '.join(model.columns)})")
+    heading = title(ibis_file, column, column_process(ibis_file, column, process))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with plt.rc_context(FONTS):
+        figure = draw(ibis_file, column, heading)
+        figure.savefig(path, dpi=DPI, metadata={"Software": generator, "Title": heading})
+    plt.close(figure)
+    return path
+
+
+def draw(ibis_file, column, heading):
+    model = ibis_file.model
+    figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE, layout="constrained")
 
     # I-V tables
     tables = [("pulldown", model.pulldown), ("pullup (VDD - V)", model.pullup)]
@@ -27,7 +98,7 @@ def plot_column(ibis_file, column, path, generator):
     left.set_ylabel("current into the pin (mA)")
     left.set_yscale("symlog", linthresh=0.01)
     left.grid(True, linewidth=0.3)
-    left.legend(fontsize=7)
+    legend_below(left)
 
     # waveforms
     for wave in model.waveforms:
@@ -38,14 +109,15 @@ def plot_column(ibis_file, column, path, generator):
     right.set_xlabel("time from the input's 50% crossing (ps)")
     right.set_ylabel("pin voltage (V)")
     right.grid(True, linewidth=0.3)
-    right.legend(fontsize=7)
+    legend_below(right)
 
-    figure.suptitle(f"{ibis_file.component} {column}: {model.voltage_range[column]:.2f} V, "
-                    f"{model.temperature_range[column]:g} C, R_fixture {model.r_load:g} ohm",
-                    fontsize=9)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80, metadata={"Software": generator})
-    plt.close(figure)
-    return path
+    figure.suptitle(heading)
+    return figure
+
+
+def legend_below(axes):
+    # Placed outside the axes, under the x label, so no legend hides the tail of a curve.
+    # The drop is in points to clear the tick labels and x label at any axes height.
+    drop = ScaledTranslation(0, -LEGEND_DROP / 72, axes.figure.dpi_scale_trans)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, 0),
+                bbox_transform=axes.transAxes + drop, ncols=2, frameon=False)
