@@ -849,7 +849,9 @@ def test_library_vectors_read_back_in_si_units(edge, written):
     ("ccs_small.lib", "sg13g2_inv_1", "A", "B", "no timing group from A when B"),
     ("ccs_small.lib", "sg13g2_nand2_1", "A", "", "no cell sg13g2_nand2_1"),
     ("ccs_text_value.lib", "sg13g2_inv_1", "A", "", "output_current_rise cannot be read"),
-    ("ccs_grid_hole.lib", "sg13g2_inv_1", "A", "", "do not fill a grid"),
+    ("ccs_grid_hole.lib", "sg13g2_inv_1", "A", "",
+     r"sg13g2_inv_1/A output_current_rise has no vector at 1 of the 2 by 2 points .*: "
+     r"slew 1e-10 s with load 1e-14 F$"),
     ("ccs_repeated_vector.lib", "sg13g2_inv_1", "A", "", "vector"),
 ])
 def test_library_missing_or_garbled_fails(name, cell, pin, when, message):
@@ -893,6 +895,67 @@ def test_library_grid_hole_on_one_edge_leaves_the_other_readable():
     assert sorted(vectors.time) == [(0, 0), (0, 1), (1, 0), (1, 1)]
 
 
+@pytest.mark.parametrize("name, words", [
+    ("ccs_grid_hole.lib", "has no vector at 1 of the 2 by 2 points of its slew and load grid: "
+                          "slew 1e-10 s with load 1e-14 F"),
+    ("ccs_cut_rise.lib", "has no vector at 2 of the 2 by 2 points of its slew and load grid: "
+                         "slew 2e-11 s with load 1e-14 F, slew 1e-10 s with load 1e-15 F"),
+    ("ccs_one_slew.lib", "holds vectors at slew 2e-11 s and loads 1e-15, 1e-14 F, and a "
+                         "grid needs at least two slews and two loads"),
+    ("ccs_cut_vector.lib", "vector 3 has no index_3, values"),
+])
+def test_library_rise_group_cut_names_the_group_and_what_is_missing(name, words):
+    path = CASES / name
+    with pytest.raises(CcsError) as raised:
+        ccs.read_vectors(path, "sg13g2_inv_1", "A", "rise")
+    assert str(raised.value) == f"{path}: sg13g2_inv_1/A output_current_rise {words}"
+    fall = ccs.read_vectors(path, "sg13g2_inv_1", "A", "fall")
+    assert sorted(fall.time) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_library_grid_hole_names_the_when_of_its_timing_group(tmp_path):
+    text = (CASES / "ccs_cut_rise.lib").read_text()
+    related = 'related_pin : "A";'
+    assert text.count(related) == 1
+    path = tmp_path / "ccs_cut_when.lib"
+    path.write_text(text.replace(related, related + '\n        when : "B";'))
+    with pytest.raises(CcsError) as raised:
+        ccs.read_vectors(path, "sg13g2_inv_1", "A", "rise", "B")
+    assert str(raised.value).startswith(f"{path}: sg13g2_inv_1/A when B output_current_rise "
+                                        f"has no vector at 2 of the 2 by 2 points")
+
+
+def diagonal_library(tmp_path, size):
+    """The small library with rise vectors only where slew and load share an index."""
+    lines = SMALL_LIBRARY.read_text().splitlines()
+    start = lines.index("        output_current_rise () {")
+    stop = lines.index("        output_current_fall () {")
+    vectors = []
+    for k in range(size):
+        vectors += ["          vector (ccs_template) {",
+                    "            reference_time : 0.03;",
+                    f'            index_1 ("0.0{k + 1}");',
+                    f'            index_2 ("0.00{k + 1}");',
+                    '            index_3 ("0.031, 0.04, 0.055");',
+                    '            values ("1.5, 120, 4");',
+                    "          }"]
+    path = tmp_path / f"ccs_diagonal_{size}.lib"
+    path.write_text("\n".join(lines[:start + 1] + vectors + ["        }"] + lines[stop:]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("size, holes, tail", [(3, 6, "slew 3e-11 s with load 2e-15 F"),
+                                               (4, 12, "slew 2e-11 s with load 4e-15 F, "
+                                                       "6 more")])
+def test_library_grid_holes_past_the_listed_six_are_counted(tmp_path, size, holes, tail):
+    with pytest.raises(CcsError) as raised:
+        ccs.read_vectors(diagonal_library(tmp_path, size), "sg13g2_inv_1", "A", "rise")
+    message = str(raised.value)
+    assert f"has no vector at {holes} of the {size} by {size} points" in message
+    assert message.endswith(tail)
+    assert message.count(" with load ") == 6
+
+
 def test_library_edge_other_than_rise_or_fall_fails():
     with pytest.raises(CcsError, match="neither rise nor fall"):
         ccs.read_vectors(SMALL_LIBRARY, "sg13g2_inv_1", "A", "sideways")
@@ -934,6 +997,14 @@ def test_stored_vectors_with_a_missing_vector_fail():
     pin = stored_pin(1.0, 2.0)
     pin["states"][0]["rise"]["ccs"][1][2] = None
     with pytest.raises(CcsError, match=r"A: no CCS vector at \(1, 2\)"):
+        ccs.stored_vectors(pin, 0, "rise")
+
+
+def test_stored_vectors_of_one_slew_fail_naming_it():
+    pin = stored_pin(1.0, 2.0)
+    pin["slews"] = pin["slews"][:1]
+    with pytest.raises(CcsError, match=rf"^A rise holds vectors at slew {pin['slews'][0]:.4g} s "
+                                       rf"and loads .* F, and a grid needs at least two slews"):
         ccs.stored_vectors(pin, 0, "rise")
 
 

@@ -334,6 +334,100 @@ def test_reader_refuses_more_than_one_hundred_rows():
 
 
 # ------------------------------------------------------------------------------
+# Reader: voltages against [Voltage Range]
+# ------------------------------------------------------------------------------
+
+SPAN = "lies outside -1.2 V to 2.4 V, the span that [Voltage Range] typ 1.2 V allows"
+
+
+@pytest.mark.parametrize("name, line, words", [
+    ("ibis_wave_above_span", 55, "[Rising Waveform] V(typ) 2.401 V"),
+    ("ibis_wave_below_span", 63, "[Falling Waveform] V(typ) -1.201 V"),
+])
+def test_waveform_value_past_the_span_fails_naming_line_and_column(name, line, words):
+    path = CASES / f"{name}.ibs"
+    with pytest.raises(IbisError) as caught:
+        read(path)
+    assert str(caught.value) == f"{path}, line {line}: {words} {SPAN}"
+
+
+@pytest.mark.parametrize("name, edge, value", [
+    ("ibis_wave_top_of_span", 0, 2.399),
+    ("ibis_wave_bottom_of_span", 1, -1.199),
+])
+def test_waveform_value_inside_the_span_is_read(name, edge, value):
+    waveform = read(CASES / f"{name}.ibs").model.waveforms[edge]
+    assert waveform.voltage["typ"][2] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("old, new, line, words", [
+    ("V_fixture = 1.2", "V_fixture = 2.401", 60, f"V_fixture 2.401 V {SPAN}"),
+    ("V_fixture = 0", "V_fixture = -1.201", 51, f"V_fixture -1.201 V {SPAN}"),
+    ("[Voltage Range]        1.2V", "[Voltage Range] 0V", 26,
+     "[Voltage Range] typ 0 V is not positive"),
+])
+def test_fixture_voltage_past_the_span_fails(old, new, line, words):
+    text = (CASES / "ibis_good.ibs").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(IbisError) as caught:
+        parse(text.replace(old, new), "span.ibs")
+    assert str(caught.value) == f"span.ibs, line {line}: {words}"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("V_fixture = 1.2", "V_fixture = 2.399"),
+    ("V_fixture = 0", "V_fixture = -1.199"),
+])
+def test_fixture_inside_the_span_is_read(old, new):
+    text = (CASES / "ibis_good.ibs").read_text().replace(old, new)
+    fixtures = [waveform.v_fixture["typ"] for waveform in parse(text, "span.ibs").model.waveforms]
+    assert float(new.split()[-1]) in fixtures
+
+
+def test_fixture_taken_for_the_min_column_keeps_to_its_supply():
+    lines = format_text(output_file()).splitlines()
+    start = lines.index("[Falling Waveform]")
+    typ = lines.index("V_fixture = 1.2", start)
+    lines[typ] = "V_fixture = 2.2"
+    del lines[lines.index("V_fixture_min = 1.21", start)]
+    with pytest.raises(IbisError) as caught:
+        parse("\n".join(lines) + "\n", "taken.ibs")
+    assert str(caught.value) == (f"taken.ibs, line {typ + 1}: V_fixture, taken for min, 2.2 V "
+                                 f"lies outside -1.08 V to 2.16 V, the span that "
+                                 f"[Voltage Range] min 1.08 V allows")
+
+
+def waveform_row(text, keyword, index):
+    lines = text.splitlines()
+    start = lines.index(keyword)
+    row = [line for line in lines[start + 1:] if line[:1] not in "|RV["][index]
+    return lines.index(row, start) + 1, row
+
+
+@pytest.mark.parametrize("field, value, fails", [
+    (2, "2.17", "V(min) 2.17 V lies outside -1.08 V to 2.16 V, the span that "
+                "[Voltage Range] min 1.08 V allows"),
+    (2, "2.15", None),
+    (3, "2.65", "V(max) 2.65 V lies outside -1.32 V to 2.64 V, the span that "
+                "[Voltage Range] max 1.32 V allows"),
+    (3, "2.63", None),
+])
+def test_each_waveform_column_keeps_to_its_own_supply(field, value, fails):
+    text = format_text(output_file())
+    line, row = waveform_row(text, "[Rising Waveform]", 5)
+    fields = row.split()
+    fields[field] = value
+    changed = text.replace(row, "  ".join(fields), 1)
+    if fails:
+        with pytest.raises(IbisError) as caught:
+            parse(changed, "column.ibs")
+        assert str(caught.value) == f"column.ibs, line {line}: [Rising Waveform] {fails}"
+    else:
+        voltage = parse(changed, "column.ibs").model.waveforms[0].voltage
+        assert voltage[("typ", "min", "max")[field - 1]][5] == float(value)
+
+
+# ------------------------------------------------------------------------------
 # Numbers
 # ------------------------------------------------------------------------------
 
@@ -449,6 +543,12 @@ def broken_array(path, index, value):
     (set_value(["source"], "runs | notes"), "read back as a comment"),
     (set_value(["notes", 1], "[Date] today"), "read back as a keyword"),
     (set_value(["manufacturer"], ""), "[Manufacturer] is empty"),
+    (set_value(["model", "voltage_range", "min"], 0.0),
+     "[Voltage Range] min 0 is not a positive number"),
+    (broken_array(["model", "waveforms", 0, "voltage", "min"], 2, 2.17),
+     "waveform 1 min row 3 2.17 V lies outside -1.08 V to 2.16 V"),
+    (set_value(["model", "waveforms", 1, "v_fixture", "typ"], -1.21),
+     "waveform 2 V_fixture typ -1.21 V lies outside -1.2 V to 2.4 V"),
 ])
 def test_writer_refuses_bad_output_model(change, words):
     ibis = output_file()

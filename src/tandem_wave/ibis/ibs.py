@@ -18,6 +18,11 @@ PARAMETER_WIDTH = 22
 VALUE_WIDTH = 15
 DEFAULT_R_LOAD = 50.0            # IBIS value when [Ramp] gives none
 
+# The I-V tables sweep the pin from -VDD to 2 VDD, the widest span IBIS asks of them,
+# so a waveform or fixture voltage past it is garbled rather than overshoot.
+RAIL_MARGIN   = 1.0              # of VDD, beyond either rail
+SPAN_SLACK    = 1e-6             # of VDD, as [Voltage Range] is written to 7 digits
+
 MODEL_TYPES = ("Output", "3-state")
 SUPPLY_MODELS = ("POWER", "GND", "NC")
 IV_TABLES = (("pulldown", "Pulldown"), ("pullup", "Pullup"),
@@ -144,6 +149,19 @@ def _check_name(where, what, name, limit=None):
                         f"IBIS 3.2 allows {limit}")
 
 
+def _past_span(values, vdd, column):
+    """First row past the span of one [Voltage Range] column, and what is wrong; or None."""
+    low, high = -RAIL_MARGIN * vdd, (1 + RAIL_MARGIN) * vdd
+    slack = SPAN_SLACK * vdd
+    values = np.atleast_1d(np.asarray(values, float))
+    past = np.flatnonzero((values < low - slack) | (values > high + slack))
+    if not past.size:
+        return None
+    row = past[0]
+    return row, (f"{values[row]:.7g} V lies outside {low:.7g} V to {high:.7g} V, the span "
+                 f"that [Voltage Range] {column} {vdd:.7g} V allows")
+
+
 def _check_finite(where, what, array):
     if not np.all(np.isfinite(array)):
         raise IbisError(f"{where}: {what} holds a non-finite value")
@@ -227,6 +245,8 @@ def _check_model(where, model):
 
     _check_columns(where, "C_comp", model.c_comp, columns)
     _check_columns(where, "[Voltage Range]", model.voltage_range, columns)
+    for column in columns:
+        _check_positive(where, f"[Voltage Range] {column}", model.voltage_range[column])
     if model.temperature_range:
         _check_columns(where, "[Temperature Range]", model.temperature_range, columns)
     _check_positive(where, "Rref", model.rref)
@@ -256,6 +276,14 @@ def _check_model(where, model):
         _check_columns(where, f"{what} V_fixture", waveform.v_fixture, columns)
         samples = _check_axis(where, f"{what} time column", waveform.time).size
         _check_columns(where, what, waveform.voltage, columns, samples)
+        for column in columns:
+            vdd = model.voltage_range[column]
+            past = _past_span(waveform.v_fixture[column], vdd, column)
+            if past:
+                raise IbisError(f"{where}: {what} V_fixture {column} {past[1]}")
+            past = _past_span(waveform.voltage[column], vdd, column)
+            if past:
+                raise IbisError(f"{where}: {what} {column} row {past[0] + 1} {past[1]}")
 
 
 def _check_file(ibis):
@@ -564,7 +592,12 @@ class _Reader:
             raise self.error(line, f"{name} '{tokens[1]}' is not a positive number")
         return value
 
-    def waveform(self, block, columns):
+    def within(self, lines, what, values, vdd, column):
+        past = _past_span(values, vdd, column)
+        if past:
+            raise self.error(lines[past[0]], f"{what} {past[1]}")
+
+    def waveform(self, block, columns, voltage_range):
         fixtures, rows = {}, []
         for line, content in block.rows:
             tokens = _tokens(content)
@@ -593,9 +626,21 @@ class _Reader:
             if column in columns:
                 v_fixture[column] = fixtures.get(key, (None, v_fixture["typ"]))[1]
 
+        # fixture and waveform voltages within the span of their own column
+        for column in columns:
+            key = "v_fixture" if column == "typ" else f"v_fixture_{column}"
+            name = "V_fixture" if column == "typ" else f"V_fixture_{column}"
+            if key not in fixtures:
+                key, name = "v_fixture", f"V_fixture, taken for {column},"
+            self.within([fixtures[key][0]], name, v_fixture[column], voltage_range[column],
+                        column)
+
         edge = "rising" if block.keyword == "rising waveform" else "falling"
         table_block = _Block(block.keyword, block.title, "", block.line, rows)
-        time, voltage, _ = self.table(table_block, "time", columns)
+        time, voltage, lines = self.table(table_block, "time", columns)
+        for column in columns:
+            self.within(lines, f"[{block.title}] V({column})", voltage[column],
+                        voltage_range[column], column)
         return Waveform(edge, fixtures["r_fixture"][1], v_fixture, time, voltage)
 
 
@@ -717,6 +762,11 @@ def _model(reader, block, parts, waveform_blocks):
         if len(fields) != 3:
             raise reader.error(part.line, f"[{part.title}] needs typ, min and max entries")
         ranges[keyword] = reader.columns(part.line, f"[{part.title}]", fields, columns)
+    voltage_range = ranges["voltage range"]
+    for column, vdd in voltage_range.items():
+        if vdd <= 0:
+            raise reader.error(parts["voltage range"].line, f"[Voltage Range] {column} "
+                                                            f"{vdd:.7g} V is not positive")
 
     # I-V tables
     for keyword in ("pulldown", "pullup", "ramp"):
@@ -755,7 +805,7 @@ def _model(reader, block, parts, waveform_blocks):
                                                     f"tables share one voltage column")
 
     ramp, r_load = reader.ramp(parts["ramp"], columns)
-    waveforms = [reader.waveform(part, columns) for part in waveform_blocks]
+    waveforms = [reader.waveform(part, columns, voltage_range) for part in waveform_blocks]
     return Model(name=name, model_type=model_type, columns=columns, c_comp=c_comp,
                  voltage_range=ranges["voltage range"],
                  temperature_range=ranges["temperature range"], voltage=voltage,

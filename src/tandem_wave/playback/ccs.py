@@ -57,6 +57,10 @@ class Vectors:
 # Vectors from a Liberty file or from stored arc results
 # ------------------------------------------------------------------------------
 
+VECTOR_KEYS    = ("reference_time", "index_1", "index_2", "index_3", "values")
+MISSING_LISTED = 6          # grid holes named in one error
+
+
 def _timing_group(cell, pin, when, path):
     outputs = [p for p in cell.get_groups("pin")
                if str(p.get("direction")).strip('"') == "output"]
@@ -102,24 +106,29 @@ def read_vectors(path, cell_name, pin, edge, when=""):
     if len(cells) > 1:
         raise CcsError(f"{path}: {len(cells)} cells named {cell_name}")
     cell = cells[0]
+    timing = f"{cell_name}/{pin}" + (f" when {when}" if when else "")
+    group = f"{timing} output_current_{edge}"
     groups = _timing_group(cell, pin, when, path).get_groups(f"output_current_{edge}")
     if len(groups) != 1:
-        raise CcsError(f"{path}: {cell_name}/{pin} has no output_current_{edge}")
+        raise CcsError(f"{path}: {timing} has no output_current_{edge}")
     found = {}
     try:
-        for vector in groups[0].get_groups("vector"):
+        for number, vector in enumerate(groups[0].get_groups("vector"), 1):
+            absent = [key for key in VECTOR_KEYS if vector.get(key) is None]
+            if absent:
+                raise CcsError(f"{path}: {group} vector {number} has no "
+                               f"{', '.join(absent)}")
             slew = float(vector.get_array("index_1").flatten()[0]) * time_unit
             load = float(vector.get_array("index_2").flatten()[0]) * cap_unit
             time = vector.get_array("index_3").flatten().astype(float) * time_unit
             current = vector.get_array("values").flatten().astype(float) * current_unit
             if (slew, load) in found:
-                raise CcsError(f"{path}: {cell_name}/{pin} output_current_{edge} holds two "
-                               f"vectors at slew {slew:.4g} s, load {load:.4g} F")
+                raise CcsError(f"{path}: {group} holds two vectors at slew {slew:.4g} s, "
+                               f"load {load:.4g} F")
             found[(slew, load)] = (float(vector["reference_time"]) * time_unit, time, current)
     except (TypeError, ValueError, KeyError, AttributeError) as error:
-        raise CcsError(f"{path}: {cell_name}/{pin} output_current_{edge} cannot be read "
-                       f"({error})") from None
-    return _grid_of(found, f"{path} {cell_name}/{pin} {edge}")
+        raise CcsError(f"{path}: {group} cannot be read ({error})") from None
+    return _grid_of(found, f"{path}: {group}")
 
 
 def _library_scales(library, path):
@@ -137,17 +146,37 @@ def _library_scales(library, path):
         raise CcsError(f"{path}: library units cannot be read ({error})") from None
 
 
+def _listed(name, values, unit):
+    numbers = ", ".join(f"{value:.4g}" for value in values)
+    return f"{name}{'s' if len(values) > 1 else ''} {numbers} {unit}"
+
+
 def _grid_of(found, what):
     slews = sorted({key[0] for key in found})
     loads = sorted({key[1] for key in found})
-    if len(slews) < 2 or len(loads) < 2 or len(found) != len(slews) * len(loads):
-        raise CcsError(f"{what}: vectors do not fill a grid of two slews and two loads")
+
+    # at least two slews and two loads, every pair of them with a vector
+    if not found:
+        raise CcsError(f"{what} holds no vector")
+    if len(slews) < 2 or len(loads) < 2:
+        raise CcsError(f"{what} holds vectors at {_listed('slew', slews, 's')} and "
+                       f"{_listed('load', loads, 'F')}, and a grid needs at least two "
+                       f"slews and two loads")
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in found]
+    if missing:
+        pairs = [f"slew {slew:.4g} s with load {load:.4g} F"
+                 for slew, load in missing[:MISSING_LISTED]]
+        if len(missing) > MISSING_LISTED:
+            pairs.append(f"{len(missing) - MISSING_LISTED} more")
+        raise CcsError(f"{what} has no vector at {len(missing)} of the {len(slews)} by "
+                       f"{len(loads)} points of its slew and load grid: {', '.join(pairs)}")
+
     vectors = Vectors(slews, loads, {}, {}, {})
     for (slew, load), (reference, time, current) in found.items():
         key = (slews.index(slew), loads.index(load))
         if time.size < 2 or time.size != current.size or np.any(np.diff(time) <= 0) \
                 or not np.all(np.isfinite(current)):
-            raise CcsError(f"{what}: vector at slew {slew:.4g} s, load {load:.4g} F is garbled")
+            raise CcsError(f"{what} vector at slew {slew:.4g} s, load {load:.4g} F is garbled")
         vectors.reference[key], vectors.time[key], vectors.current[key] = reference, time, current
     return vectors
 
