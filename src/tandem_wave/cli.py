@@ -8,15 +8,18 @@ import time
 from pathlib import Path
 
 from . import kit
-from .cells import built_cells, get_cell
+from .cells import CELLS, built_cells, get_cell
 from .kit import KitError
 from .liberty import arcs, grid, writer
 from .measure import MeasurementError
+from .options import (JOBS_HELP, InputError, characterised_cells, check_names, corner_list,
+                      jobs_count, stored_conventions, stored_corners)
 from .pending import Pending, PendingError
-from .spice import Pool, SimulationError
+from .spice import Pool, SimulationError, require_ngspice
 
-BUILD = Path("build")
-SAMPLE = ("tt", "sg13g2_inv_1")
+BUILD   = Path("build")
+SAMPLE  = ("tt", "sg13g2_inv_1")
+PENDING = "signoff/pending"
 
 
 # ------------------------------------------------------------------------------
@@ -126,15 +129,22 @@ def write_libraries(conventions, build, cells, corners, pending, log):
 
 def command_lib(args):
     log = lambda text: print(text, flush=True)
-    cells = args.cells or built_cells()
     pending = Pending.read(args.pending)
     build = Path(args.build)
     corners_all, _ = kit.read_corners()
-    corners = args.corners or list(corners_all)
     if args.write_only:
-        conventions = kit.load_conventions(build / "kit.json")
+        kit_file = build / "kit.json"
+        conventions = stored_conventions(kit_file, "tandem-wave lib")
+        cells = characterised_cells(args.cells or built_cells(), conventions, kit_file)
+        stored = stored_corners(conventions)
+        corners = check_names("corner", args.corners or stored, stored)
         write_libraries(conventions, build, cells, corners, pending, log)
         return 0
+
+    # every name and tool is checked before kit.json or a deck is written
+    cells = check_names("cell", args.cells or built_cells(), list(CELLS))
+    corners = check_names("corner", args.corners or list(corners_all), list(corners_all))
+    require_ngspice()
     conventions = conventions_stage(build, cells)
     pool = Pool(build, conventions["paths"]["spiceinit"], args.jobs)
     if args.refine:
@@ -159,17 +169,27 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     lib = commands.add_parser("lib", help="characterise and write the Liberty library")
-    lib.add_argument("--refine", action="store_true", help="refine the indices first")
-    lib.add_argument("--write-only", action="store_true", help="rewrite from stored results")
-    lib.add_argument("--cells", nargs="*")
-    lib.add_argument("--corners", nargs="*")
-    lib.add_argument("--jobs", type=int, default=None)
-    lib.add_argument("--build", default=str(BUILD))
-    lib.add_argument("--pending", default="signoff/pending")
+    lib.add_argument("--refine", action="store_true",
+                     help="refine the indices into liberty/grids first")
+    lib.add_argument("--write-only", action="store_true",
+                     help="rewrite the libraries from the results stored in the build folder")
+    lib.add_argument("--cells", nargs="*", metavar="CELL",
+                     help=f"cells to characterise, any of {', '.join(CELLS)}, or with "
+                          f"--write-only those of the build's kit.json "
+                          f"(default: {', '.join(built_cells())})")
+    lib.add_argument("--corners", nargs="*", metavar="CORNER",
+                     help=f"corners to characterise, any of {corner_list()} "
+                          f"(default: every corner)")
+    lib.add_argument("--jobs", metavar="N", help=JOBS_HELP)
+    lib.add_argument("--build", default=str(BUILD), help=f"build folder (default: {BUILD})")
+    lib.add_argument("--pending", default=PENDING,
+                     help=f"pending list of the corners, cells and arcs to leave out "
+                          f"(default: {PENDING})")
     lib.set_defaults(run=command_lib)
 
     guard = commands.add_parser("pending-guard", help="fail when a gate stands on the list")
-    guard.add_argument("--pending", default="signoff/pending")
+    guard.add_argument("--pending", default=PENDING,
+                       help=f"pending list to check (default: {PENDING})")
     guard.set_defaults(run=command_pending_guard)
 
     from .ibis import command as ibis_command
@@ -184,8 +204,10 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        if getattr(args, "jobs", None) is not None:
+            args.jobs = jobs_count(args.jobs)
         return args.run(args)
-    except (KitError, SimulationError, MeasurementError, PendingError,
+    except (InputError, KitError, SimulationError, MeasurementError, PendingError,
             arcs.CharacterisationError, grid.GridError, writer.WriterError) as error:
         print(f"tandem-wave: error: {error}", file=sys.stderr)
         return 1

@@ -241,8 +241,17 @@ def build_conventions(cells, limits_file=LIMITS_FILE, kit=KIT_NAME):
 def load_conventions(path):
     path = Path(path)
     if not path.is_file():
-        raise KitError(f"{path} not found: run the kit stage first")
-    return json.loads(path.read_text())
+        raise KitError(f"{path} not found: tandem-wave lib writes build/kit.json and "
+                       f"tandem-wave ibis writes build/ibis/kit.json")
+    try:
+        conventions = json.loads(path.read_text())
+    except ValueError as error:
+        raise KitError(f"{path} cannot be read ({error}): run the command that wrote it "
+                       f"again") from None
+    if not isinstance(conventions, dict) or not {"corners", "paths", "areas"} <= set(conventions):
+        raise KitError(f"{path} holds no corners, paths and areas: run the command that "
+                       f"wrote it again")
+    return conventions
 
 
 def write_conventions(conventions, path):

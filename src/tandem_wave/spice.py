@@ -78,6 +78,12 @@ def check_output(text, deck, folder):
                     f"ngspice reported '{line.strip()}' in deck {deck} (run folder {folder})")
 
 
+def require_ngspice():
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH: install ngspice 45 or add the folder "
+                              "that holds it to PATH")
+
+
 def run_deck(deck_text, name, folder, spiceinit, timeout_runs=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

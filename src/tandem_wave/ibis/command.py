@@ -8,10 +8,11 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import CELLS
+from ..options import JOBS_HELP, InputError, check_names, stored_conventions
 from ..kit import KitError
 from ..measure import MeasurementError
 from ..records import write_rows
-from ..spice import Pool, SimulationError
+from ..spice import Pool, SimulationError, require_ngspice
 from ..sta.drive import DriveError
 from . import build, ccomp, fixture, ibs, iv, plot
 from .device import DeviceError
@@ -67,25 +68,22 @@ def print_summary(rows):
 
 def command_ibis(args):
     started = time.time()
-    cells = args.cells or list(CELLS)
     build_folder = Path(args.build)
+    kit_file = build_folder / "ibis" / "kit.json"
     try:
-        for cell_name in cells:
-            if cell_name not in CELLS:
-                raise KitError(f"unknown cell '{cell_name}'")
+        # every name and tool is checked before kit.json or a deck is written
+        cells = check_names("cell", args.cells or list(CELLS), list(CELLS))
         if args.write_only:
-            conventions = kit.load_conventions(build_folder / "ibis" / "kit.json")
+            conventions = stored_conventions(kit_file, "tandem-wave ibis")
         else:
+            require_ngspice()
             conventions = kit.build_conventions(cells)
-            kit.write_conventions(conventions, build_folder / "ibis" / "kit.json")
-        points = args.points or list(study_points(conventions))
-        unknown = [p for p in points if p not in study_points(conventions)]
-        if unknown:
-            raise PointError(f"unknown study point '{unknown[0]}' "
-                             f"(known: {', '.join(study_points(conventions))})")
+        known = list(study_points(conventions))
+        points = check_names("study point", args.points or known, known)
         columns = column_points(conventions)
 
         if not args.write_only:
+            kit.write_conventions(conventions, kit_file)
             pool = Pool(build_folder / "ibis", conventions["paths"]["spiceinit"], args.jobs)
             resistances = build.output_resistances(pool, conventions, cells)
             for cell_name, value in resistances.items():
@@ -105,7 +103,7 @@ def command_ibis(args):
                                  build_folder / "ibis" / "plots" / f"{cell_name}_{column}.png",
                                  build.GENERATOR)
             say(f"wrote and read back {len(written)} files of {cell_name}")
-    except ERRORS as error:
+    except ERRORS + (InputError,) as error:
         print(f"tandem-wave: error: {error}", file=sys.stderr)
         return 1
 
@@ -115,11 +113,27 @@ def command_ibis(args):
     return 0
 
 
+def point_list():
+    # help is built before every command, also where the limits file cannot be read, so
+    # the file is only named here and a run stops on its error
+    try:
+        names = ", ".join(study_points({"corners": kit.read_corners()[0]}))
+    except KitError:
+        names = "not readable from here"
+    return f"the points of the corners of {kit.LIMITS_FILE} ({names})"
+
+
 def add_commands(commands):
     ibis = commands.add_parser("ibis", help="IBIS tables, fixture waveforms and .ibs files")
-    ibis.add_argument("--cells", nargs="*")
-    ibis.add_argument("--points", nargs="*", help="study points (default: all nine)")
-    ibis.add_argument("--write-only", action="store_true", help="rewrite from stored results")
-    ibis.add_argument("--jobs", type=int, default=None)
-    ibis.add_argument("--build", default="build")
+    ibis.add_argument("--cells", nargs="*", metavar="CELL",
+                      help=f"cells to model, any of {', '.join(CELLS)} (default: every one)")
+    ibis.add_argument("--points", nargs="*", metavar="POINT",
+                      help=f"study points to write, any of {point_list()} "
+                           f"(default: every one)")
+    ibis.add_argument("--write-only", action="store_true",
+                      help="rewrite the .ibs files from the results stored in the build folder")
+    ibis.add_argument("--jobs", metavar="N", help=JOBS_HELP)
+    ibis.add_argument("--build", default="build",
+                      help="build folder, whose ibis folder takes the results "
+                           "(default: build)")
     ibis.set_defaults(run=command_ibis)

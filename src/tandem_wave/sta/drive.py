@@ -2,7 +2,7 @@
 # drive.py    output resistance of a cell at mid-swing
 # ==============================================================================
 
-from ..cells import evaluate, get_cell, subckt_ports
+from ..cells import CELLS, evaluate, get_cell, subckt_ports
 from ..spice import SimulationError, read_values, render, run_deck
 
 TYPICAL = "tt"
@@ -29,6 +29,13 @@ def instance_nodes(ports, cell, suffix):
     return nodes
 
 
+def drive_corner(conventions, corner_name):
+    if corner_name not in conventions["corners"]:
+        raise DriveError(f"output resistance is measured at corner {corner_name}, which the "
+                         f"conventions do not hold (corners: {', '.join(conventions['corners'])})")
+    return conventions["corners"][corner_name]
+
+
 def input_levels(cell):
     """Input level that drives the output low, and the one that drives it high."""
     sides = dict(cell.ibis_sides)
@@ -44,10 +51,12 @@ def input_levels(cell):
 
 def mid_swing_currents(conventions, cell_name, folder, corner_name=TYPICAL):
     """DC currents into the output held at VDD/2, pulled down and pulled up, in A."""
+    if cell_name not in CELLS:
+        raise DriveError(f"unknown cell '{cell_name}' (valid: {', '.join(CELLS)})")
     cell = get_cell(cell_name)
     if not cell.ibis_input:
         raise DriveError(f"{cell_name}: no input is named for drive measurements")
-    corner = conventions["corners"][corner_name]
+    corner = drive_corner(conventions, corner_name)
     ports = subckt_ports(conventions["paths"]["netlist"], cell_name)
     down, up = input_levels(cell)
     vdd = corner["vdd"]
@@ -68,7 +77,7 @@ def mid_swing_currents(conventions, cell_name, folder, corner_name=TYPICAL):
 
 def output_resistance(conventions, cell_name, folder, corner_name=TYPICAL):
     """(VDD/2)/|I| averaged over pull-down and pull-up, to three figures, in ohm."""
-    vdd = conventions["corners"][corner_name]["vdd"]
+    vdd = drive_corner(conventions, corner_name)["vdd"]
     currents = mid_swing_currents(conventions, cell_name, folder, corner_name)
     resistances = [(vdd / 2) / abs(current) for current in currents]
     return three_figures(sum(resistances) / 2)

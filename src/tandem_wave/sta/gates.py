@@ -7,12 +7,13 @@ import sys
 import time
 from pathlib import Path
 
-from .. import kit
-from ..records import write_rows
 from ..cells import built_cells
 from ..kit import KitError
 from ..liberty.arcs import CharacterisationError
 from ..measure import MeasurementError
+from ..options import (JOBS_HELP, InputError, characterised_cells, check_names,
+                       stored_conventions, stored_corners)
+from ..records import write_rows
 from ..spice import Pool, SimulationError
 from ..playback import ccs
 from . import calculators, drive, paths, region, unseen, verdict
@@ -248,15 +249,19 @@ def command_gates(args):
         say(f"{name}: {'pass' if problem is None else 'FAIL'} ({time.time() - begin:.1f} s)")
         return problem
 
+    # every name, case file and tool is checked before a stage writes into the build
     try:
         pending = verdict.read_pending(args.pending)
+        kit_file = build / "kit.json"
+        conventions = stored_conventions(kit_file, "tandem-wave lib")
+        cells = characterised_cells(args.cells or built_cells(), conventions, kit_file)
+        stored = stored_corners(conventions)
+        corners = check_names("corner", args.corners or stored, stored)
+        paths.case_files(args.cases)
         check_tools()
-        conventions = kit.load_conventions(build / "kit.json")
-    except (GateError, KitError, verdict.VerdictError) as error:
+    except (GateError, InputError, KitError, paths.PathError, verdict.VerdictError) as error:
         print(f"tandem-wave: error: {error}", file=sys.stderr)
         return 1
-    cells = args.cells or built_cells()
-    corners = args.corners or list(conventions["corners"])
     pool = Pool(build / "gates", conventions["paths"]["spiceinit"], args.jobs)
 
     resistances = {}
@@ -291,11 +296,20 @@ def command_gates(args):
 def add_commands(commands):
     gates = commands.add_parser("gates", help="compare STA with ngspice on unseen points "
                                 "and timed paths")
-    gates.add_argument("--cells", nargs="*")
-    gates.add_argument("--corners", nargs="*")
-    gates.add_argument("--jobs", type=int, default=None)
-    gates.add_argument("--build", default="build")
-    gates.add_argument("--cases", default=str(paths.CASES))
+    gates.add_argument("--cells", nargs="*", metavar="CELL",
+                       help=f"cells to gate, any of the cells of the build's kit.json, which "
+                            f"the last tandem-wave lib run wrote (default: "
+                            f"{', '.join(built_cells())})")
+    gates.add_argument("--corners", nargs="*", metavar="CORNER",
+                       help="corners to gate, any of the corners of the build's kit.json "
+                            "(default: every corner)")
+    gates.add_argument("--jobs", metavar="N", help=JOBS_HELP)
+    gates.add_argument("--build", default="build", help="build folder (default: build)")
+    gates.add_argument("--cases", default=str(paths.CASES),
+                       help=f"folder of the timed-path design, {paths.DESIGN}.v, "
+                            f"{paths.DESIGN}_rtl.v and {paths.DESIGN}.rc.json "
+                            f"(default: {paths.CASES})")
     gates.add_argument("--pending", default=PENDING,
-                       help="pending list whose arc rows excuse listed misses")
+                       help=f"pending list whose arc rows excuse listed misses "
+                            f"(default: {PENDING})")
     gates.set_defaults(run=command_gates)

@@ -116,8 +116,9 @@ def coefficient_stage(pool, conventions, build, cells, log):
         mine = [c for job, c in zip(jobs, ramps) if job[0] == cell]
         solve.write_coefficients(path, mine + solved)
         for coefficients in solved:
-            log(f"{cell} {method_name(coefficients)} {coefficients.edge}: "
-                f"{coefficients.held} points held")
+            if coefficients.held:
+                log(f"{cell} {method_name(coefficients)} {coefficients.edge}: "
+                    f"{coefficients.held} points held")
         written.append(path)
     return written
 
@@ -270,15 +271,23 @@ def print_rows(rows, say):
     say(f"{'cell':<13} {'load':<12} {'edge':<8} {'method':<30} {'held':>4} "
         f"{'delay ps':>9} {'error ps':>9} {'error %':>8} {'slew ps':>9} {'error ps':>9} "
         f"{'error %':>8}")
+    midrail = False
     for row in rows:
         text = (f"{row['cell']:<13} {row['load']:<12} {row['edge']:<8} {row['method']:<30} "
                 f"{row['held']:>4} {row['delay_spice_ps']:9.2f} ")
         if row["result"] != MEASURED:
             say(text + f"{row['result']}")
             continue
-        say(text + f"{row['delay_error_ps']:9.2f} {row['delay_error_pct']:8.2f} "
+        delay = f"{row['delay_error_pct']:8.2f}"
+        if study_loads.is_midrail(row["load"]):
+            delay, midrail = f"{'-':>8}", True
+        say(text + f"{row['delay_error_ps']:9.2f} {delay} "
             f"{row['slew_spice_ps']:9.2f} {row['slew_error_ps']:9.2f} "
             f"{row['slew_error_pct']:8.2f}")
+    if midrail:
+        say("'-': into a resistor to mid-rail the cell can switch while its input still "
+            "crosses the threshold, so the delay can be under 1 ps and no percent error of it "
+            "is given")
 
 
 def share_within(rows, method, percent=5.0):

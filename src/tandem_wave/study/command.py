@@ -7,8 +7,10 @@ import time
 from pathlib import Path
 
 from .. import kit
+from ..cells import CELLS
+from ..options import JOBS_HELP, InputError, check_names
 from ..kit import KitError
-from ..spice import Pool
+from ..spice import Pool, require_ngspice
 from . import check
 
 STAGES = ("coefficients", "check", "record")
@@ -21,8 +23,11 @@ def say(text=""):
 def command_study(args):
     started = time.time()
     build = Path(args.build)
-    cells = args.cells or list(check.CHECK_CELLS)
     try:
+        # every name, the record and the tool are checked before a deck is written
+        cells = check_names("cell", args.cells or list(check.CHECK_CELLS), list(CELLS))
+        recorded = check.read_findings(args.findings) if args.stage == "check" else None
+        require_ngspice()
         conventions = kit.build_conventions(cells)
         pool = Pool(build / "study", conventions["paths"]["spiceinit"], args.jobs)
 
@@ -45,7 +50,7 @@ def command_study(args):
             say(f"recorded {len(rows)} findings in {path}")
             return 0
 
-        problems = check.reproduce(rows, check.read_findings(args.findings))
+        problems = check.reproduce(rows, recorded)
         for problem in problems:
             say(problem)
         figures = 2 * len(rows)
@@ -56,7 +61,7 @@ def command_study(args):
         say(f"study reproduction: pass, {figures} figures within {check.REPRODUCE_TIME * 1e12:g} "
             f"ps or {check.REPRODUCE_SHARE:.0%} of the delay ({time.time() - started:.1f} s)")
         return 0
-    except check.ERRORS + (KitError,) as error:
+    except check.ERRORS + (InputError, KitError) as error:
         print(f"tandem-wave: error: {error}", file=sys.stderr)
         say("study reproduction: FAIL: could not run")
         return 1
@@ -71,8 +76,14 @@ def add_commands(commands):
                        help="replay stored coefficients against the record")
     stage.add_argument("--record", dest="stage", action="store_const", const="record",
                        help="solve, replay and record the findings")
-    study.add_argument("--cells", nargs="*")
-    study.add_argument("--jobs", type=int, default=None)
-    study.add_argument("--build", default="build")
-    study.add_argument("--findings", default=str(check.FINDINGS))
+    study.add_argument("--cells", nargs="*", metavar="CELL",
+                       help=f"cells to play back, any of {', '.join(CELLS)} "
+                            f"(default: {', '.join(check.CHECK_CELLS)})")
+    study.add_argument("--jobs", metavar="N", help=JOBS_HELP)
+    study.add_argument("--build", default="build",
+                       help="build folder, whose ibis folder holds the .ibs files and takes "
+                            "the coefficients (default: build)")
+    study.add_argument("--findings", default=str(check.FINDINGS),
+                       help=f"findings that --check compares with and --record writes "
+                            f"(default: {check.FINDINGS})")
     study.set_defaults(run=command_study)

@@ -49,6 +49,7 @@ PI_SHARES          = (0.3, 1.0, 3.0)
 PI_NEAR, PI_FAR    = 0.1, 0.3
 MIDRAIL_SHARES     = (0.5, 1.0, 2.0)
 CHECK_SHARES       = {"capacitance": 0.44, "pi": 1.0, "midrail": 1.0}
+MIDRAIL_LABEL      = "mid R="
 
 
 def study_loads(r_fixture, c_max):
@@ -58,9 +59,13 @@ def study_loads(r_fixture, c_max):
              for share in CAPACITANCE_SHARES]
     loads += [Load(f"pi R={share:g}Rf", "pi", share, c1=PI_NEAR * c_max, r=share * r_fixture,
                    c2=PI_FAR * c_max) for share in PI_SHARES]
-    loads += [Load(f"mid R={share:g}Rf", "midrail", share, r=share * r_fixture)
+    loads += [Load(f"{MIDRAIL_LABEL}{share:g}Rf", "midrail", share, r=share * r_fixture)
               for share in MIDRAIL_SHARES]
     return loads
+
+
+def is_midrail(label):
+    return label.startswith(MIDRAIL_LABEL)
 
 
 def check_loads(r_fixture, c_max):
