@@ -474,3 +474,33 @@ def test_scaling_a_full_vector_holds_the_peak_limit(monkeypatch, tolerance, fits
     else:
         with pytest.raises(MeasurementError, match="more than 60 points"):
             measure.resample_vector(data[:, 0], data[:, 1])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_resample_vector_refuses_a_repeated_time_stamp(sign):
+    # the step at 3 ns is two samples at one time stamp, on which the resampler once
+    # looped without end
+    data = np.loadtxt(CASES / "ccs_vector_step_at_repeated_time.csv", delimiter=",",
+                      comments="#", skiprows=3)
+    time, current = data[:, 0], sign * data[:, 1]
+    repeated = int(np.flatnonzero(np.diff(time) == 0)[0]) + 1
+    with pytest.raises(MeasurementError, match=f"does not rise at sample {repeated} \\(3e-09 s\\)"):
+        measure.resample_vector(time, current)
+
+
+def test_resample_vector_refuses_time_that_falls():
+    time = np.array([0.0, 2e-10, 1e-10, 3e-10])
+    with pytest.raises(MeasurementError, match="does not rise at sample 2"):
+        measure.resample_vector(time, np.array([1e-4, 1e-3, 5e-4, 0.0]))
+
+
+def test_resample_vector_whose_first_picks_are_all_its_samples_returns_them():
+    # With every segment between adjacent samples the picks are the raw vector itself, so
+    # its charge and peak match exactly and no split is ever needed.
+    time = np.array([0.0, 1e-10, 2e-10])
+    current = np.array([1e-4, 1e-3, 3e-4])
+    picked_time, picked_current, charge_error, peak_error = measure.resample_vector(time,
+                                                                                    current)
+    np.testing.assert_array_equal(picked_time, time)
+    np.testing.assert_array_equal(picked_current, current)
+    assert charge_error == 0 and peak_error == 0

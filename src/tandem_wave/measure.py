@@ -183,6 +183,13 @@ def resample_vector(time, current):
     time = np.asarray(time, float)
     current = np.asarray(current, float)
     require_finite("CCS vector", time, current)
+
+    # a repeated time stamp would make a segment of two neighbouring samples lose
+    # charge, which no pick can mend
+    stalled = np.flatnonzero(np.diff(time) <= 0)
+    if stalled.size:
+        raise MeasurementError(f"CCS vector time does not rise at sample {stalled[0] + 1} "
+                               f"({time[stalled[0] + 1]:.9g} s)")
     total = np.trapezoid(current, time)
     peak_index = int(np.argmax(np.abs(current)))
     peak = abs(current[peak_index])
@@ -221,14 +228,10 @@ def resample_vector(time, current):
         if limits_met:
             worst = int(np.argmax(deviation))
         else:
+            # a segment of two neighbouring samples loses no charge, so the worst one
+            # always holds a sample to pick
             k = int(np.argmax(segment_error))
             a, b = chosen[k], chosen[k + 1]
-            if b - a < 2:
-                segment_error[k] = -1
-                k = int(np.argmax(segment_error))
-                a, b = chosen[k], chosen[k + 1]
-            if b - a < 2:
-                raise MeasurementError("CCS vector cannot be resampled further")
             worst = a + 1 + int(np.argmax(deviation[a + 1:b]))
         chosen = sorted(set(chosen) | {worst})
 
