@@ -139,9 +139,11 @@ def test_a_crashed_calculator_is_a_row_without_a_figure(tmp_path, monkeypatch, c
 
     worst = calculators.worst_by_calculator(rows)
     assert worst["opensta arnoldi"]["result"] == "crash"
+    # the last pi case reports the largest delay, 100 + its index against 101 ps
     figure = worst["opensta ccs_ceff"]
-    assert (figure["quantity"], figure["result"]) == ("delay", "pass")
-    assert (figure["model_ps"], figure["spice_ps"]) == pytest.approx((103.0, 101.0), rel=1e-9)
+    assert (figure["quantity"], figure["result"]) == ("delay", "miss")
+    assert (figure["model_ps"], figure["spice_ps"]) == pytest.approx((99.0 + pi_count, 101.0),
+                                                                     rel=1e-9)
     assert (tmp_path / "gates" / "calculators" / "tt" / CELL / "A" / "all" / "prima" / "calculator.v").is_file()
 
 

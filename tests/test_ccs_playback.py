@@ -11,6 +11,7 @@ import pytest
 import synthetic
 from synthetic import CASES
 from tandem_wave import measure, spice, table
+from tandem_wave.ibis import iv, points
 from tandem_wave.liberty.arcs import thresholds
 from tandem_wave.playback import ccs
 from tandem_wave.playback.ccs import CcsError, CcsMiss
@@ -392,7 +393,7 @@ def test_playback_delay_and_slew_of_a_straight_edge(rising):
     time = np.linspace(-50 * PS, 250 * PS, 301)
     share = np.clip((time - 20 * PS) / (150 * PS), 0.0, 1.0)
     voltage = VDD * share if rising else VDD * (1 - share)
-    delay, slew = ccs.delay_and_slew(time, voltage, VDD, rising, LIBRARY_LIMITS)
+    delay, slew = ccs.delay_and_slew(time, voltage, *rails(rising), rising, LIBRARY_LIMITS)
     assert delay == pytest.approx(95 * PS, rel=1e-9, abs=0)
     assert slew == pytest.approx(90 * PS, rel=1e-9, abs=0)
 
@@ -403,18 +404,22 @@ def test_playback_short_of_a_threshold_is_a_miss(rising):
     share = np.clip(time / (100 * PS), 0.0, 0.7)
     voltage = VDD * share if rising else VDD * (1 - share)
     with pytest.raises(CcsMiss, match="never crosses a threshold"):
-        ccs.delay_and_slew(time, voltage, VDD, rising, LIBRARY_LIMITS)
+        ccs.delay_and_slew(time, voltage, *rails(rising), rising, LIBRARY_LIMITS)
 
 
-@pytest.mark.parametrize("rising, level", [(True, 0.9 * VDD), (False, 0.3 * VDD)])
-def test_last_slew_threshold_is_the_edge_own_second_crossing(rising, level):
+@pytest.mark.parametrize("rising, initial, final, first, last", [
+    (True, 0.0, VDD, 0.1 * VDD, 0.9 * VDD), (False, VDD, 0.0, 0.7 * VDD, 0.3 * VDD),
+    (True, 0.2, 0.8, 0.26, 0.74), (False, 0.8, 0.3, 0.65, 0.45)])
+def test_slew_thresholds_follow_the_actual_swing_in_edge_order(rising, initial, final, first,
+                                                              last):
     header = synthetic.header()
     header["slew_lower_threshold_pct_rise"] = 10.0
     header["slew_upper_threshold_pct_rise"] = 90.0
     header["slew_lower_threshold_pct_fall"] = 30.0
     header["slew_upper_threshold_pct_fall"] = 70.0
     corner = {"name": "tt", "vdd": VDD, "header": header}
-    assert ccs.last_threshold(corner, rising) == pytest.approx(level, rel=1e-12)
+    assert ccs.slew_levels(initial, final, corner, rising) == pytest.approx((first, last),
+                                                                         rel=1e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -572,29 +577,42 @@ def add_vectors(vectors, i, slew, wave, v_start, v_final):
         vectors.current[(i, j)] = vector["current"]
 
 
-@pytest.fixture(scope="module", params=[True, False], ids=["rise", "fall"])
-def linear_driver(request, tmp_path_factory):
-    """Vectors of the linear driver on its grid, and its own delays and slews."""
-    rising = request.param
+@pytest.fixture(scope="module")
+def linear_runs(tmp_path_factory):
+    """Vectors of both edges of the linear driver on its grid, and its own delays and
+    slews, keyed by edge."""
     folder = tmp_path_factory.mktemp("linear_driver")
-    v_start, v_final = rails(rising)
-    vectors = ccs.Vectors(list(GRID_SLEWS), list(GRID_LOADS), {}, {}, {})
-    heaviest, pi_direct = {}, {}
-    for i, slew in enumerate(GRID_SLEWS):
-        wave = run_driver(slew, rising, GRID_LOADS, PI_LOAD, folder / f"slew{i}")
-        add_vectors(vectors, i, slew, wave, v_start, v_final)
-        heaviest[i] = direct_delay_and_slew(wave, f"pin{len(GRID_LOADS) - 1}", slew, rising)
-        pi_direct[i] = direct_delay_and_slew(wave, "near", slew, rising)
-    wave = run_driver(BETWEEN_SLEW, rising, [], PI_LOAD, folder / "between")
-    between = direct_delay_and_slew(wave, "near", BETWEEN_SLEW, rising)
-    return {"rising": rising, "vectors": vectors, "heaviest": heaviest,
-            "pi": pi_direct, "between": between}
+    runs = {}
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        v_start, v_final = rails(rising)
+        vectors = ccs.Vectors(list(GRID_SLEWS), list(GRID_LOADS), {}, {}, {})
+        heaviest, pi_direct = {}, {}
+        for i, slew in enumerate(GRID_SLEWS):
+            wave = run_driver(slew, rising, GRID_LOADS, PI_LOAD, folder / f"{edge}{i}")
+            add_vectors(vectors, i, slew, wave, v_start, v_final)
+            heaviest[i] = direct_delay_and_slew(wave, f"pin{len(GRID_LOADS) - 1}", slew,
+                                                rising)
+            pi_direct[i] = direct_delay_and_slew(wave, "near", slew, rising)
+        wave = run_driver(BETWEEN_SLEW, rising, [], PI_LOAD, folder / f"{edge}_between")
+        between = direct_delay_and_slew(wave, "near", BETWEEN_SLEW, rising)
+        runs[edge] = {"vectors": vectors, "heaviest": heaviest, "pi": pi_direct,
+                      "between": between}
+    return runs
+
+
+@pytest.fixture(params=[True, False], ids=["rise", "fall"])
+def linear_driver(request, linear_runs):
+    """One edge of the linear driver, with the vectors of both."""
+    rising = request.param
+    edges = {edge: run["vectors"] for edge, run in linear_runs.items()}
+    return dict(linear_runs["rise" if rising else "fall"], rising=rising, edges=edges)
 
 
 @pytest.mark.parametrize("index", [0, 1])
 def test_playback_on_the_heaviest_grid_load_repeats_its_own_edge(linear_driver, index,
                                                                  tmp_path):
-    delay, slew = ccs.measure_case(linear_driver["vectors"], GRID_SLEWS[index],
+    delay, slew = ccs.measure_case(linear_driver["edges"], GRID_SLEWS[index],
                                    ccs.Load(GRID_LOADS[-1]), CORNER, linear_driver["rising"],
                                    tmp_path, SPICEINIT, "ccs_heaviest")
     own_delay, own_slew = linear_driver["heaviest"][index]
@@ -604,7 +622,7 @@ def test_playback_on_the_heaviest_grid_load_repeats_its_own_edge(linear_driver, 
 
 @pytest.mark.parametrize("index", [0, 1])
 def test_playback_into_a_pi_load_matches_the_linear_driver(linear_driver, index, tmp_path):
-    delay, slew = ccs.measure_case(linear_driver["vectors"], GRID_SLEWS[index], PI_LOAD,
+    delay, slew = ccs.measure_case(linear_driver["edges"], GRID_SLEWS[index], PI_LOAD,
                                    CORNER, linear_driver["rising"], tmp_path, SPICEINIT,
                                    "ccs_pi")
     direct_delay, direct_slew = linear_driver["pi"][index]
@@ -613,7 +631,7 @@ def test_playback_into_a_pi_load_matches_the_linear_driver(linear_driver, index,
 
 
 def test_playback_between_slew_indices_matches_the_linear_driver(linear_driver, tmp_path):
-    delay, slew = ccs.measure_case(linear_driver["vectors"], BETWEEN_SLEW, PI_LOAD, CORNER,
+    delay, slew = ccs.measure_case(linear_driver["edges"], BETWEEN_SLEW, PI_LOAD, CORNER,
                                    linear_driver["rising"], tmp_path, SPICEINIT,
                                    "ccs_between")
     direct_delay, direct_slew = linear_driver["between"]
@@ -624,29 +642,32 @@ def test_playback_between_slew_indices_matches_the_linear_driver(linear_driver, 
 def test_a_prepared_surface_plays_into_several_loads(linear_driver, tmp_path):
     slew, rising = GRID_SLEWS[0], linear_driver["rising"]
     vectors = linear_driver["vectors"]
-    prepared = ccs.prepare(vectors, slew, VDD, rising, tmp_path / "surface", "ccs_shared")
+    prepared = ccs.prepare(linear_driver["edges"], slew, CORNER, rising, tmp_path / "surface",
+                           "ccs_shared")
     for k, load in enumerate([ccs.Load(GRID_LOADS[-1]), PI_LOAD]):
         shared = ccs.measure_prepared(prepared, vectors, slew, load, CORNER, rising,
                                       tmp_path / f"shared{k}", SPICEINIT, f"ccs_shared{k}")
-        alone = ccs.measure_case(vectors, slew, load, CORNER, rising, tmp_path / f"alone{k}",
+        alone = ccs.measure_case(linear_driver["edges"], slew, load, CORNER, rising,
+                                 tmp_path / f"alone{k}",
                                  SPICEINIT, f"ccs_alone{k}")
         assert shared == pytest.approx(alone, rel=1e-9, abs=0)
 
 
 def test_starved_vectors_never_cross_and_are_a_miss(linear_driver, tmp_path):
-    starved = copy.deepcopy(linear_driver["vectors"])
-    for key in starved.current:
-        starved.current[key] = starved.current[key] / 1000
+    starved = copy.deepcopy(linear_driver["edges"])
+    for vectors in starved.values():
+        for key in vectors.current:
+            vectors.current[key] = vectors.current[key] / 1000
     with pytest.raises(CcsMiss, match="of the swing"):
         ccs.measure_case(starved, GRID_SLEWS[0], ccs.Load(GRID_LOADS[2]), CORNER,
                          linear_driver["rising"], tmp_path, SPICEINIT, "ccs_starved")
 
 
 def test_a_load_far_past_the_heaviest_never_crosses_and_is_a_miss(linear_driver, tmp_path):
-    # the surface ends with the heaviest vector, so a load 100 times heavier is left
-    # short of its last slew threshold
+    # a load 100 times the heaviest behind the driver's 2 kohm needs about 48 ns (ln 5
+    # time constants) to pass its last slew threshold, past the playback's 40 ns window
     with pytest.raises(CcsMiss, match="never passed its last slew threshold"):
-        ccs.measure_case(linear_driver["vectors"], GRID_SLEWS[0],
+        ccs.measure_case(linear_driver["edges"], GRID_SLEWS[0],
                          ccs.Load(100 * GRID_LOADS[-1]), CORNER, linear_driver["rising"],
                          tmp_path, SPICEINIT, "ccs_heavy")
 
@@ -712,22 +733,34 @@ def run_saturating(slew, rising, loads, pi_load, folder):
     return spice.read_wrdata(Path(folder) / "saturating.dat")
 
 
-@pytest.fixture(scope="module", params=[True, False], ids=["rise", "fall"])
-def saturating_driver(request, tmp_path_factory):
-    """Vectors of the saturating driver on the linear driver's grid, and its own delays
-    and slews into a light load and the pi load at the first slew index."""
-    rising = request.param
+@pytest.fixture(scope="module")
+def saturating_runs(tmp_path_factory):
+    """Vectors of both edges of the saturating driver on the linear driver's grid, and its
+    own delays and slews into a light load and the pi load at the first slew index."""
     folder = tmp_path_factory.mktemp("saturating_driver")
-    v_start, v_final = rails(rising)
-    vectors = ccs.Vectors(list(GRID_SLEWS), list(SAT_LOADS), {}, {}, {})
-    for i, slew in enumerate(GRID_SLEWS):
-        wave = run_saturating(slew, rising, [ccs.Load(c) for c in SAT_LOADS], None,
-                              folder / f"slew{i}")
-        add_vectors(vectors, i, slew, wave, v_start, v_final)
-    wave = run_saturating(GRID_SLEWS[0], rising, [LIGHT_LOAD], PI_LOAD, folder / "direct")
-    return {"rising": rising, "vectors": vectors,
-            "light": direct_delay_and_slew(wave, "pin0", GRID_SLEWS[0], rising),
-            "pi": direct_delay_and_slew(wave, "near", GRID_SLEWS[0], rising)}
+    runs = {}
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        v_start, v_final = rails(rising)
+        vectors = ccs.Vectors(list(GRID_SLEWS), list(SAT_LOADS), {}, {}, {})
+        for i, slew in enumerate(GRID_SLEWS):
+            wave = run_saturating(slew, rising, [ccs.Load(c) for c in SAT_LOADS], None,
+                                  folder / f"{edge}{i}")
+            add_vectors(vectors, i, slew, wave, v_start, v_final)
+        wave = run_saturating(GRID_SLEWS[0], rising, [LIGHT_LOAD], PI_LOAD,
+                              folder / f"{edge}_direct")
+        runs[edge] = {"vectors": vectors,
+                      "light": direct_delay_and_slew(wave, "pin0", GRID_SLEWS[0], rising),
+                      "pi": direct_delay_and_slew(wave, "near", GRID_SLEWS[0], rising)}
+    return runs
+
+
+@pytest.fixture(params=[True, False], ids=["rise", "fall"])
+def saturating_driver(request, saturating_runs):
+    """One edge of the saturating driver, with the vectors of both."""
+    rising = request.param
+    edges = {edge: run["vectors"] for edge, run in saturating_runs.items()}
+    return dict(saturating_runs["rise" if rising else "fall"], rising=rising, edges=edges)
 
 
 def test_own_capacitance_of_the_saturating_driver_is_its_capacitor(saturating_driver):
@@ -748,7 +781,7 @@ def test_playback_with_the_own_capacitance_matches_the_saturating_driver(saturat
     # delay within 1%, slew within the unseen-points bound of 5%: the light load's slew
     # misses by about 2.4% from the straight-line shares between 1 and 20 fF
     load = LIGHT_LOAD if case == "light" else PI_LOAD
-    delay, slew = ccs.measure_case(saturating_driver["vectors"], GRID_SLEWS[0], load, CORNER,
+    delay, slew = ccs.measure_case(saturating_driver["edges"], GRID_SLEWS[0], load, CORNER,
                                    saturating_driver["rising"], tmp_path, SPICEINIT,
                                    f"ccs_saturating_{case}")
     direct_delay, direct_slew = saturating_driver[case]
@@ -760,13 +793,16 @@ def test_playback_with_the_own_capacitance_matches_the_saturating_driver(saturat
 def test_playback_without_the_right_own_capacitance_misses_the_light_load(saturating_driver,
                                                                           monkeypatch, scale,
                                                                           tmp_path):
-    # none at all is 7.6% slow, twice the value 3.8% to 4.2% fast
+    # with none at all or twice the value, the light loads' currents no longer lie on the
+    # heavy loads' static curve, so no static curve is found and the case is a miss (the
+    # delay was 7.6% slow with none and 3.8% to 4.2% fast with twice the value, before the
+    # rows held the static curve)
     found = ccs.own_capacitance
     monkeypatch.setattr(ccs, "own_capacitance", lambda *args: scale * found(*args))
-    delay, _ = ccs.measure_case(saturating_driver["vectors"], GRID_SLEWS[0], LIGHT_LOAD,
-                                CORNER, saturating_driver["rising"], tmp_path, SPICEINIT,
-                                "ccs_saturating_wrong")
-    assert abs(delay / saturating_driver["light"][0] - 1) > 0.03
+    with pytest.raises(CcsMiss, match="never agree on one static I-V curve"):
+        ccs.measure_case(saturating_driver["edges"], GRID_SLEWS[0], LIGHT_LOAD, CORNER,
+                         saturating_driver["rising"], tmp_path, SPICEINIT,
+                         "ccs_saturating_wrong")
 
 
 def with_shares(monkeypatch, whole, halves):
@@ -1025,3 +1061,181 @@ def test_a_vector_off_its_own_swing_is_a_miss(scale, missed):
                 ccs.surface(vectors, (MADE_SLEWS[0] + MADE_SLEWS[1]) / 2, VDD, rising)
         else:
             ccs.surface(vectors, MADE_SLEWS[0], VDD, rising)
+
+
+# ------------------------------------------------------------------------------
+# The static driver before and after the edge
+# ------------------------------------------------------------------------------
+
+STATIC_VDD   = 1.2
+STATIC_R     = 2e3
+STATIC_LOADS = [2 * FF, 10 * FF, 40 * FF, 120 * FF, 300 * FF]
+
+
+def strengthening_paths(full_at, loads=STATIC_LOADS, end=3 * NS):
+    """Trajectories of a resistive driver whose strength grows from zero at time zero to
+    full at full_at and then holds, so that it is static from full_at on."""
+    time = np.linspace(0.0, end, 30001)
+    strength = np.clip(time / full_at, 0.0, 1.0)
+    paths = []
+    for load in loads:
+        voltage = np.empty(time.size)
+        current = np.empty(time.size)
+        voltage[0] = 0.0
+        for k in range(time.size):
+            current[k] = strength[k] * (STATIC_VDD - voltage[k]) / STATIC_R
+            if k + 1 < time.size:
+                voltage[k + 1] = voltage[k] + current[k] * (time[k + 1] - time[k]) / load
+        paths.append(ccs.Trajectory(time, current, voltage, load))
+    return paths
+
+
+@pytest.mark.parametrize("full_at", [50 * PS, 200 * PS])
+def test_static_moment_follows_the_driver_not_the_input(full_at):
+    # the input is taken to end at 20 ps either way; the moment found lies within one of
+    # the STATIC_STEPS steps past full_at
+    paths = strengthening_paths(full_at)
+    step = (3 * NS - 20 * PS) / ccs.STATIC_STEPS
+    moment = ccs.static_time(paths, 20 * PS, 0.005 * STATIC_VDD)
+    assert full_at - step <= moment <= full_at + step
+
+
+def test_static_moment_at_the_input_end_for_a_driver_static_from_the_start():
+    paths = strengthening_paths(1e-15)
+    assert ccs.static_time(paths, 20 * PS, 0.005 * STATIC_VDD) == 20 * PS
+
+
+@pytest.mark.parametrize("factor, static", [(1.01, True), (0.99, False)])
+def test_static_moment_just_inside_and_past_the_spread(monkeypatch, factor, static):
+    # the spread of the samples from 20 ps on, with the limit set just above and just
+    # below it
+    paths = strengthening_paths(200 * PS)
+    width = 0.005 * STATIC_VDD
+    volts, currents, _ = ccs.settled_samples(paths, 20 * PS)
+    mean_volts, mean_currents = ccs.binned(volts, currents, width)
+    spread = np.abs(currents - np.interp(volts, mean_volts, mean_currents)).max()
+    peak = max(np.abs(path.current).max() for path in paths)
+    monkeypatch.setattr(ccs, "STATIC_SPREAD", factor * spread / peak)
+    moment = ccs.static_time(paths, 20 * PS, width)
+    assert (moment == 20 * PS) == static
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_static_moment_with_too_few_loads_moving_is_the_heaviest_end(order):
+    # two loads only, in either order: never STATIC_LOADS trajectories to pool
+    loads = [STATIC_LOADS[k] for k in order]
+    paths = strengthening_paths(1e-15, loads=loads, end=2 * NS)
+    assert ccs.static_time(paths, 20 * PS, 0.005 * STATIC_VDD) == 2 * NS
+
+
+def test_static_curve_of_the_sample_library_is_the_cell_dc_current(kit_conventions, tmp_path):
+    # second simulation: the kit's sg13g2_inv_1 at tt with its input held, its output
+    # forced, from the I-V sweep of the IBIS tables
+    corner = kit_conventions["corners"]["tt"]
+    vdd = corner["vdd"]
+    library = synthetic.REPOSITORY / "liberty" / "samples" / "tandem_wave_tt_sg13g2_inv_1.lib"
+    edges = {edge: ccs.read_vectors(library, "sg13g2_inv_1", "A", edge) for edge in ccs.EDGES}
+    point = points.get_point(kit_conventions, points.column_points(kit_conventions)["typ"])
+    tables = iv.measure(kit_conventions, "sg13g2_inv_1", point, iv.voltage_column(vdd),
+                        tmp_path)
+    axis = ccs.voltage_axis(vdd)
+    for edge, state in (("rise", "high"), ("fall", "low")):
+        rising = edge == "rise"
+        own = ccs.own_capacitance(edges[edge], *ccs.rails(vdd, rising))
+        curve, _ = ccs.settled_curve(edges[edge], corner["header"], vdd, rising, own, axis)
+        for share in (0.25, 0.5, 0.75):
+            driven = -iv.pin_current(tables, state, vdd, share * vdd)
+            assert np.interp(share * vdd, axis, curve) == pytest.approx(driven, rel=0.005), \
+                f"{edge} at {share:g} VDD"
+
+
+# ------------------------------------------------------------------------------
+# The linear driver into a pi load of three fixture resistances and into mid-rail
+# ------------------------------------------------------------------------------
+
+# the linear driver's own resistance is its R_fixture, and its heaviest grid load C_max
+PI_THREE = ccs.Load(0.1 * GRID_LOADS[-1], 3 * DRIVER_R, 0.3 * GRID_LOADS[-1])
+MIDRAIL  = ccs.Load(GRID_LOADS[-1], r_term=DRIVER_R, v_term=VDD / 2)
+
+
+@pytest.fixture(scope="module")
+def pi_three_direct(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pi_three")
+    return {edge: direct_delay_and_slew(run_driver(GRID_SLEWS[0], edge == "rise", [],
+                                                   PI_THREE, folder / edge),
+                                        "near", GRID_SLEWS[0], edge == "rise")
+            for edge in ccs.EDGES}
+
+
+def test_playback_into_three_fixture_resistances_matches_the_linear_driver(
+        linear_driver, pi_three_direct, tmp_path):
+    rising = linear_driver["rising"]
+    delay, slew = ccs.measure_case(linear_driver["edges"], GRID_SLEWS[0], PI_THREE, CORNER,
+                                   rising, tmp_path, SPICEINIT, "ccs_pi_three")
+    direct_delay, direct_slew = pi_three_direct["rise" if rising else "fall"]
+    assert delay == pytest.approx(direct_delay, rel=0.01, abs=0)
+    assert slew == pytest.approx(direct_slew, rel=0.01, abs=0)
+
+
+def test_resistor_to_mid_rail_holds_the_hand_levels_and_time_constant(linear_driver,
+                                                                       tmp_path):
+    # the driver is 2 kohm to a rail once its ramp has ended, so into 2 kohm to VDD/2 the
+    # pin moves from a quarter of VDD from its starting rail to a quarter from its final
+    # rail, with the time constant of 1 kohm and 150 fF
+    rising = linear_driver["rising"]
+    v_start, v_final = rails(rising)
+    edges = linear_driver["edges"]
+    prepared = ccs.prepare(edges, GRID_SLEWS[0], CORNER, rising, tmp_path, "ccs_midrail")
+    time, voltage, initial, final = ccs.play_prepared(
+        prepared, edges["rise" if rising else "fall"], GRID_SLEWS[0], MIDRAIL, CORNER, rising,
+        tmp_path, SPICEINIT, "ccs_midrail")
+    assert initial == pytest.approx(v_start + (VDD / 2 - v_start) / 2, abs=0.002 * VDD)
+    assert final == pytest.approx(v_final + (VDD / 2 - v_final) / 2, abs=0.002 * VDD)
+    assert voltage[0] == pytest.approx(initial, abs=0.002 * VDD)
+
+    # the tail after the ramp has ended, from 1 to 3 time constants
+    tau = DRIVER_R / 2 * GRID_LOADS[-1]
+    ramp_end = driver_ramp(GRID_SLEWS[0]) * 0.5
+    tail = (time > ramp_end + tau) & (time < ramp_end + 3 * tau)
+    slope = np.polyfit(time[tail], np.log(np.abs(voltage[tail] - final)), 1)[0]
+    assert -1 / slope == pytest.approx(tau, rel=0.02)
+
+
+def test_resistor_to_mid_rail_measures_delay_and_slew_on_the_actual_swing(linear_driver,
+                                                                          tmp_path):
+    rising = linear_driver["rising"]
+    edges = linear_driver["edges"]
+    prepared = ccs.prepare(edges, GRID_SLEWS[0], CORNER, rising, tmp_path, "ccs_swing")
+    vectors = edges["rise" if rising else "fall"]
+    time, voltage, initial, final = ccs.play_prepared(
+        prepared, vectors, GRID_SLEWS[0], MIDRAIL, CORNER, rising, tmp_path, SPICEINIT,
+        "ccs_swing")
+    delay, slew = ccs.measure_prepared(prepared, vectors, GRID_SLEWS[0], MIDRAIL, CORNER,
+                                       rising, tmp_path, SPICEINIT, "ccs_swing")
+    level = lambda share: initial + share * (final - initial)
+    crossed = lambda share: measure.crossing(time, voltage, level(share), rising)
+    assert delay == pytest.approx(crossed(0.5), rel=1e-9)
+    assert slew == pytest.approx(crossed(0.8) - crossed(0.2), rel=1e-9)
+
+
+def test_resistor_to_mid_rail_short_of_its_actual_swing_is_a_miss(linear_driver, tmp_path):
+    # 100 pF behind 1 kohm: a time constant of 100 ns, past the 40 ns window
+    heavy = ccs.Load(100e-12, r_term=DRIVER_R, v_term=VDD / 2)
+    with pytest.raises(CcsMiss, match="never passed its last slew threshold"):
+        ccs.measure_case(linear_driver["edges"], GRID_SLEWS[0], heavy, CORNER,
+                         linear_driver["rising"], tmp_path, SPICEINIT, "ccs_midrail_heavy")
+
+
+@pytest.mark.parametrize("v_term", [-0.01, VDD + 0.01])
+def test_resistor_to_a_voltage_outside_the_rails_is_refused(linear_driver, tmp_path, v_term):
+    load = ccs.Load(10 * FF, r_term=DRIVER_R, v_term=v_term)
+    with pytest.raises(CcsError, match=f"a resistor to {v_term:.4g} V lies outside the rails"):
+        ccs.measure_case(linear_driver["edges"], GRID_SLEWS[0], load, CORNER,
+                         linear_driver["rising"], tmp_path, SPICEINIT, "ccs_outside")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("load", [ccs.Load(0.0), ccs.Load(-1 * FF), ccs.Load(10 * FF, -5.0)])
+def test_a_load_without_elements_or_with_a_negative_one_is_refused(load):
+    with pytest.raises(CcsError, match="negative value or no element"):
+        load.check(VDD)

@@ -229,14 +229,17 @@ def test_unseen_values_one_third_in_log():
     assert last == pytest.approx(54.0)
 
 
-def test_cases_hold_four_lumped_and_four_pi():
+def test_cases_hold_four_lumped_and_the_pi_family_at_both_slews():
     cases = unseen.make_cases([1e-12, 8e-12, 27e-12], [1e-15, 27e-15, 100e-15], 2000.0)
     lumped = [c for c in cases if c.kind == "lumped"]
     pi = [c for c in cases if c.kind == "pi"]
-    assert len(lumped) == 4 and len(pi) == 4
+    assert len(lumped) == 4 and len(pi) == 8
     assert sorted({round(c.slew * 1e12, 9) for c in cases}) == [2.0, 12.0]
-    assert all(c.c1 == pytest.approx(10e-15) and c.c2 == pytest.approx(30e-15) for c in pi)
-    assert sorted(c.r for c in pi) == pytest.approx([600.0, 600.0, 2000.0, 2000.0])
+    assert all(c.c1 == pytest.approx(10e-15) for c in pi)
+    for slew in (2e-12, 12e-12):
+        family = sorted((round(c.r, 6), round(c.c2 * 1e15, 6)) for c in pi
+                        if c.slew == pytest.approx(slew))
+        assert family == [(600.0, 30.0), (2000.0, 30.0), (2000.0, 60.0), (6000.0, 30.0)]
 
 
 def test_three_figures():
@@ -634,7 +637,7 @@ def test_every_side_state_of_every_pin_is_a_plan(tmp_path):
     assert [(plan.pin, plan.when) for plan in plans] == [
         ("A0", "!S&!A1"), ("A0", "!S&A1"), ("A1", "S&!A0"), ("A1", "S&A0"),
         ("S", "!A0&A1"), ("S", "A0&!A1")]
-    assert all(len(plan.cases) == 8 for plan in plans)
+    assert all(len(plan.cases) == 12 for plan in plans)
     assert [plan.group_when for plan in plans] == [plan.when for plan in plans]
     assert plans[5].state.sense == "negative_unate"
 

@@ -226,6 +226,20 @@ def test_playback_that_never_crosses_misses_without_bound(tmp_path, monkeypatch)
     assert np.isinf(ratio[0, 0])
 
 
+def test_a_surface_that_cannot_be_built_misses_without_bound(tmp_path, monkeypatch):
+    def prepare(*args, **kw):
+        raise grid.ccs.CcsMiss("never agree on one static I-V curve")
+
+    ratio = played_ratio(tmp_path, monkeypatch, 100.0, 20.0, 100.0, 20.0)
+    assert np.isfinite(ratio[0, 0])
+    monkeypatch.setattr(grid.ccs, "prepare", prepare)
+    conventions = {"corners": {"tt": {"vdd": 1.2, "header": {}}},
+                   "paths": {"spiceinit": "unused"}}
+    ratio = grid.playback_compare(SerialPool(tmp_path), conventions, "tt", {"states": [{}]},
+                                  probe_results(100.0, 20.0), "probe")
+    assert np.isinf(ratio[0, 0])
+
+
 # ------------------------------------------------------------------------------
 # Points kept from round to round
 # ------------------------------------------------------------------------------

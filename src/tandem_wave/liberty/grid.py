@@ -140,9 +140,13 @@ def playback_compare(pool, conventions, corner_name, base, probe, task):
     def run(job, folder):
         state, edge, i = job
         rising = edge == "rise"
-        vectors = ccs.stored_vectors(base, state, edge)
+        edges = {both: ccs.stored_vectors(base, state, both) for both in ccs.EDGES}
+        vectors = edges[edge]
         name = f"{task}_{state}_{edge}_{i}"
-        prepared = ccs.prepare(vectors, slews[i], corner["vdd"], rising, folder, name)
+        try:
+            prepared = ccs.prepare(edges, slews[i], corner, rising, folder, name)
+        except ccs.CcsMiss:
+            return [np.inf] * len(loads)
         ratios = []
         for j, load in enumerate(loads):
             try:

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from .. import measure
 from ..liberty.arcs import cap_scale, current_scale, thresholds, time_scale
@@ -33,6 +34,10 @@ OWN_STEADY    = 1.5             # largest ratio of the window's two halves
 DIP_STEPS     = 41              # steps of an edge's dip, in time
 RISE_STEPS    = 121             # steps of an edge's rise, in share and in time
 RECOVERY      = 0.1             # steps of the rise back to the starting rail
+SETTLED_SAMPLES = 200           # moments of each vector once its driver is static
+STATIC_SPREAD = 0.01            # of the peak current, largest departure from the static curve
+STATIC_STEPS  = 50              # moments tried between the input's end and the heaviest's
+STATIC_LOADS  = 3               # trajectories still moving that a static curve needs
 
 
 class CcsError(RuntimeError):
@@ -550,17 +555,143 @@ def surface(vectors, slew, vdd, rising, own=0.0):
 
 
 # ------------------------------------------------------------------------------
+# Static driver before and after the edge
+# ------------------------------------------------------------------------------
+
+def input_window(slew, header):
+    """Seconds from the input's start to its reference crossing, and from that crossing
+    to its end, of a straight ramp of the slew. The input edge of an arc follows its
+    sense, so each is the longer of a rising and a falling input."""
+    before, after = 0.0, 0.0
+    for rising in (True, False):
+        limits = thresholds(header, rising)
+        ramp = measure.full_ramp(slew, (limits["lower"] / 100, limits["upper"] / 100),
+                                 header["slew_derate_from_library"])
+        crossed = limits["input"] / 100 if rising else 1 - limits["input"] / 100
+        before, after = max(before, ramp * crossed), max(after, ramp * (1 - crossed))
+    return before, after
+
+
+def settled_samples(paths, start):
+    """Pin voltage and current of every trajectory from a moment on, SETTLED_SAMPLES
+    each, and how many trajectories gave them."""
+    volts, currents = [], []
+    for path in paths:
+        if path.time[-1] <= start:
+            continue
+        voltage, current = path.at(np.linspace(max(start, path.time[0]), path.time[-1],
+                                                SETTLED_SAMPLES))
+        volts.append(voltage)
+        currents.append(current)
+    if not volts:
+        return np.empty(0), np.empty(0), 0
+    return np.concatenate(volts), np.concatenate(currents), len(volts)
+
+
+def binned(volts, currents, width):
+    """Mean voltage and current of the samples in each bin of the width, in rising
+    voltage."""
+    bins = np.round(volts / width).astype(int)
+    _, inverse = np.unique(bins, return_inverse=True)
+    counts = np.bincount(inverse)
+    return (np.bincount(inverse, weights=volts) / counts,
+            np.bincount(inverse, weights=currents) / counts)
+
+
+def static_time(paths, after, width):
+    """The moment after the reference from which the driver is static: every trajectory's
+    samples from then on lie within STATIC_SPREAD of the peak current of the curve that
+    they pool to, with STATIC_LOADS trajectories or more still moving.
+
+    The input has settled at after, but a cell of two stages (sg13g2_buf_8) keeps
+    turning its output stage on for some 100 ps more at a fast input slew, so the
+    moment is read from the vectors. Without one, the heaviest vector's end stands.
+    """
+    peak = max(np.abs(path.current).max() for path in paths)
+    end = max(path.time[-1] for path in paths)
+    for moment in after + (end - after) * np.linspace(0.0, 1.0, STATIC_STEPS + 1)[:-1]:
+        volts, currents, count = settled_samples(paths, moment)
+        if count < STATIC_LOADS:
+            break
+        mean_volts, mean_currents = binned(volts, currents, width)
+        if mean_volts.size < 2:
+            continue
+        spread = np.abs(currents - np.interp(volts, mean_volts, mean_currents)).max()
+        if spread <= STATIC_SPREAD * peak:
+            return float(moment)
+    return float(end)
+
+
+def settled_curve(vectors, header, vdd, rising, own, axis):
+    """The driver's static I-V curve, on the voltage axis, and the moment of each slew
+    index from which the driver is static (static_time).
+
+    Every vector of the edge samples it from that moment on. The heavy loads pass
+    through most of the swing then, so the pooled samples cover it densely, where a
+    single time row holds a few loads and the rest at the rail with no current. The
+    samples are averaged on the axis spacing and joined as in slice_curve.
+    """
+    v_start, v_final = rails(vdd, rising)
+    spacing = np.diff(axis)
+    width = float(np.min(spacing[spacing > 0]))
+    volts, currents, moments = [], [], []
+    for i, slew in enumerate(vectors.slews):
+        _, after = input_window(slew, header)
+        paths = trajectories(vectors, i, v_start, own)
+        moment = static_time(paths, after, width)
+        voltage, current, _ = settled_samples(paths, moment)
+        volts.append(voltage)
+        currents.append(current)
+        moments.append(moment)
+    volts, currents = np.concatenate(volts), np.concatenate(currents)
+    if volts.size == 0:
+        raise CcsMiss("the vectors of the edge never agree on one static I-V curve within "
+                      f"{STATIC_SPREAD:.0%} of the peak current")
+    mean_volts, mean_currents = binned(volts, currents, width)
+    curve = slice_curve(axis, mean_volts, mean_currents, np.ones(mean_volts.size, bool),
+                        v_final, rising)
+    return curve, np.array(moments)
+
+
+def static_curves(edges, slew, corner, rising, axis, own):
+    """The starting state's curve, from the opposite edge's settled samples, the final
+    state's curve, from this edge's own, and the moment after the reference from which
+    the final curve holds at the slew (own: the pin's own capacitance of each edge,
+    keyed by edge)."""
+    vdd, header = corner["vdd"], corner["header"]
+    edge, opposite = ("rise", "fall") if rising else ("fall", "rise")
+    start, _ = settled_curve(edges[opposite], header, vdd, not rising, own[opposite], axis)
+    final, moments = settled_curve(edges[edge], header, vdd, rising, own[edge], axis)
+    static = float(np.interp(slew, edges[edge].slews, moments))
+    return start, final, static
+
+
+def dc_level(axis, curve, load, rail):
+    """Pin voltage where a static curve meets the load's DC path (rail without one)."""
+    if load.r_term <= 0:
+        return rail
+    balance = lambda v: np.interp(v, axis, curve) - (v - load.v_term) / load.r_term
+    if balance(load.v_term) * balance(rail) > 0:
+        raise CcsError(f"the static curve meets no level between {load.v_term:.4g} V and "
+                       f"the rail {rail:.4g} V")
+    return float(brentq(balance, min(load.v_term, rail), max(load.v_term, rail),
+                        xtol=1e-9))
+
+
+# ------------------------------------------------------------------------------
 # Playback deck
 # ------------------------------------------------------------------------------
 
-def write_table(path, times, volts, table, start, end):
+def write_table(path, times, volts, table, start, end, first=None, last=None):
     """table2D file: x the pin voltage, y the time in ns.
 
-    Rows of no current at start and end keep the clock inside the table, because
-    table2D leaves its output unset outside it.
+    Rows at start and end (first and last, or no current) keep the clock inside the
+    table, because table2D leaves its output unset outside it.
     """
     times = np.concatenate([[start], times, [end]])
-    table = np.vstack([np.zeros(volts.size), table, np.zeros(volts.size)])
+    first = np.zeros(volts.size) if first is None else first
+    last = np.zeros(volts.size) if last is None else last
+    table = np.vstack([first, table, last])
     with open(path, "w") as handle:
         handle.write("* CCS current surface: x pin voltage (V), y time (ns), values (A)\n")
         handle.write(f"{volts.size}\n{times.size}\n")
@@ -571,29 +702,45 @@ def write_table(path, times, volts, table, start, end):
 
 @dataclass(frozen=True)
 class Load:
-    """An RC load on the driver pin (out): c1 at the pin, and r to c2 where r is set."""
+    """A load on the driver pin (out): c1 at the pin, r to c2 where r is set, and a
+    resistor r_term to a source of v_term where r_term is set (the study's resistor to
+    mid-rail)."""
     c1: float
     r: float = 0.0
     c2: float = 0.0
+    r_term: float = 0.0
+    v_term: float = 0.0
 
     @property
     def total(self):
         return self.c1 + self.c2
 
     def lines(self):
-        lines = [f"CNEAR out 0 {spice_number(self.c1)}"]
+        lines = [f"CNEAR out 0 {spice_number(self.c1)}"] if self.c1 > 0 else []
         if self.r > 0:
             lines += [f"RPI out far {spice_number(self.r)}", f"CFAR far 0 {spice_number(self.c2)}"]
+        if self.r_term > 0:
+            lines += [f"RTERM out term {spice_number(self.r_term)}",
+                      f"VTERM term 0 {spice_number(self.v_term)}"]
         return lines
 
     def nodes(self):
         return ["out", "far"] if self.r > 0 else ["out"]
 
+    def check(self, vdd):
+        if min(self.c1, self.r, self.c2, self.r_term) < 0 or not (self.total > 0
+                                                                  or self.r_term > 0):
+            raise CcsError(f"load {self} holds a negative value or no element")
+        if self.r_term > 0 and not 0 <= self.v_term <= vdd:
+            raise CcsError(f"a resistor to {self.v_term:.4g} V lies outside the rails 0 to "
+                           f"{vdd:.4g} V")
+
 
 def step_for(vectors, slew, load):
     """Largest time step: a two-hundredth of the edge of the nearest grid point."""
     i = int(np.argmin(np.abs(np.log(np.asarray(vectors.slews) / slew))))
-    j = int(np.argmin(np.abs(np.log(np.asarray(vectors.loads) / load.total))))
+    total = max(load.total, vectors.loads[0])
+    j = int(np.argmin(np.abs(np.log(np.asarray(vectors.loads) / total))))
     length = vectors.time[(i, j)][-1] - vectors.time[(i, j)][0]
     return float(np.clip(length / STEPS_PER_EDGE, MIN_STEP, MAX_STEP))
 
@@ -604,37 +751,77 @@ class Prepared:
     table: Path
     offset: float           # s of playback before the first row
     heaviest: float         # s, end of the heaviest vector after the reference
+    axis: np.ndarray        # V, the table's voltage axis
+    start: np.ndarray       # A, the static curve before the edge
+    final: np.ndarray       # A, the static curve once the input has settled
     own: float = 0.0        # F, the pin's own capacitance, on the pin in the deck
 
 
-def prepare(vectors, slew, vdd, rising, folder, name):
-    """Build the surface at the input slew, with the pin's own capacitance read from the
-    vectors, and write its table into folder."""
-    own = own_capacitance(vectors, *rails(vdd, rising))
-    times, volts, table = surface(vectors, slew, vdd, rising, own)
+def prepare(edges, slew, corner, rising, folder, name):
+    """Build the surface of one edge at the input slew, with the pin's own capacitance
+    read from the vectors, and write its table into folder (edges: the vectors of both
+    output edges, keyed rise and fall).
+
+    Once the driver is static the rows hold the final state's static curve, and the
+    rows before the edge hold the starting state's (static_curves).
+    """
+    vdd = corner["vdd"]
+    own = {edge: own_capacitance(edges[edge], *rails(vdd, edge == "rise")) for edge in EDGES}
+    vectors = edges["rise" if rising else "fall"]
+    times, volts, table = surface(vectors, slew, vdd, rising, own["rise" if rising else "fall"])
+    start, final, static = static_curves(edges, slew, corner, rising, volts, own)
+    before, _ = input_window(slew, corner["header"])
+    table[times >= static] = final
+    table[times <= -before] = start
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     offset = LEAD - times[0]
     path = folder / f"{name}.table"
-    write_table(path, times, volts, table, -offset, times[-1] + TAIL_WINDOW + 1e-12)
-    return Prepared(path, offset, times[-1], own)
+    write_table(path, times, volts, table, -offset, times[-1] + TAIL_WINDOW + 1e-12, start,
+                final)
+    return Prepared(path, offset, times[-1], volts, start, final,
+                    own["rise" if rising else "fall"])
 
 
-def play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, folder,
-                  spiceinit, name, corner):
-    """Pin waveform of a prepared surface into the load, time zero at the reference time.
+def levels(prepared, load, vdd, rising):
+    """The pin's level before the edge and after it, where the static curves meet the
+    load's DC path: the rails for a load of capacitors alone."""
+    v_start, v_final = rails(vdd, rising)
+    return (dc_level(prepared.axis, prepared.start, load, v_start),
+            dc_level(prepared.axis, prepared.final, load, v_final))
 
-    The run ends once the heaviest vector has ended and the pin has passed the last
-    slew threshold (last_threshold, in V); a run that never gets there is a miss.
+
+def slew_levels(initial, final, corner, rising):
+    """The pin voltages of the first and last slew threshold of the actual swing."""
+    limits = thresholds(corner["header"], rising)
+    low, high = min(initial, final), max(initial, final)
+    first, last = (limits["lower"], limits["upper"]) if rising else (limits["upper"],
+                                                                      limits["lower"])
+    return low + (high - low) * first / 100, low + (high - low) * last / 100
+
+
+def play_prepared(prepared, vectors, slew, load, corner, rising, folder, spiceinit, name):
+    """Pin waveform of a prepared surface into the load, time zero at the reference time,
+    and the pin's level before and after the edge.
+
+    The run starts at the level before the edge and ends once the heaviest vector has
+    ended and the pin has passed the last slew threshold of its actual swing; a run that
+    never gets there is a miss.
     """
+    vdd = corner["vdd"]
+    load.check(vdd)
     folder = Path(folder)
+    initial, final = levels(prepared, load, vdd, rising)
+    if abs(final - initial) <= 1e-6 * vdd:
+        raise CcsMiss(f"playback {name} has no swing into the load: its level stays at "
+                      f"{initial:.4g} V")
+    _, last = slew_levels(initial, final, corner, rising)
     offset, heaviest = prepared.offset, prepared.heaviest
     tmax = offset + heaviest + TAIL_WINDOW
     step = step_for(vectors, slew, load)
     text = render("ccs.sp.j2", title=name, corner=corner, offset=offset, tmax=tmax,
                   table=str(prepared.table), own=prepared.own, load_lines=load.lines(),
-                  nodes=load.nodes(),
-                  v_start=0.0 if rising else vdd, last=last_threshold, rising=rising,
+                  nodes=load.nodes(), v_start=initial, last=last, rising=rising,
                   tend=offset + heaviest, tstep=step, maxstep=step)
     log = run_deck(text, name, folder, spiceinit)
     if "deck complete" not in log:
@@ -643,41 +830,38 @@ def play_prepared(prepared, vectors, slew, load, vdd, rising, last_threshold, fo
     wave = read_wrdata(folder / "playback.dat", f"{name}.sp", folder)
     if wave["v(done)"][-1] < 0.5:
         raise CcsMiss(f"playback {name} never passed its last slew threshold "
-                      f"{last_threshold:.4g} V within {TAIL_WINDOW * 1e9:.0f} ns of the "
+                      f"{last:.4g} V within {TAIL_WINDOW * 1e9:.0f} ns of the "
                       f"heaviest vector's end")
-    return wave["time"] - offset, wave["v(out)"]
+    return wave["time"] - offset, wave["v(out)"], initial, final
 
 
-def delay_and_slew(time, voltage, vdd, rising, limits, derate=1.0):
-    """Delay from time zero and slew, by the library's thresholds of the full swing.
+def delay_and_slew(time, voltage, initial, final, rising, limits, derate=1.0):
+    """Delay from time zero and slew, by the library's thresholds of the actual swing
+    from initial to final (the rails for a load of capacitors alone).
 
     A playback that never crosses a threshold is a miss of that case, not an error.
     """
     try:
-        return measure.delay_and_slew(time, voltage, 0.0, 0.0, vdd, rising,
-                                      limits["output"], limits["lower"], limits["upper"],
-                                      derate)
+        return measure.delay_and_slew(time, voltage, 0.0, min(initial, final),
+                                      max(initial, final), rising, limits["output"],
+                                      limits["lower"], limits["upper"], derate)
     except measure.MeasurementError as error:
         raise CcsMiss(f"playback never crosses a threshold: {error}") from None
-
-
-def last_threshold(corner, rising):
-    limits = thresholds(corner["header"], rising)
-    return corner["vdd"] * (limits["upper"] if rising else limits["lower"]) / 100
 
 
 def measure_prepared(prepared, vectors, slew, load, corner, rising, folder, spiceinit, name):
     """Driver-pin delay and slew of one load on a prepared surface."""
     header = corner["header"]
-    time, voltage = play_prepared(prepared, vectors, slew, load, corner["vdd"], rising,
-                                  last_threshold(corner, rising), folder, spiceinit, name,
-                                  corner)
-    return delay_and_slew(time, voltage, corner["vdd"], rising, thresholds(header, rising),
+    time, voltage, initial, final = play_prepared(prepared, vectors, slew, load, corner,
+                                                  rising, folder, spiceinit, name)
+    return delay_and_slew(time, voltage, initial, final, rising, thresholds(header, rising),
                           header["slew_derate_from_library"])
 
 
-def measure_case(vectors, slew, load, corner, rising, folder, spiceinit, name):
-    """Driver-pin delay and slew of one case, by the corner's library thresholds."""
-    prepared = prepare(vectors, slew, corner["vdd"], rising, folder, name)
-    return measure_prepared(prepared, vectors, slew, load, corner, rising, folder, spiceinit,
-                            name)
+def measure_case(edges, slew, load, corner, rising, folder, spiceinit, name):
+    """Driver-pin delay and slew of one case, by the corner's library thresholds (edges:
+    the vectors of both output edges)."""
+    load.check(corner["vdd"])
+    prepared = prepare(edges, slew, corner, rising, folder, name)
+    return measure_prepared(prepared, edges["rise" if rising else "fall"], slew, load, corner,
+                            rising, folder, spiceinit, name)

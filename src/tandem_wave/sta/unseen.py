@@ -17,8 +17,8 @@ from . import opensta
 from .compare import compare
 from .spef import Connection, Net, write_spef
 
-LOAD_FRACTIONS = {"c1": 0.1, "c2": 0.3}
-R_FACTORS      = (0.3, 1.0)
+PI_NEAR        = 0.1                    # C1 of C_max
+PI_FAMILY      = ((0.3, 0.3), (1.0, 0.3), (3.0, 0.3), (1.0, 0.6))    # (R of R_fixture, C2 of C_max)
 EDGES          = ("rise", "fall")
 STA_EDGE       = {"rise": "^", "fall": "v"}
 PERCENT        = 5.0
@@ -86,10 +86,10 @@ def make_cases(slews, loads, r_fixture):
             cases.append(Case(f"C={load * 1e15:.4g}f S={slew * 1e12:.4g}p", "lumped", slew,
                               load))
     for slew in unseen_slews:
-        for factor in R_FACTORS:
-            cases.append(Case(f"pi R={factor:g}Rf S={slew * 1e12:.4g}p", "pi", slew,
-                              LOAD_FRACTIONS["c1"] * c_max, factor * r_fixture,
-                              LOAD_FRACTIONS["c2"] * c_max))
+        for r_share, far_share in PI_FAMILY:
+            cases.append(Case(f"pi R={r_share:g}Rf C2={far_share:g}Cmax S={slew * 1e12:.4g}p",
+                              "pi", slew, PI_NEAR * c_max, r_share * r_fixture,
+                              far_share * c_max))
     return cases
 
 
@@ -301,13 +301,24 @@ def playback_job(conventions, plan, items):
     def run(folder):
         vectors = {edge: ccs.read_vectors(plan.liberty, cell_name, pin, edge, plan.group_when)
                    for edge in EDGES}
-        results = {}
+        # one surface for each slew and edge, played into every load of it
+        surfaces, results = {}, {}
+        name = f"playback_{cell_name}_{pin}_{corner_name}"
         for k, (case, edge) in enumerate(items):
-            load = ccs.Load(case.c1, case.r, case.c2)
+            rising, key = edge == "rise", (case.slew, edge)
+            if key not in surfaces:
+                try:
+                    surfaces[key] = ccs.prepare(vectors, case.slew, corner, rising, folder,
+                                                f"{name}_{len(surfaces)}")
+                except ccs.CcsMiss as miss:
+                    surfaces[key] = miss
+            if isinstance(surfaces[key], ccs.CcsMiss):
+                results[(case, edge)] = surfaces[key]
+                continue
             try:
-                results[(case, edge)] = ccs.measure_case(
-                    vectors[edge], case.slew, load, corner, edge == "rise", folder, spiceinit,
-                    f"playback_{cell_name}_{pin}_{corner_name}_{k}")
+                results[(case, edge)] = ccs.measure_prepared(
+                    surfaces[key], vectors[edge], case.slew, ccs.Load(case.c1, case.r, case.c2),
+                    corner, rising, folder, spiceinit, f"{name}_{k}")
             except ccs.CcsMiss as miss:
                 results[(case, edge)] = miss
         return results
