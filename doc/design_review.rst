@@ -6,6 +6,8 @@ Two design reviews of the plan came before the build. The first gave nine
 findings (R1 to R9), and a second reading of the plan gave four cases (S1 to
 S4). A review of the change that made the CCS playback the judge of the
 vectors gave five more (C1 to C5), and the build of the playback four (P1 to P4).
+A review of the plan for six cells in CI and the wider pi family gave five
+(D1 to D5), and building that family two more (P5 and P6).
 The tables below restate each finding in the project's terms and name the test or
 run that covers it. A finding on a part that is not built yet says so and names the
 row of ``signoff/pending`` that holds the part.
@@ -373,3 +375,128 @@ review of section 4.
        playback miss between two slews splits the slew axis and one between
        two loads the load axis, and the last round splits both;
        ``tests/test_grid.py::test_candidates_in_the_last_round_split_both_axes_with_room``.
+
+
+6 Review of six cells in CI and the wider pi family
+===================================================
+
+The plan for the whole library in CI and for the gate's wider pi family was
+read once more, with the figures measured on the first two cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The CI budget took 18,000 edge runs on 12 by 12 grids, while refined
+       grids hold about 200 points a table and a pin's grid is shared by its
+       states, so six cells came to 105 to 134 core-minutes at the plan's own
+       rates and about 280 at the measured ones.
+     - high
+     - The budget is rebuilt from the committed grid sizes and measured rates,
+       with a fixed case set for each fault and a forecast that stands in
+       ``signoff/pending`` while it passes 45 minutes.
+     - Not built yet. It belongs to the cost of a run and of the gate, whose
+       benchmarks and forecast are still to come; ``.ci/run`` is timed on 2
+       cores at each change that adds runs (datasheet, section 8).
+   * - D2
+     - sg13g2_buf_8 at ss, falling output, a pi load of R = 3 R_fixture and
+       C2 = 0.3 C_max: the playback's slew lagged by up to 7.8% past 60% of
+       the swing, and refinement could not mend it.
+     - high
+     - Rows past the moment the driver is static hold one I-V curve pooled
+       from every vector's samples after that moment. The moment is read from
+       the vectors, not taken as the input's end, because sg13g2_buf_8 turns
+       its output stage on for some 100 to 200 ps more at a fast input slew
+       (P5).
+     - The gate's four pi loads at every arc, state and corner;
+       ``tests/test_ccs_playback.py``: the linear driver into R = 3 R_fixture
+       within 1% in delay and slew, the static curve of the committed
+       sg13g2_inv_1 sample against the cell's own DC current at three pin
+       voltages (second simulation, within 0.5%), the static moment of a
+       driver that strengthens until 50 or 200 ps, just inside and past its
+       spread, and with too few loads in both orders.
+   * - D3
+     - sg13g2_inv_1 at tt, rising output, R_fixture to 0.6 V: with no current
+       before the edge or after the heaviest vector the pin started at 0.6 V,
+       rose and fell back.
+     - medium
+     - The row before the edge holds the starting state's static curve, read
+       from the opposite edge's vectors, and the rows once the driver is
+       static the final state's. The run starts at the level where the
+       starting curve meets the load, and delay and slew are measured on the
+       actual swing between the two levels.
+     - ``tests/test_ccs_playback.py``: the linear driver into 2 kohm to VDD/2
+       with 150 fF, its levels within 0.2% of VDD and its time constant within
+       2% of the hand values; delay and slew at the crossings of the actual
+       swing; a heavy load short of its swing a miss; a resistor to a voltage
+       outside the rails refused.
+   * - D4
+     - sg13g2_ebufn_2, TE_B disable at tt on a pi load: a disabled pin floats
+       and never crosses 50%, and the disable group holds no vector.
+     - high
+     - A disable arc's cases are the two unseen slews at the lumped cases'
+       loads, through OpenSTA's disable delay against the held-node
+       measurement, with no playback or pi case.
+     - Not built yet: it comes with sg13g2_ebufn_2
+       (``liberty:three_state:sg13g2_ebufn_2``).
+   * - D5
+     - Refinement of the two single-state pins took 36 minutes on 8 cores with
+       the playback judging every probe; twenty states at multi-input cost
+       would not finish in two hours.
+     - medium
+     - Refinement stays out of CI, and its time is forecast from a profile of
+       one multi-input pin.
+     - Not built yet. It belongs to the cost of a run and of the gate; the
+       present refinement's idle share is measured (datasheet, section 8).
+
+
+7 Findings while building the wider pi family
+=============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P5
+     - The plan took the driver as static once the input had settled. With the
+       static curve from that moment on, 30 of the gate's 192 pi figures
+       missed, all of sg13g2_buf_8 at the fast slew (tt, falling, R = 1
+       R_fixture and C2 = 0.6 C_max: slew 12.2% slow, delay up to 10% off).
+       At an input slew of 18.6 ps (tt, falling) the samples from the input's
+       end, 15.5 ps after the reference, still lay up to 42% of the peak
+       current off the later curve, and within about 1% only from some 210 ps
+       on (probes on the candidate libraries of *98b3160*).
+     - high
+     - The moment is read from each slew index's vectors: the first moment,
+       from the input's end on, at which every sample of three or more moving
+       loads lies within 1% of the peak current of the curve they pool to.
+       Where no moment qualifies, the heaviest vector's end stands, and where
+       no slew index has one the case is a miss.
+     - ``tests/test_ccs_playback.py``: the static moment of a strengthening
+       driver, the spread just inside and past its limit, and none or twice
+       the own capacitance of the saturating driver giving no static curve
+       (a miss); the gate's pi figures (datasheet, section 5).
+   * - P6
+     - A CCS vector with two samples at one time stamp could loop the
+       resampler without end, and the branch that moved on past a segment of
+       two neighbouring samples could only be reached by such a vector (a
+       fault in it survived every test).
+     - medium
+     - A vector whose time does not rise is refused with its sample, and the
+       branch is gone, because with rising time a segment of two neighbouring
+       samples loses no charge and is never the worst.
+     - ``tests/test_measure.py``: the pulse with a repeated stamp in
+       ``tests/cases/ccs_vector_step_at_repeated_time.csv`` refused in both
+       signs, and time that falls refused.
+
