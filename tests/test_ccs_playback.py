@@ -601,12 +601,15 @@ def linear_runs(tmp_path_factory):
     return runs
 
 
+def one_edge(runs, rising):
+    """One edge of a driver's runs, with the vectors of both."""
+    edges = {edge: run["vectors"] for edge, run in runs.items()}
+    return dict(runs["rise" if rising else "fall"], rising=rising, edges=edges)
+
+
 @pytest.fixture(params=[True, False], ids=["rise", "fall"])
 def linear_driver(request, linear_runs):
-    """One edge of the linear driver, with the vectors of both."""
-    rising = request.param
-    edges = {edge: run["vectors"] for edge, run in linear_runs.items()}
-    return dict(linear_runs["rise" if rising else "fall"], rising=rising, edges=edges)
+    return one_edge(linear_runs, request.param)
 
 
 @pytest.mark.parametrize("index", [0, 1])
@@ -757,10 +760,7 @@ def saturating_runs(tmp_path_factory):
 
 @pytest.fixture(params=[True, False], ids=["rise", "fall"])
 def saturating_driver(request, saturating_runs):
-    """One edge of the saturating driver, with the vectors of both."""
-    rising = request.param
-    edges = {edge: run["vectors"] for edge, run in saturating_runs.items()}
-    return dict(saturating_runs["rise" if rising else "fall"], rising=rising, edges=edges)
+    return one_edge(saturating_runs, request.param)
 
 
 def test_own_capacitance_of_the_saturating_driver_is_its_capacitor(saturating_driver):

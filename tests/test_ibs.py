@@ -217,6 +217,10 @@ def test_good_case_with_suffixes_and_lower_case_keywords():
     ("ibis_bad_model_type", 22, "neither Output nor 3-state"),
     ("ibis_bad_fixture", 50, "R_fixture '2,73k' is not a number"),
     ("ibis_empty", 1, "empty"),
+    ("ibis_wave_above_span", 55, "[Rising Waveform] V(typ) 2.401 V lies outside -1.2 V to "
+                                 "2.4 V, the span that [Voltage Range] typ 1.2 V allows"),
+    ("ibis_wave_below_span", 63, "[Falling Waveform] V(typ) -1.201 V lies outside -1.2 V "
+                                 "to 2.4 V, the span that [Voltage Range] typ 1.2 V allows"),
 ])
 def test_garbled_case_fails_naming_file_and_line(name, line, words):
     path = CASES / f"{name}.ibs"
@@ -338,17 +342,6 @@ def test_reader_refuses_more_than_one_hundred_rows():
 # ------------------------------------------------------------------------------
 
 SPAN = "lies outside -1.2 V to 2.4 V, the span that [Voltage Range] typ 1.2 V allows"
-
-
-@pytest.mark.parametrize("name, line, words", [
-    ("ibis_wave_above_span", 55, "[Rising Waveform] V(typ) 2.401 V"),
-    ("ibis_wave_below_span", 63, "[Falling Waveform] V(typ) -1.201 V"),
-])
-def test_waveform_value_past_the_span_fails_naming_line_and_column(name, line, words):
-    path = CASES / f"{name}.ibs"
-    with pytest.raises(IbisError) as caught:
-        read(path)
-    assert str(caught.value) == f"{path}, line {line}: {words} {SPAN}"
 
 
 @pytest.mark.parametrize("name, edge, value", [

@@ -765,10 +765,9 @@ def prepare(edges, slew, corner, rising, folder, name):
     Once the driver is static the rows hold the final state's static curve, and the
     rows before the edge hold the starting state's (static_curves).
     """
-    vdd = corner["vdd"]
-    own = {edge: own_capacitance(edges[edge], *rails(vdd, edge == "rise")) for edge in EDGES}
-    vectors = edges["rise" if rising else "fall"]
-    times, volts, table = surface(vectors, slew, vdd, rising, own["rise" if rising else "fall"])
+    vdd, edge = corner["vdd"], "rise" if rising else "fall"
+    own = {both: own_capacitance(edges[both], *rails(vdd, both == "rise")) for both in EDGES}
+    times, volts, table = surface(edges[edge], slew, vdd, rising, own[edge])
     start, final, static = static_curves(edges, slew, corner, rising, volts, own)
     before, _ = input_window(slew, corner["header"])
     table[times >= static] = final
@@ -779,8 +778,7 @@ def prepare(edges, slew, corner, rising, folder, name):
     path = folder / f"{name}.table"
     write_table(path, times, volts, table, -offset, times[-1] + TAIL_WINDOW + 1e-12, start,
                 final)
-    return Prepared(path, offset, times[-1], volts, start, final,
-                    own["rise" if rising else "fall"])
+    return Prepared(path, offset, times[-1], volts, start, final, own[edge])
 
 
 def levels(prepared, load, vdd, rising):
