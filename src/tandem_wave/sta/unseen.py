@@ -18,7 +18,7 @@ from .compare import compare
 from .spef import Connection, Net, write_spef
 
 PI_NEAR        = 0.1                    # C1 of C_max
-PI_FAMILY      = ((0.3, 0.3), (1.0, 0.3), (3.0, 0.3), (1.0, 0.6))    # (R of R_fixture, C2 of C_max)
+PI_FAMILY      = ((0.3, 0.3), (1.0, 0.3), (3.0, 0.3), (1.0, 0.6))    # R_fixture, C_max
 EDGES          = ("rise", "fall")
 STA_EDGE       = {"rise": "^", "fall": "v"}
 PERCENT        = 5.0
