@@ -190,9 +190,9 @@ row ``playback:ccs`` of ``signoff/pending`` holds the two tables that miss.
 candidate libraries are judged first, by the model checks alone, so that a
 left-out table would still be checked against ngspice and the kit. The written
 libraries are judged last and whole, and that verdict is the one that counts.
-The figures below come from those two runs on *f58ecb2* (the whole run after
-``tandem-wave ibis`` and the study's coefficients, as ``make test`` orders
-them). In this release no arc is left out, so both sets of libraries hold the
+The figures below come from those two runs in ``.ci/run`` on *f6cfb4a* (the
+whole run after ``tandem-wave ibis`` and the study's coefficients, as ``make
+test`` orders them); run *f58ecb2* gave the same. In this release no arc is left out, so both sets of libraries hold the
 same tables.
 
 .. list-table::
@@ -255,11 +255,13 @@ change lies was not looked into.
 5 Unseen points and timed paths
 ===============================
 
-``tandem-wave gates`` (run *f58ecb2*) judges each arc, every related pin in
+``tandem-wave gates`` (run *f6cfb4a*) judges each arc, every related pin in
 every side state, on cases that no grid point holds: slews and loads one third
 of the way, in log, into the first and last grid intervals of the pin's
-indices (four lumped cases), and two pi loads of 0.1 C_max, R and 0.3 C_max
-with R of 0.3 and 1 R_fixture at the same two slews. The side inputs of a state
+indices (four lumped cases), and four pi loads at the same two slews, each of
+C1 = 0.1 C_max at the pin and R to C2 at the far end, with (R, C2) of
+(0.3 R_fixture, 0.3 C_max), (1 R_fixture, 0.3 C_max), (3 R_fixture,
+0.3 C_max) and (1 R_fixture, 0.6 C_max). The side inputs of a state
 are held at their rails by sources in ngspice and by set_case_analysis on
 their ports in OpenSTA, and the playback reads the vectors of that state's
 timing group; an arc's verdict is the worst over its states. R_fixture is
@@ -291,7 +293,9 @@ driver's whole current, so that at any time the trajectories of all loads
 sample one I-V curve of the driver; the deck puts C_own on the pin beside the
 load. A load before its vector sits at the starting rail with no current,
 after it the final rail stands for it with no current, and at and past the
-final rail the current is zero. Each time row is the monotone cubic (PCHIP)
+final rail the current is zero. Once the driver is static, the rows hold one
+I-V curve pooled from every vector's samples (below), and the row before the
+edge holds the starting state's. Each time row is the monotone cubic (PCHIP)
 through the loads' samples, which follows the curve's bend toward the rail
 where straight lines between a dozen samples cut under it, on a voltage axis of
 5 mV rows and on time rows that no trajectory crosses faster than 0.5% of VDD,
@@ -312,7 +316,23 @@ source that falls only near the final rail), the vectors give C_own as 10.01 fF,
 and a load of 2.7 fF inside the first load interval of 1 to 20 fF plays back
 within 0.3% in delay and 2.4% in slew; with no own capacitance the same load
 comes out 7.6% slow, and with twice the value 3.8% to 4.2% fast
-(``tests/test_ccs_playback.py``).
+(``tests/test_ccs_playback.py``). With the static rows of *f6cfb4a*, none or
+twice the own capacitance leaves the light loads' samples more than 1% of the
+peak off the heavy loads' curve at every moment, so no static curve is found
+and the case is a miss. The linear driver into the pi load of R =
+3 R_fixture plays back within 1% of a direct run in delay and in slew.
+
+The playback also drives a resistor from the pin to a fixed voltage between
+the rails, with or without a capacitor beside it, which is the study's
+resistor to mid-rail. The run starts at the level where the starting state's
+static curve meets the resistor, and delay (50%) and slew (20% to 80%) are
+measured on the actual swing, from that level to the one where the final
+state's curve meets it. Into 2 kohm to VDD/2 with 150 fF, the linear driver
+starts and ends within 0.2% of VDD of the hand levels (a quarter of VDD inside
+each rail) and settles with the hand time constant (1 kohm times 150 fF)
+within 2%. A playback that never passes the last slew threshold of its actual
+swing within 40 ns of the heaviest vector's end is a miss of that case, and a
+resistor to a voltage outside the rails is refused.
 
 The surface of *b6e4838* kept, after the input edge, the largest current that
 any earlier row had held at each voltage. With the own capacitance taken out,
@@ -322,8 +342,43 @@ swing: 118 uA from the 1 fF vector against 112 uA from the 23 fF vector), and
 the pi load with R = 1 R_fixture came out 6.6% fast; the maximum was dropped
 for the monotone cubic.
 
-The table gives the worst error of each class in percent, delay and slew. A
-figure marked (2 ps) is within the 2 ps floor, and an asterisk marks a miss.
+On the pi loads the error lay in the tail of the edge. With the surface of
+*0a5a94f* (no static rows) on the candidate libraries of *98b3160*, 1 of the
+192 pi figures of the gate's family missed: sg13g2_buf_8 at tt, falling, R =
+1 R_fixture and C2 = 0.6 C_max at 23.62 ps, slew 537.4 ps against 511.7 ps in
+ngspice (5.0%), with the delay within 1%. Read along the transistor run's own
+trajectory, the surface gave the driver's current within 1% up to 70% of the
+swing, and 4.6% and 5.4% too little at 80% and 90%, some 600 and 1000 ps after
+the reference. By then every light load had ended at the rail, so each time
+row held a few heavy loads' samples and the rail's zero, and the cubic between
+them cut under the driver's linear-region current. The plan took the driver
+as static once its input had settled, and rows from then on held one curve
+pooled from every vector's samples after that moment. For sg13g2_buf_8 that
+is wrong at a fast input slew: at 18.6 ps (tt, falling) the samples from the
+input's end, 15.5 ps after the reference, lay up to 42% of the peak current
+off the later curve, because the first stage is still turning the output
+stage on, and within about 1% only from some 210 ps. Held from the input's
+end, the pooled curve made 30 of the 192 figures miss, every one of
+sg13g2_buf_8 at the fast slew (up to 13.5% in slew and 10% in delay). The
+moment is therefore read from each slew index's vectors: the first moment from
+the input's end on at which every sample of three or more moving loads lies
+within 1% of the peak current of the curve they pool to (design review, P5).
+At the fastest slew that moment lies 130 to 378 ps after the reference for
+sg13g2_buf_8 over the three corners and both edges, and 56 to 146 ps for
+sg13g2_inv_1, whose input ends at 15.5 ps too; why the single-stage cell's
+samples take that long to agree within 1% was not looked into. At the slow
+slews, where fewer than three loads are still moving when the input ends, the
+heaviest vector's end stands. With the moment read so, none of the 192
+figures misses and the case above plays 1.1% slow in slew; the largest change
+for the worse is 0.03 of the bound, in delays of sg13g2_inv_1. These are
+probes with the sources of *f6cfb4a* on the candidate libraries of *98b3160*,
+which the library stage of *f6cfb4a* writes anew (section 3). On the committed sg13g2_inv_1 sample at tt the pooled curve
+gives the cell's own DC current, from the I-V sweep of the IBIS tables, within
+0.1% from 10% to 90% of VDD and within 1% at 97%.
+
+The table gives the worst error of each class in percent, delay and slew, on
+run *f6cfb4a*. A figure marked (2 ps) is within the 2 ps floor, and an
+asterisk marks a miss.
 
 .. list-table::
    :header-rows: 1
@@ -338,48 +393,53 @@ figure marked (2 ps) is within the 2 ps floor, and an asterisk marks a miss.
      - tt
      - 1.0 / 2.8 (2 ps)
      - 0.8 / 3.6 (2 ps)
-     - 0.4 / 0.5
+     - 0.4 / 1.5
      - pass, written
    * - sg13g2_inv_1
      - ss
      - 0.9 / 1.1
      - 1.2 (2 ps) / 1.7 (2 ps)
-     - 0.4 / 0.5
+     - 0.4 / 0.3
      - pass, written
    * - sg13g2_inv_1
      - ff
      - 2.2 / 8.8 (2 ps)
      - 3.0 (2 ps) / 6.7 (2 ps)
-     - 0.5 / 2.6
+     - 0.7 / 0.8
      - pass, written
    * - sg13g2_buf_8
      - tt
      - 0.3 / 2.1 (2 ps)
      - 0.9 / 3.6 (2 ps)
-     - 0.6 / 3.5
+     - 0.8 / 4.6
      - pass, written
    * - sg13g2_buf_8
      - ss
      - 0.4 / 2.3 (2 ps)
      - 1.2 / 4.0 (2 ps)
-     - 0.7 / 1.1
+     - 0.7 / 2.4
      - pass, written
    * - sg13g2_buf_8
      - ff
      - 0.3 / 1.8 (2 ps)
      - 0.6 (2 ps) / 3.1 (2 ps)
-     - 0.5 / 2.8
+     - 0.4 / 2.7
      - pass, written
 
-Every arc meets the bound at every corner and is written. The closest is the
-pi load with R = 1 R_fixture at the fast slew of sg13g2_buf_8 at tt, 3.5% in
-slew (0.71 of its bound); on the indices of *f945e5f* it was the lumped case of
-sg13g2_inv_1 at ff, 5.4% in slew inside the 2 ps floor. Run *b6e4838*, before
-the own capacitance and the monotone cubic, left four arcs out: sg13g2_buf_8
-missed on its light lumped cases inside a first load interval of 1 to 19 or
-24 fF (up to 39% in slew) and on the pi load at the slow slew (11.3%), and
-sg13g2_inv_1 at ff on a pi load (6.4%). The lumped cases through OpenSTA take
-the NLDM tables.
+Every arc meets the bound at every corner and is written, and the playback
+holds all 192 pi figures. The closest is the pi load of R = 1 R_fixture and
+C2 = 0.6 C_max at the slow slew (2073 ps) of sg13g2_buf_8 at tt, 4.6% in slew
+(0.92 of its bound). There the input is still moving while the pin passes 80%
+of its swing, so the static rows do not reach it, and the cubic between the
+heavy loads' samples and the rail cuts under the current as before. On
+*f58ecb2*, with the two pi loads of R = 0.3 and 1 R_fixture, the closest was
+the fast slew of the same arc at 3.5%; on the indices of *f945e5f* it was the
+lumped case of sg13g2_inv_1 at ff, 5.4% in slew inside the 2 ps floor. Run
+*b6e4838*, before the own capacitance and the monotone cubic, left four arcs
+out: sg13g2_buf_8 missed on its light lumped cases inside a first load
+interval of 1 to 19 or 24 fF (up to 39% in slew) and on the pi load at the
+slow slew (11.3%), and sg13g2_inv_1 at ff on a pi load (6.4%). The lumped
+cases through OpenSTA take the NLDM tables.
 
 The own capacitance that the playback reads from each library, in fF, is set
 (run *f58ecb2*) beside C_comp of the IBIS tables (section 6, run *f945e5f*), which is measured
@@ -433,11 +493,11 @@ where the drain junctions are least reverse-biased and the output stage's gate
 still moves.
 
 OpenSTA's calculators cannot judge the vectors on pi loads, so every one of
-them is run on the 96 pi figures at every landing and printed beside the gate,
+them is run on the 192 pi figures at every landing and printed beside the gate,
 and the region iteration of ccs_ceff is recomputed from the vectors with the
 far node following 2^(-t/RC), as OpenSTA 3.1.0's rampElmoreV has it, and with
 e^(-t/RC). The table gives each one's worst error over both cells and the
-three corners, and the count of figures within the bound (run *f58ecb2*).
+three corners, and the count of figures within the bound (run *f6cfb4a*).
 
 .. list-table::
    :header-rows: 1
@@ -447,50 +507,53 @@ three corners, and the count of figures within the bound (run *f58ecb2*).
      - Worst slew error (%)
      - Within the bound
    * - OpenSTA ccs_ceff
-     - 45.4 (inv_1, ff, R = 1 R_fixture)
-     - 14.6 (buf_8, ff)
-     - 50 of 96
+     - 100.4 (inv_1, ff, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 61.3 (inv_1, ff, R = 3 R_fixture)
+     - 58 of 192
    * - OpenSTA dmp_ceff_elmore
-     - 14.7 (inv_1, ff)
-     - 16.5 (buf_8, ff)
-     - 70 of 96
+     - 20.7 (inv_1, ff, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 18.6 (inv_1, ff, the same load)
+     - 124 of 192
    * - OpenSTA dmp_ceff_two_pole
-     - 14.7 (inv_1, ff)
-     - 16.5 (buf_8, ff)
-     - 70 of 96
+     - 20.7 (inv_1, ff)
+     - 18.6 (inv_1, ff)
+     - 124 of 192
    * - OpenSTA prima
-     - 167 (inv_1, ff, a negative delay)
-     - 7.3 (inv_1, tt)
-     - 49 of 96
+     - 206.8 (inv_1, ff, R = 3 R_fixture, a negative delay)
+     - 44.6 (buf_8, ff, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 81 of 192
    * - OpenSTA arnoldi
-     - 36.2 (inv_1, tt)
-     - 52.9 (inv_1, ff)
-     - 44 of 96
+     - 86.5 (inv_1, tt, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 85.1 (inv_1, ss, R = 3 R_fixture)
+     - 74 of 192
    * - ccs_ceff recomputed, 2^(-t/RC)
-     - 45.4 (inv_1, ff)
-     - 14.6 (buf_8, ff)
-     - 50 of 96
+     - 100.4 (inv_1, ff)
+     - 61.3 (inv_1, ff)
+     - 58 of 192
    * - ccs_ceff recomputed, e^(-t/RC)
-     - 8.2 (inv_1, ff)
-     - 13.0 (buf_8, ff)
-     - 70 of 96
+     - 12.7 (inv_1, ss, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 20.2 (buf_8, ff, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 129 of 192
    * - CCS playback in ngspice
-     - 0.7 (buf_8, ss)
-     - 3.5 (buf_8, tt)
-     - 96 of 96
+     - 0.8 (buf_8, tt, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 4.6 (buf_8, tt, the same load)
+     - 192 of 192
 
 The recomputation with 2^(-t/RC) gives OpenSTA's ccs_ceff figures on every
 case, and e^(-t/RC) removes most of its delay error but not its slew error,
-because the region iteration fits one ramp per region at the driver pin.
-arnoldi ran on the design of the pi cases alone; on the design that holds the
-lumped cases too it exits 139. Each calculator stands in ``signoff/pending``
-as a 'tool:' row with these figures.
+because the region iteration fits one ramp per region at the driver pin. The
+two new pi loads, with R = 3 R_fixture or C2 = 0.6 C_max, are where every
+calculator is furthest off. arnoldi ran on the design of the pi cases alone;
+on the design that holds the lumped cases too it exits 139 (seen on
+*f58ecb2*, not tried again). Each calculator stands in ``signoff/pending`` as
+a 'tool:' row with these figures.
 
 The timed-paths gate runs a chain of the two cells (in, buf_8, inv_1, inv_1,
 buf_8, inv_1, out, with two taps) with RC on every net through OpenSTA with
 ccs_ceff and through ngspice on the transistor netlists. All 18 paths (three
 endpoints, two edges, three corners) lie within the 10% bound. The worst is
-3.9% (ss, in to out, input rising) on run *f58ecb2*, against 3.5% on *f945e5f*.
+3.9% (ss, in to out, input rising) on run *f6cfb4a*, as on *f58ecb2*, against
+3.5% on *f945e5f*.
 Yosys maps the RTL of the same design with each written library to
 2 sg13g2_buf_8 and 5 sg13g2_inv_1. ABC refuses a library of fewer than three
 cell classes, so the mapping goes through a techmap generated from the
@@ -954,5 +1017,5 @@ with one worker, ngspice took 67 of 71 s and the measurements 3.5 s. The three m
 corner. At 0.37 s an edge run, they add about 27 core-minutes to CI on the
 kit's 7 by 7 grids and about 125 core-minutes on refined grids of 15 by 15,
 which would take ``.ci/run`` on 2 cores well past 45 minutes.
-It was also taken on *490664d* (534 s) and *40e4a04* (627 s), while other
-runs shared the machine's remaining cores.
+``.ci/run`` on 2 cores was also timed on *490664d* (534 s) and *40e4a04*
+(627 s), while other runs shared the machine's remaining cores.

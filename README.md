@@ -1,12 +1,27 @@
 # tandem-wave
 
-tandem-wave characterises sg13g2_stdcell cells of the ihp-sg13g2 kit in ngspice and writes two models of each output driver from the same transistor netlists: a CCS/NLDM Liberty library, which is signed off, and IBIS-style driver tables, which are a study. Every model is played back on loads that no fit saw and compared with a direct transistor run.
+tandem-wave characterises sg13g2_stdcell cells of the ihp-sg13g2 kit in ngspice and writes two models of each output driver from the same transistor netlists: a CCS/NLDM Liberty library, which is signed off, and IBIS-style driver tables, which are a study. The Liberty library is judged by its own CCS playback and by OpenSTA on loads that no grid point holds, each against a direct transistor run. The IBIS-style models are played back on a check set of unseen loads (sg13g2_inv_1 and sg13g2_buf_8 at typ).
 
-This release characterises sg13g2_inv_1 and sg13g2_buf_8 at tt, ss and ff for the Liberty library, and writes IBIS driver tables of all six cells of the set (sg13g2_inv_1, sg13g2_buf_8, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_ebufn_2) at the typ, min and max columns and at the nine study points. What is not built yet is listed in `signoff/pending`.
+This release characterises sg13g2_inv_1 and sg13g2_buf_8 at tt, ss and ff for the Liberty library, and writes IBIS driver tables of all six cells of the set (sg13g2_inv_1, sg13g2_buf_8, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_ebufn_2) at the typ, min and max columns and at the nine study points. What is not built yet is listed in `signoff/pending`. The figures of the library and of the study are in `doc/datasheet.rst`.
 
-## Set-up and use
+## 1 Requirements
 
-On a fresh machine these two commands are the whole set-up. Each makes a virtual environment in `.venv` and installs the package into it first.
+The tools below must be on the machine. `.ci/run` stops with a clear message when one is missing, and each `tandem-wave` command names the tool it cannot find.
+
+| Tool | Used for | Where to get it |
+|---|---|---|
+| Python 3.11 or later, with `venv` | the package and its tests | the system's packages |
+| `signoff` | the project's sign-off of the written Liberty (`signoff run signoff/tandem_wave.toml`) | installed with the machine under `/opt/signoff`; `signoff help` describes it |
+| `ngspice` (45) | every characterisation and gate run | ngspice.sourceforge.io, built with XSPICE and KLU |
+| `sta` (OpenSTA 3.1.0) | the unseen-points and timed-paths gates, Liberty, SPEF and SDF reading | github.com/The-OpenROAD-Project/OpenSTA, or the `sta` of an OpenROAD build |
+| `yosys` (0.69) | mapping the small design of the timed-paths gate with each written library | github.com/YosysHQ/yosys |
+| ihp-sg13g2 kit | netlists, models, kit Liberty headers and LEF | github.com/IHP-GmbH/IHP-Open-PDK, placed as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) |
+
+The Python dependencies (numpy, scipy, pandas, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI into `.venv` by the Makefile.
+
+## 2 Set-up and use
+
+On a fresh machine with the tools above, the two commands below are the whole set-up. Each makes a virtual environment in `.venv` and installs the package into it first.
 
 ```
 make run     # refine the indices, characterise, write the Liberty and the IBIS files,
@@ -15,23 +30,39 @@ make test    # unit tests, the library on the committed indices, the accuracy ga
              # the IBIS files, the study's reproduction check, signoff run
 ```
 
-`make ibis` alone writes `build/ibis/CELL.ibs` (typ, min and max columns) and `build/ibis/POINT/CELL.ibs` (one study point as the typ column) for every cell, reads each file back, and draws the I-V tables and waveforms of each column under `build/ibis/plots/`. `make study` solves the switching coefficients of sg13g2_inv_1 and sg13g2_buf_8 from their typ files, plays every IBIS-style method and the transistor netlist in ngspice on the check set of unseen loads, and compares the errors with `reports/findings.csv`, which `make record` writes. `make test` runs `signoff run signoff/tandem_wave.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`make run` rewrites the committed indices in `liberty/grids/` and the record `reports/findings.csv`, so its results show as changes in `git status`. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-## Tools the project needs
+Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread and about 200 MB.
 
-The following tools must be on the machine. `.ci/run` stops with a clear message when one is missing.
+The other targets of the Makefile run one stage each, as the following table shows. The command-line tool is `.venv/bin/tandem-wave` once `make install` has run, and `.venv/bin/tandem-wave COMMAND --help` lists each command's options with their valid values.
 
-| Tool | Used for |
-|---|---|
-| `signoff` | the project's sign-off of the written Liberty (`signoff run signoff/tandem_wave.toml`) |
-| `ngspice` (45) | every characterisation and gate run |
-| `sta` (OpenSTA 3.1.0) | the unseen-points and timed-paths gates, Liberty, SPEF and SDF reading |
-| `yosys` | mapping the small design of the timed-paths gate with each written library |
-| ihp-sg13g2 kit under `$PDK_ROOT` | netlists, models, kit Liberty headers and LEF |
+| Target | Command | What it does |
+|---|---|---|
+| `make install` | | makes `.venv` and installs the package |
+| `make rewrite` | `tandem-wave lib --write-only` | rewrites the Liberty files from stored results in seconds |
+| `make gates` | `tandem-wave gates` | the unseen-points and timed-paths gates and OpenSTA's calculators on the pi loads |
+| `make ibis` | `tandem-wave ibis` | I-V tables, C_comp, fixture waveforms and `.ibs` files of every cell and study point, read back and plotted |
+| `make coefficients` | `tandem-wave study --coefficients` | solves the switching coefficients of the check set from the `.ibs` files |
+| `make study-check` | `tandem-wave study --check` | replays the check set and compares it with `reports/findings.csv` |
+| `make study` | | `coefficients`, then `study-check` |
+| `make record` | `tandem-wave study --record` | solves, replays and writes `reports/findings.csv` anew |
 
-The Python dependencies (numpy, scipy, pandas, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by the Makefile. Each package named in the specification is served under its own name.
+`make ibis` writes `build/ibis/CELL.ibs` (typ, min and max columns) and `build/ibis/POINT/CELL.ibs` (one study point as the typ column) for every cell, and draws the I-V tables and waveforms of each column under `build/ibis/plots/`. `make test` runs `signoff run signoff/tandem_wave.toml` on what it has just built.
 
-## Layout
+## 3 Run time and disk
+
+The figures below were measured on an 8-core machine and name the run that made them in `doc/datasheet.rst`, section 8.
+
+| Command | Cores | Time | Disk under `build/` |
+|---|---|---|---|
+| `make run` | 4 | RUNTIME_RUN | DISK_RUN |
+| `.ci/run` (`make test`) | 2 | RUNTIME_CI | DISK_CI |
+
+Each worker keeps one run folder under `build/**/runs/` and empties it once a run's results are stored. A run that fails keeps its folder as it was, and the error names it.
+
+## 4 Layout
+
+The repository is laid out as the following table gives.
 
 | Path | Contents |
 |---|---|
@@ -42,10 +73,11 @@ The Python dependencies (numpy, scipy, pandas, matplotlib, jinja2, liberty-parse
 | `src/tandem_wave/study/` | study loads, direct transistor runs, findings and their reproduction check |
 | `src/tandem_wave/liberty/` | arc runs, grid refinement and the Liberty writer |
 | `src/tandem_wave/sta/` | SPEF writer, OpenSTA scripts, the accuracy gates, OpenSTA's calculators on the pi loads and the ccs_ceff region recomputation |
-| `liberty/grids/` | refined indices, generated by `tandem-wave lib --refine` |
+| `liberty/grids/` | refined indices, generated by `make run` (`tandem-wave lib --refine`) |
 | `liberty/samples/` | a generated Liberty sample (sg13g2_inv_1 at tt, with its timing, CCS and power groups), compared by `signoff run` |
 | `ibis/samples/` | generated .ibs samples (sg13g2_inv_1, sg13g2_ebufn_2), compared by `signoff run` |
 | `reports/` | generated figures and findings, each named with its generator in `reports/README.md` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, `tests/cases/` for inputs written here |
+| `tests/` | unit tests, `tests/cases/` for inputs written here, `tests/faults/` for the planted faults |
+| `benchmarks/` | speed benchmarks |
 | `doc/` | the datasheet and the design review table |
