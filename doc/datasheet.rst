@@ -962,10 +962,20 @@ points. A grid point holds a rising and a falling input edge.
      - at most 0.3
      - *0e7c883* with the benchmark reading the kit for a cell not built,
        three runs each beside ``.ci/run``
-   * - ``make run`` on 8 cores, from a fresh clone (install, refinement, library)
-     - 436 s
+   * - ``make run`` on 4 cores (``taskset -c 4-7``, no ``JOBS``, so the pool took
+       4 workers), from a fresh clone with an empty HOME, its steps timed one
+       by one
+     - 7,134 s, 1 h 59 min (install 82 s, refinement and library 6,908 s,
+       IBIS files 48 s, study record 14 s); peak resident set 243 MB; 16.3 MB
+       under ``build/``, of it 12 run folders holding their ``.spiceinit``
+       alone (11.5 kB); indices and findings byte for byte the committed ones
      -
-     - *1f5db6c*, one run
+     - *88c60c9*, one run beside ``.ci/run`` on two other cores
+   * - Refinement within that ``make run``, 4 workers
+     - 16,665 core-s of CPU in 6,908 s, so the 4 cores were 60% busy and 40%
+       idle
+     -
+     - *88c60c9*, the same run
    * - ``tandem-wave lib --refine`` with the playback judging every probe
        point, both cells at three corners, 5 workers
      - 73 minutes (refinement, then the library)
@@ -1005,6 +1015,20 @@ points. A grid point holds a rising and a falling input edge.
        56 s, signoff's four faults 278 s), 12 minutes 18 s in all
      - at most 45 minutes
      - *db71205*, one run beside three refinement runs on the other six cores
+   * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
+     - 1,233 s (unit tests 223 s, arc runs 276 s, the gates 139 s, IBIS files
+       87 s, study reproduction 21 s, signoff's four faults 350 s), 20 minutes
+       33 s in all
+     - at most 45 minutes
+     - *f6cfb4a*, one run beside ``make run`` on four other cores and probes
+       on the remaining two
+   * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
+     - 1,230 s (937 unit tests 201 s, arc runs 292 s, the gates 135 s, of it
+       the unseen-points gate with OpenSTA's calculators 125 s for 144 cases,
+       IBIS files 87 s, study reproduction 23 s, signoff's four faults 352 s),
+       20 minutes 30 s in all; 19.6 MB under ``build/``
+     - at most 45 minutes
+     - *677fde8*, one run beside ``make run`` on four other cores
 
 The ``.ci/run`` time grew from 157 s with the IBIS files, the study's check
 set and its two faults, the CCS playback and the calculators on the pi loads.
@@ -1019,3 +1043,55 @@ kit's 7 by 7 grids and about 125 core-minutes on refined grids of 15 by 15,
 which would take ``.ci/run`` on 2 cores well past 45 minutes.
 ``.ci/run`` on 2 cores was also timed on *490664d* (534 s) and *40e4a04*
 (627 s), while other runs shared the machine's remaining cores.
+
+Each worker of the pool takes a run folder from a list of free ones and hands
+it back, emptied but for its ``.spiceinit``, once its task has stored its
+results, so a build holds at most one folder a worker for each of its four
+pools (``build/runs``, ``build/gates/runs``, ``build/ibis/runs`` and
+``build/study/runs``). A task that fails keeps its folder as it was, because
+its error names it, and the next task takes a new one. Without ``--jobs`` the
+pool takes the cores the process may use (``os.sched_getaffinity``), so
+``taskset`` or a CI runner's limit sets the worker count. Refinement keeps
+the cores 60% busy because the pool waits at the end of every map for its
+slowest task, and each round holds seven maps (the grid, the three probe sets
+and their three playbacks); how much of the idle time each of them holds was
+not measured.
+
+The gate of *677fde8* holds 24 cases (12 loads, two edges) for each related pin,
+side state and corner, against 16 before the two new pi loads, and it cost
+1.73 core-s a case. The forecast for six cells below takes today's rates:
+0.24 core-s an edge run on sg13g2_inv_1 and sg13g2_buf_8 (the arc runs of
+*677fde8*, 2,400 edge runs in 292 s on 2 cores), 0.38 core-s an edge run on
+the multi-input cells (sg13g2_mux2_1 at ss on *0e7c883*), grids of 15 by 14
+for the 18 related-pin states not refined yet, and the gate's rate for every
+case. Each CCS fault reruns the gate over the whole library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work of ``.ci/run`` for six cells, 2 cores
+     - Count
+     - Forecast (minutes)
+   * - Install and unit tests
+     -
+     - 4
+   * - Arc runs
+     - 2,400 + 22,680 edge runs
+     - 77
+   * - Unseen-points gate
+     - 1,440 cases
+     - 21
+   * - IBIS files, study reproduction, signoff less its faults
+     -
+     - 5
+   * - Four planted faults, the two CCS faults each rerunning the gate
+     -
+     - 43
+   * - Total
+     -
+     - 150
+
+The forecast is about 150 minutes against the 45 of the budget, so the whole
+library does not fit in CI at today's rates. Bringing the edge run to 0.08
+core-s and the gate case to 0.8 core-s, and giving each fault a fixed case
+set, belongs to the cost of a run and of the gate, which is not built yet.

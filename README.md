@@ -32,7 +32,7 @@ make test    # unit tests, the library on the committed indices, the accuracy ga
 
 `make run` rewrites the committed indices in `liberty/grids/` and the record `reports/findings.csv`, so its results show as changes in `git status`. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread and about 200 MB.
+Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread, and no process of `make run` grew past 243 MB.
 
 The other targets of the Makefile run one stage each, as the following table shows. The command-line tool is `.venv/bin/tandem-wave` once `make install` has run, and `.venv/bin/tandem-wave COMMAND --help` lists each command's options with their valid values.
 
@@ -55,8 +55,8 @@ The figures below were measured on an 8-core machine and name the run that made 
 
 | Command | Cores | Time | Disk under `build/` |
 |---|---|---|---|
-| `make run` | 4 | RUNTIME_RUN | DISK_RUN |
-| `.ci/run` (`make test`) | 2 | RUNTIME_CI | DISK_CI |
+| `make run` | 4 | 1 h 59 min, of it refinement 1 h 55 min | 16 MB |
+| `.ci/run` (`make test`) | 2 | 20 min 30 s | 20 MB |
 
 Each worker keeps one run folder under `build/**/runs/` and empties it once a run's results are stored. A run that fails keeps its folder as it was, and the error names it.
 
