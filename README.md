@@ -30,7 +30,7 @@ make test    # unit tests, the library on the committed indices, the accuracy ga
              # the IBIS files, the study's reproduction check, signoff run
 ```
 
-`make run` rewrites the committed indices in `liberty/grids/` and the record `reports/findings.csv`, so its results show as changes in `git status`. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`make run` rewrites the committed indices in `liberty/grids/` and the record `reports/findings.csv`, so `git status` shows any result that differs from the committed one. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread, and no process of `make run` grew past 243 MB.
 
