@@ -183,6 +183,61 @@ delay calculator and for the playback, and signoff's check between grid points
 and the unseen-points gate both pass on these indices (sections 3 and 5). The
 row ``playback:ccs`` of ``signoff/pending`` holds the two tables that miss.
 
+The playback of *f6cfb4a*, whose rows hold the static curve once the driver is
+static (section 5), also judges the refinement's lumped probes, so the
+refinement was run again on its sources (one process a corner with 2 workers
+each, 56, 58 and 43 minutes for tt, ss and ff on 6 of the 8 cores). The
+table gives where it ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Slews by loads
+     - Centres missing
+     - Worst, either way
+     - Worst, playback
+   * - sg13g2_inv_1, tt
+     - 15 by 15, as committed
+     - 0
+     - 0.97
+     - 0.96
+   * - sg13g2_inv_1, ss
+     - 15 by 14
+     - 0
+     - 1.00
+     - 0.98
+   * - sg13g2_inv_1, ff
+     - 15 by 15, as committed
+     - 21
+     - 2.10
+     - 1.98
+   * - sg13g2_buf_8, tt
+     - 15 by 12, other slews
+     - 1
+     - 1.13
+     - 0.94
+   * - sg13g2_buf_8, ss
+     - 15 by 12, other slews
+     - 5
+     - 1.47
+     - 1.47
+   * - sg13g2_buf_8, ff
+     - 15 by 11, as committed
+     - 0
+     - 0.77
+     - 0.77
+
+sg13g2_inv_1 at ss now meets the bound, while sg13g2_buf_8 at tt and ss
+also split the slew axis in their second round, where the earlier run split the
+load axis alone (at tt 10 by 8 went to 11 by 10 instead of 10 by 10), and end
+short of it, three tables against two. Those indices were not committed: the committed ones stay those
+of *f58ecb2*, on which the gates of *677fde8* and signoff pass, so ``make
+run`` on this release writes the indices of this table over them. The
+refinement's path depends on which axis each round charges, and a change in
+the playback that moves a centre's probes across 1 moves the rest of the path
+with it.
+
 3 Signoff verdict
 =================
 
@@ -1015,6 +1070,12 @@ points. A grid point holds a rising and a falling input edge.
        56 s, signoff's four faults 278 s), 12 minutes 18 s in all
      - at most 45 minutes
      - *db71205*, one run beside three refinement runs on the other six cores
+   * - ``tandem-wave lib --refine`` of both cells, one process a corner with 2
+       workers each on 6 cores
+     - 56, 58 and 43 minutes (tt, ss, ff); 86%, 86% and 85% of the two cores
+       busy
+     -
+     - *677fde8*, three runs, the machine's other two cores idle
    * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
      - 1,233 s (unit tests 223 s, arc runs 276 s, the gates 139 s, IBIS files
        87 s, study reproduction 21 s, signoff's four faults 350 s), 20 minutes
@@ -1051,10 +1112,12 @@ pools (``build/runs``, ``build/gates/runs``, ``build/ibis/runs`` and
 ``build/study/runs``). A task that fails keeps its folder as it was, because
 its error names it, and the next task takes a new one. Without ``--jobs`` the
 pool takes the cores the process may use (``os.sched_getaffinity``), so
-``taskset`` or a CI runner's limit sets the worker count. Refinement keeps
-the cores 60% busy because the pool waits at the end of every map for its
-slowest task, and each round holds seven maps (the grid, the three probe sets
-and their three playbacks); how much of the idle time each of them holds was
+``taskset`` or a CI runner's limit sets the worker count. Refinement kept 4
+workers 60% busy in ``make run`` and 2 workers of a process 85% to 86% busy in
+the runs of one process a corner. The pool waits at the end of every map for
+its slowest task, and each round holds seven maps (the grid, the three probe
+sets and their three playbacks), so the more workers wait on one map's last
+task, the more of them stand idle; how much of the idle time each map holds was
 not measured.
 
 The gate of *677fde8* holds 24 cases (12 loads, two edges) for each related pin,
