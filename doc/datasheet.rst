@@ -185,8 +185,9 @@ row ``playback:ccs`` of ``signoff/pending`` holds the two tables that miss.
 
 The playback of *f6cfb4a*, whose rows hold the static curve once the driver is
 static (section 5), also judges the refinement's lumped probes, so the
-refinement was run again on its sources (one process a corner with 2 workers
-each, 56, 58 and 43 minutes for tt, ss and ff on 6 of the 8 cores). The
+refinement was run again on the sources of *677fde8*, which hold that playback
+(one process a corner with 2 workers each, 56, 58 and 43 minutes for tt, ss
+and ff on 6 of the 8 cores). The
 table gives where it ended.
 
 .. list-table::
