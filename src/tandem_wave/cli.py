@@ -113,7 +113,7 @@ def write_libraries(conventions, build, cells, corners, pending, log):
         log(f"wrote {library} ({len(kept)} cells"
             + (f", arcs left out as listed: {', '.join(left_out)})" if left_out else ")"))
         if corner == SAMPLE[0] and SAMPLE[1] in kept:
-            # the sample takes its file's name, because OpenSTA refuses a second
+            # the sample takes its file's name, because OpenSTA warns of a second
             # library of the same name in one session (Warning 1140)
             path = sample_path(build, corner, SAMPLE[1])
             sample = writer.library_text(conventions, corner, [SAMPLE[1]],
