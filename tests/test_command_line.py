@@ -173,7 +173,7 @@ def test_kit_json_without_its_sections_is_refused(tmp_path):
     path = tmp_path / "kit.json"
     path.write_text('{"corners": {}}')
     with pytest.raises(kit.KitError, match="holds no corners, paths and areas"):
-        kit.load_conventions(path)
+        kit.load_conventions(path, "tandem-wave lib")
 
 
 def test_gates_refuses_a_missing_case_folder(built, monkeypatch, capsys):

@@ -13,7 +13,7 @@ from .kit import KitError
 from .liberty import arcs, grid, writer
 from .measure import MeasurementError
 from .options import (JOBS_HELP, InputError, characterised_cells, check_names, corner_list,
-                      jobs_count, stored_conventions, stored_corners)
+                      jobs_count, stored_corners)
 from .pending import Pending, PendingError
 from .spice import Pool, SimulationError, require_ngspice
 
@@ -134,7 +134,7 @@ def command_lib(args):
     corners_all, _ = kit.read_corners()
     if args.write_only:
         kit_file = build / "kit.json"
-        conventions = stored_conventions(kit_file, "tandem-wave lib")
+        conventions = kit.load_conventions(kit_file, "tandem-wave lib")
         cells = characterised_cells(args.cells or built_cells(), conventions, kit_file)
         stored = stored_corners(conventions)
         corners = check_names("corner", args.corners or stored, stored)

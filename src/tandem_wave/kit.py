@@ -238,11 +238,12 @@ def build_conventions(cells, limits_file=LIMITS_FILE, kit=KIT_NAME):
     return result
 
 
-def load_conventions(path):
+def load_conventions(path, command):
+    """The kit.json of an earlier run, or an error naming the command that writes it."""
     path = Path(path)
     if not path.is_file():
-        raise KitError(f"{path} not found: tandem-wave lib writes build/kit.json and "
-                       f"tandem-wave ibis writes build/ibis/kit.json")
+        raise KitError(f"{path} not found: {command} writes it, and make run and make test "
+                       f"run {command}")
     try:
         conventions = json.loads(path.read_text())
     except ValueError as error:

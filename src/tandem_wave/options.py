@@ -2,8 +2,6 @@
 # options.py    command-line values checked before a run writes
 # ==============================================================================
 
-from pathlib import Path
-
 from . import kit
 from .cells import CELLS
 from .kit import KitError
@@ -32,15 +30,6 @@ def jobs_count(text):
     return jobs
 
 
-def stored_conventions(path, command):
-    """The kit.json of an earlier run, or an error naming the command that writes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"{path} not found: {command} writes it, and make run and make test "
-                       f"run {command}")
-    return kit.load_conventions(path)
-
-
 def stored_corners(conventions):
     """Corners of an earlier run's kit.json, in the order of the limits file."""
     return [name for name in kit.read_corners()[0] if name in conventions["corners"]]
@@ -56,11 +45,15 @@ def characterised_cells(cells, conventions, path):
     return check_names("cell", cells, held)
 
 
-def corner_list():
-    # help is built before every command, also where the limits file cannot be read, so
-    # the file is only named here and a run stops on its error
+def readable_list(names):
+    """names() joined for a help text. Help is built before every command, also where
+    the limits file cannot be read, so the list is then only said to be unreadable and a
+    run stops on the file's own error."""
     try:
-        names = ", ".join(kit.read_corners()[0])
+        return ", ".join(names())
     except KitError:
-        names = "not readable from here"
-    return f"the corners of {kit.LIMITS_FILE} ({names})"
+        return "not readable from here"
+
+
+def corner_list():
+    return f"the corners of {kit.LIMITS_FILE} ({readable_list(lambda: kit.read_corners()[0])})"

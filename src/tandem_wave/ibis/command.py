@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import CELLS
-from ..options import JOBS_HELP, InputError, check_names, stored_conventions
+from ..options import JOBS_HELP, InputError, check_names, readable_list
 from ..kit import KitError
 from ..measure import MeasurementError
 from ..records import write_rows
@@ -74,7 +74,7 @@ def command_ibis(args):
         # every name and tool is checked before kit.json or a deck is written
         cells = check_names("cell", args.cells or list(CELLS), list(CELLS))
         if args.write_only:
-            conventions = stored_conventions(kit_file, "tandem-wave ibis")
+            conventions = kit.load_conventions(kit_file, "tandem-wave ibis")
         else:
             require_ngspice()
             conventions = kit.build_conventions(cells)
@@ -114,12 +114,7 @@ def command_ibis(args):
 
 
 def point_list():
-    # help is built before every command, also where the limits file cannot be read, so
-    # the file is only named here and a run stops on its error
-    try:
-        names = ", ".join(study_points({"corners": kit.read_corners()[0]}))
-    except KitError:
-        names = "not readable from here"
+    names = readable_list(lambda: study_points({"corners": kit.read_corners()[0]}))
     return f"the points of the corners of {kit.LIMITS_FILE} ({names})"
 
 

@@ -8,11 +8,12 @@ import time
 from pathlib import Path
 
 from ..cells import built_cells
+from .. import kit
 from ..kit import KitError
 from ..liberty.arcs import CharacterisationError
 from ..measure import MeasurementError
 from ..options import (JOBS_HELP, InputError, characterised_cells, check_names,
-                       stored_conventions, stored_corners)
+                       stored_corners)
 from ..records import write_rows
 from ..spice import Pool, SimulationError
 from ..playback import ccs
@@ -253,7 +254,7 @@ def command_gates(args):
     try:
         pending = verdict.read_pending(args.pending)
         kit_file = build / "kit.json"
-        conventions = stored_conventions(kit_file, "tandem-wave lib")
+        conventions = kit.load_conventions(kit_file, "tandem-wave lib")
         cells = characterised_cells(args.cells or built_cells(), conventions, kit_file)
         stored = stored_corners(conventions)
         corners = check_names("corner", args.corners or stored, stored)
