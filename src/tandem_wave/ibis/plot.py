@@ -26,29 +26,18 @@ COLUMN_NOTE = re.compile(r"\s*(typ|min|max):\s*(\S+),")
 # Process corner
 # ------------------------------------------------------------------------------
 
-def column_process(ibis_file, column, process=None):
-    """MOS corner of a column, from the file's notes or else from the caller."""
+def column_process(ibis_file, column):
+    """MOS corner of a column, from the column lines of the notes that the build writes
+    (typ: mos_tt, ...)."""
     where = ibis_file.file_name or ibis_file.component
-    valid = ", ".join(PROCESSES)
-    if process is not None and process not in PROCESSES:
-        raise ValueError(f"{where}: process '{process}' is not one of {valid}")
-    noted = None
-    for line in ibis_file.notes:
-        match = COLUMN_NOTE.match(line)
-        if match and match[1] == column:
-            noted = match[2]
-    if noted is None:
-        if process is None:
-            raise ValueError(f"{where}: the notes give no process for the {column} column, "
-                             f"so pass process as one of {valid}")
-        return process
-    if noted not in PROCESSES:
-        raise ValueError(f"{where}: the notes give process '{noted}' for the {column} "
-                         f"column, which is not one of {valid}")
-    if process is not None and process != noted:
-        raise ValueError(f"{where}: process {process} was passed, but the notes give "
-                         f"{noted} for the {column} column")
-    return noted
+    noted = [match[2] for match in map(COLUMN_NOTE.match, ibis_file.notes)
+             if match and match[1] == column]
+    if not noted:
+        raise ValueError(f"{where}: the notes give no process for the {column} column")
+    if noted[-1] not in PROCESSES:
+        raise ValueError(f"{where}: the notes give process '{noted[-1]}' for the {column} "
+                         f"column, which is not one of {', '.join(PROCESSES)}")
+    return noted[-1]
 
 
 # ------------------------------------------------------------------------------
@@ -63,18 +52,13 @@ def title(ibis_file, column, process):
     return text + f", R_fixture {model.r_load:g} ohm"
 
 
-def plot_column(ibis_file, column, path, generator, process=None):
-    """One figure: the I-V tables on the left, the four waveforms on the right.
-
-    The process corner is read from the column lines of the notes that the build
-    writes (typ: mos_tt, ...). A file without them needs process (mos_tt, mos_ss
-    or mos_ff).
-    """
+def plot_column(ibis_file, column, path, generator):
+    """One figure: the I-V tables on the left, the four waveforms on the right."""
     model = ibis_file.model
     if column not in model.columns:
         raise ValueError(f"{ibis_file.component} has no {column} column to plot "
                          f"(it holds {', '.join(model.columns)})")
-    heading = title(ibis_file, column, column_process(ibis_file, column, process))
+    heading = title(ibis_file, column, column_process(ibis_file, column))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with plt.rc_context(FONTS):
