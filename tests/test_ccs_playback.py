@@ -1239,3 +1239,22 @@ def test_resistor_to_a_voltage_outside_the_rails_is_refused(linear_driver, tmp_p
 def test_a_load_without_elements_or_with_a_negative_one_is_refused(load):
     with pytest.raises(CcsError, match="negative value or no element"):
         load.check(VDD)
+
+
+@pytest.mark.parametrize("share, missed", [(0.99, True), (1.01, False)])
+def test_levels_just_inside_and_past_the_swing_floor(share, missed):
+    # a 2 kohm driver to either rail against a resistor r to VDD/2: each level lies
+    # VDD/2 * r / (r + 2 kohm) from VDD/2, so the swing is VDD * r / (r + 2 kohm)
+    axis = ccs.voltage_axis(VDD)
+    swing = share * ccs.SWING_FLOOR * VDD
+    r_term = DRIVER_R * swing / (VDD - swing)
+    prepared = ccs.Prepared(Path("unused"), 0.0, 0.0, axis, -axis / DRIVER_R,
+                            (VDD - axis) / DRIVER_R)
+    load = ccs.Load(0.0, r_term=r_term, v_term=VDD / 2)
+    if missed:
+        with pytest.raises(CcsMiss, match="no swing into the load"):
+            ccs.levels(prepared, load, VDD, True)
+    else:
+        initial, final = ccs.levels(prepared, load, VDD, True)
+        assert final - initial == pytest.approx(swing, rel=1e-3)
+

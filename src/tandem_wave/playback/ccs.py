@@ -38,6 +38,7 @@ SETTLED_SAMPLES = 200           # moments of each vector once its driver is stat
 STATIC_SPREAD = 0.01            # of the peak current, largest departure from the static curve
 STATIC_STEPS  = 50              # moments tried between the input's end and the heaviest's
 STATIC_LOADS  = 3               # trajectories still moving that a static curve needs
+SWING_FLOOR   = 1e-6            # of VDD, the least swing between the two levels
 
 
 class CcsError(RuntimeError):
@@ -753,7 +754,7 @@ class Prepared:
     heaviest: float         # s, end of the heaviest vector after the reference
     axis: np.ndarray        # V, the table's voltage axis
     start: np.ndarray       # A, the static curve before the edge
-    final: np.ndarray       # A, the static curve once the input has settled
+    final: np.ndarray       # A, the static curve once the driver is static
     own: float = 0.0        # F, the pin's own capacitance, on the pin in the deck
 
 
@@ -783,10 +784,14 @@ def prepare(edges, slew, corner, rising, folder, name):
 
 def levels(prepared, load, vdd, rising):
     """The pin's level before the edge and after it, where the static curves meet the
-    load's DC path: the rails for a load of capacitors alone."""
+    load's DC path: the rails for a load of capacitors alone. Levels within SWING_FLOOR
+    of VDD of each other leave no swing to measure, which is a miss."""
     v_start, v_final = rails(vdd, rising)
-    return (dc_level(prepared.axis, prepared.start, load, v_start),
-            dc_level(prepared.axis, prepared.final, load, v_final))
+    initial = dc_level(prepared.axis, prepared.start, load, v_start)
+    final = dc_level(prepared.axis, prepared.final, load, v_final)
+    if abs(final - initial) <= SWING_FLOOR * vdd:
+        raise CcsMiss(f"no swing into the load: the pin stays at {initial:.6g} V")
+    return initial, final
 
 
 def slew_levels(initial, final, corner, rising):
@@ -810,9 +815,6 @@ def play_prepared(prepared, vectors, slew, load, corner, rising, folder, spicein
     load.check(vdd)
     folder = Path(folder)
     initial, final = levels(prepared, load, vdd, rising)
-    if abs(final - initial) <= 1e-6 * vdd:
-        raise CcsMiss(f"playback {name} has no swing into the load: its level stays at "
-                      f"{initial:.4g} V")
     _, last = slew_levels(initial, final, corner, rising)
     offset, heaviest = prepared.offset, prepared.heaviest
     tmax = offset + heaviest + TAIL_WINDOW
