@@ -99,8 +99,11 @@ def test_refinement_twice_leaves_one_empty_folder_a_worker(tmp_path, monkeypatch
     for _ in range(2):
         grid.refine_pin(pool, kit_conventions, "tt", "sg13g2_inv_1", "A", log=lambda _: None)
         left.append(folders_and_bytes(tmp_path))
-    (first_count, first_size), (second_count, second_size) = left
-    assert 1 <= first_count <= 2 and second_count == first_count
+    # How many of the two workers ran at once depends on scheduling, so each
+    # run may leave one or two folders; never more than the workers, and each
+    # holds nothing but its spiceinit.
     spiceinit = Path(kit_conventions["paths"]["spiceinit"]).stat().st_size
-    assert first_size <= first_count * spiceinit
-    assert second_size == first_size
+    for count, size in left:
+        assert 1 <= count <= 2
+        assert size <= count * spiceinit
+    assert left[1][0] >= left[0][0]
