@@ -252,7 +252,8 @@ def test_a_cached_point_is_not_run_again(monkeypatch, kit_conventions):
         runs.append([(p.slew, p.load) for p in points])
         return [{"delay": p.slew + p.load * 1e3, "slew": p.slew, "energy": 0.0,
                  "reference_time": 0.0, "receiver": [0.0, 0.0], "pin_capacitance": 0.0,
-                 "ccs_time": [], "ccs_current": [], "ccs_charge_error": 0.0} for p in points]
+                 "ccs_time": [], "ccs_current": [], "ccs_charge_error": 0.0,
+                 "ccs_charge": 0.0} for p in points]
 
     monkeypatch.setattr(arcs, "measure_points", measure_points)
     cache = {}
@@ -277,7 +278,7 @@ def test_a_point_measured_without_vectors_is_run_again_for_them(monkeypatch, kit
         runs.append(with_ccs)
         return [{"delay": 1e-11, "slew": 1e-11, "energy": 0.0, "reference_time": 0.0,
                  "receiver": [0.0, 0.0], "pin_capacitance": 0.0, "ccs_time": [],
-                 "ccs_current": [], "ccs_charge_error": 0.0} for p in points]
+                 "ccs_current": [], "ccs_charge_error": 0.0, "ccs_charge": 0.0} for p in points]
 
     monkeypatch.setattr(arcs, "measure_points", measure_points)
     cache = {}

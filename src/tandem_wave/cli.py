@@ -76,6 +76,12 @@ def characterise(conventions, pool, build, cells, corners, pending, log):
                 arcs.save(data, char_path(build, corner, cell_name, related.pin))
                 log(f"{cell_name}/{related.pin} at {corner}: {len(index_1)} by {len(index_2)} "
                     f"grid, {time.time() - start:.1f} s")
+                start = time.time()
+                count, worst = arcs.sample_check(pool, conventions, corner, data)
+                log(f"{cell_name}/{related.pin} at {corner}: {count} corner and centre points "
+                    f"again at a step of at most {arcs.SAMPLE_STEP * 1e12:g} ps and half "
+                    f"their own, worst {worst:.0%} of 0.1% or 0.05 ps, "
+                    f"{time.time() - start:.1f} s")
             arcs.save(arcs.leakage(pool, conventions, corner, cell_name),
                       char_path(build, corner, cell_name, "leakage"))
 

@@ -80,6 +80,32 @@ def delay_and_slew(time, v_out, t_in_delay, v_low, v_high, rising, delay_pct, lo
     return t_out - t_in_delay, (t_last - t_first) / derate
 
 
+def check_settled(time, value, v_start, v_final, fractions):
+    """The run ended past every level that a measurement reads, and crossed each once.
+
+    A level crossed again after its first pass means the output turned back, so the run
+    may have stopped inside a second transition; that is an error, not a measurement.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    require_finite("settle check", time, value)
+    if time.size < 2 or time.size != value.size:
+        raise MeasurementError("settle check: waveform too short")
+    sense = 1.0 if v_final > v_start else -1.0
+    for fraction in sorted(fractions):
+        level = v_start + fraction * (v_final - v_start)
+        past = sense * (value - level) >= 0
+        if not past[-1]:
+            raise MeasurementError(f"run ended before the output passed {fraction:.1%} of "
+                                   f"its swing")
+        first = int(np.argmax(past))
+        back = np.flatnonzero(~past[first:])
+        if back.size:
+            raise MeasurementError(
+                f"output crosses {fraction:.1%} of its swing again at "
+                f"{time[first + back[0]]:.6g} s after passing it at {time[first]:.6g} s")
+
+
 # ------------------------------------------------------------------------------
 # Charge
 # ------------------------------------------------------------------------------
@@ -222,9 +248,8 @@ def resample_vector(time, current):
                 f"(charge {charge_error:.3%}, peak {peak_error:.3%})")
 
         # split the segment that loses most charge, or else the worst shaped one
-        excess = rebuilt - current
-        segment_error = [abs(np.trapezoid(excess[a:b + 1], time[a:b + 1]))
-                         for a, b in zip(chosen[:-1], chosen[1:])]
+        excess = running_integral(time, rebuilt - current)
+        segment_error = np.abs(np.diff(excess[chosen]))
         if limits_met:
             worst = int(np.argmax(deviation))
         else:
@@ -258,6 +283,7 @@ def ccs_vector(time, current, v_out, v_start, v_final, capacitance):
     i = current[start:end + 1]
     check_vector_charge(t, i, capacitance, v_start, v_out[end])
     picked_t, picked_i, charge_error, peak_error = resample_vector(t, i)
-    return {"time": picked_t, "current": picked_i, "charge_error": charge_error,
+    return {"time": picked_t, "current": picked_i, "charge": float(np.trapezoid(i, t)),
+            "charge_error": charge_error,
             "peak_error": peak_error, "v_begin": float(v_start),
             "v_end": float(v_out[end])}

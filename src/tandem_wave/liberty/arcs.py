@@ -14,14 +14,20 @@ from ..spice import read_values, render, run_deck, run_settled_points
 
 MIN_LOAD = 1e-15
 T0 = 20e-12
-SETTLE_BAND = 0.0005
+SETTLE_BAND = 0.0005          # of VDD, the gate's and the timed paths' settle band
 TAIL_WINDOW = 40e-9
 TSTEP = 1e-12
-MAX_STEP = 5e-12
-POINTS_PER_DECK = 24
+MAX_STEP = 5e-12              # s, the gate's and the timed paths' fixed step
+POINTS_PER_DECK = (8, 64)     # fewest and most points a deck
 STEP_HALVINGS = 4
-STEPS_PER_EDGE = 25
+STEPS_PER_EDGE = 40
+STEP_MARGIN = 1.25
+EDGE_MAX_STEP = 50e-12
 MIN_STEP = 0.2e-12
+RAMP_SEGMENTS = 40
+SAMPLE_STEP = 1e-12
+SAMPLE_TOLERANCE = 0.001
+SAMPLE_FLOOR = 0.05e-12
 PICO = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
 AMPERE = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9}
 
@@ -86,7 +92,7 @@ class Point:
     slew: float          # s, threshold to threshold
     load: float          # F
     key: tuple
-    max_step: float = MAX_STEP
+    max_step: float = EDGE_MAX_STEP
     edge_checked: bool = False
 
     def output_rising(self, sense):
@@ -125,16 +131,35 @@ def point_params(point, state, corner, header, switch):
     return params, ramp
 
 
+def ramp_corners(v0, v1, ramp, segments=None):
+    """Corners of the straight input ramp as (time, level) pairs.
+
+    The ramp is cut into equal segments because ngspice places a time point at every
+    corner of a pwl source, so the input edge is resolved whatever the maximum step.
+    """
+    segments = RAMP_SEGMENTS if segments is None else segments
+    corners = [(0.0, v0)]
+    for k in range(segments + 1):
+        corners.append((T0 + ramp * k / segments, v0 + (v1 - v0) * k / segments))
+    return corners
+
+
 # ------------------------------------------------------------------------------
 # Running the decks
 # ------------------------------------------------------------------------------
+
+def deck_size(count, jobs):
+    """Points a deck: two decks a worker where that keeps each within its bounds, so a
+    deck's start (about 0.26 s to load the models) is shared by many points."""
+    fewest, most = POINTS_PER_DECK
+    return min(most, max(fewest, -(-count // (2 * jobs))))
+
 
 def _chunks(items, size):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-def run_points(pool, conventions, corner_name, cell, pin, points, task, load_lines=None,
-               settle_node=None, saves_extra=()):
+def run_points(pool, conventions, corner_name, cell, pin, points, task):
     """Simulate points and return their waveforms, in order."""
     corner = conventions["corners"][corner_name]
     header = corner["header"]
@@ -142,25 +167,28 @@ def run_points(pool, conventions, corner_name, cell, pin, points, task, load_lin
     ports = [p.lower() for p in subckt_ports(netlist, cell.name)]
     related = cell.related_pin(pin)
     saves = [f"v({pin.lower()})", f"v({cell.output.lower()})", "i(vsense)", "i(vdd)",
-             "i(vin)"] + list(saves_extra)
+             "i(vin)"]
 
     def run_chunk(job, folder):
         index, chunk = job
         deck_points = []
         for k, point in enumerate(chunk):
             params, ramp = point_params(point, related.states[point.state], corner, header, pin)
-            deck_points.append({"params": params, "file": f"p{k}.dat",
+            sides = {side: params[f"lvl_{side.lower()}"]
+                     for side, _ in related.states[point.state].sides}
+            deck_points.append({"pwl": ramp_corners(params["v0"], params["v1"], ramp),
+                                "cload": params["cload"], "vfinal": params["vfinal"],
+                                "tend": params["tend"], "sides": sides, "file": f"p{k}.dat",
                                 "tmax": T0 + ramp + TAIL_WINDOW, "maxstep": point.max_step})
         text = render("transient.sp.j2", task=task, cell=cell.name, corner=corner,
-                      t0=T0, band=SETTLE_BAND * corner["vdd"], inputs=cell.inputs,
-                      switch=pin, ports=ports, output=cell.output,
-                      load_lines=load_lines or [], settle_node=settle_node or cell.output.lower(),
-                      points=deck_points, tstep=TSTEP, saves=saves)
+                      t0=T0, band=(1 - measure.CCS_END_SWING) * corner["vdd"],
+                      inputs=cell.inputs, switch=pin, ports=ports, output=cell.output, points=deck_points,
+                      tstep=TSTEP, saves=saves)
         name = f"{task}_{cell.name}_{pin}_{corner_name}_{index:03d}"
         return run_settled_points(text, name, folder, conventions["paths"]["spiceinit"],
                                   len(chunk), TAIL_WINDOW)
 
-    jobs = list(enumerate(_chunks(points, POINTS_PER_DECK)))
+    jobs = list(enumerate(_chunks(points, deck_size(len(points), pool.jobs))))
     results = pool.map(run_chunk, jobs)
     return [wave for chunk in results for wave in chunk]
 
@@ -181,6 +209,9 @@ def measure_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
     t_in = T0 + ramp * (in_limits["input"] / 100 if point.input_rising
                         else 1 - in_limits["input"] / 100)
     v_out = wave[f"v({cell.output.lower()})"]
+    measure.check_settled(time, v_out, *((0.0, vdd) if rising_out else (vdd, 0.0)),
+                          [out_limits[name] / 100 for name in ("output", "lower", "upper")]
+                          + [measure.CCS_END_SWING])
     delay, slew = measure.delay_and_slew(
         time, v_out, t_in, 0.0, vdd, rising_out, out_limits["output"], out_limits["lower"],
         out_limits["upper"], derate)
@@ -193,6 +224,7 @@ def measure_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
         result["ccs_time"] = vector["time"].tolist()
         result["ccs_current"] = vector["current"].tolist()
         result["ccs_charge_error"] = vector["charge_error"]
+        result["ccs_charge"] = vector["charge"]
 
     supply = -vdd * wave["i(vdd)"]
     energy = measure.integrate(time, supply)
@@ -212,18 +244,77 @@ def measure_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
     return result
 
 
-def measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs=True):
-    """Run and measure points, running again where the time step was too coarse.
+def edge_step(slew):
+    """Maximum time step for an output edge of the given slew."""
+    if not slew > 0:
+        raise CharacterisationError(f"edge of slew {slew:.4g} s has no time step")
+    return min(max(slew / STEPS_PER_EDGE, MIN_STEP), EDGE_MAX_STEP)
 
-    A point whose output edge is fast runs again with a step of 1/25 of its measured slew,
-    and a CCS charge miss runs again with half the step.
+
+def outer_loads(points):
+    """Indices of the lightest and heaviest load of every slew row, and of the rest."""
+    rows = {}
+    for k, point in enumerate(points):
+        rows.setdefault((point.state, point.input_rising, point.slew), []).append(k)
+    outer = set()
+    for members in rows.values():
+        outer.add(min(members, key=lambda k: points[k].load))
+        outer.add(max(members, key=lambda k: points[k].load))
+    return sorted(outer), [k for k in range(len(points)) if k not in outer], rows
+
+
+def chord_slew(point, lightest, heaviest):
+    """Output slew at point's load on the straight line between two measured loads."""
+    (c0, s0), (c1, s1) = lightest, heaviest
+    if c1 == c0:
+        return min(s0, s1)
+    return s0 + (s1 - s0) * (point.load - c0) / (c1 - c0)
+
+
+def measure_points(pool, conventions, corner_name, cell, pin, points, task, with_ccs=True):
+    """Run and measure points with a maximum step that follows the output edge.
+
+    The lightest and heaviest load of each slew row run first, from a step set by the
+    input ramp. The loads between them start from the straight line between the two
+    measured slews, divided by STEP_MARGIN, because output slew bends away from that
+    line in either direction by up to about 20%. A point whose measured slew asks for
+    a finer step runs again at it, and a CCS charge miss runs again with half the step.
     """
     corner = conventions["corners"][corner_name]
     header = corner["header"]
     related = cell.related_pin(pin)
     results = [None] * len(points)
-    pending = list(range(len(points)))
+    outer, inner, rows = outer_loads(points)
+
+    for k in outer:
+        point = points[k]
+        _, ramp = point_params(point, related.states[point.state], corner, header, pin)
+        point.max_step = edge_step(ramp)
+    _measure(pool, conventions, corner_name, cell, pin, points, outer, results, task,
+             with_ccs)
+
+    for members in rows.values():
+        ends = [k for k in members if k in outer]
+        lightest = min(ends, key=lambda k: points[k].load)
+        heaviest = max(ends, key=lambda k: points[k].load)
+        measured = [(points[k].load, results[k]["slew"]) for k in (lightest, heaviest)]
+        for k in members:
+            if k not in outer:
+                points[k].max_step = edge_step(chord_slew(points[k], *measured) / STEP_MARGIN)
+    _measure(pool, conventions, corner_name, cell, pin, points, inner, results, task,
+             with_ccs)
+    return results
+
+
+def _measure(pool, conventions, corner_name, cell, pin, points, indices, results, task,
+             with_ccs):
+    corner = conventions["corners"][corner_name]
+    header = corner["header"]
+    related = cell.related_pin(pin)
+    pending = list(indices)
     for attempt in range(STEP_HALVINGS + 2):
+        if not pending:
+            return
         waves = run_points(pool, conventions, corner_name, cell, pin,
                            [points[k] for k in pending], task)
         retry = []
@@ -242,18 +333,17 @@ def measure_points(pool, conventions, corner_name, cell, pin, points, task, with
                 continue
             except measure.MeasurementError as error:
                 raise CharacterisationError(f"{where}: {error}") from None
-            fine = max(result["slew"] / STEPS_PER_EDGE, MIN_STEP)
+            fine = edge_step(result["slew"])
             if fine < point.max_step * 0.999 and not point.edge_checked:
                 point.max_step = fine
                 point.edge_checked = True
                 retry.append(k)
                 continue
             results[k] = result
-        if not retry:
-            return results
         pending = retry
-    raise CharacterisationError(f"{cell.name} {pin} at {corner_name}: time step search "
-                                f"did not end after {STEP_HALVINGS + 2} runs")
+    if pending:
+        raise CharacterisationError(f"{cell.name} {pin} at {corner_name}: time step search "
+                                    f"did not end after {STEP_HALVINGS + 2} runs")
 
 
 # ------------------------------------------------------------------------------
@@ -310,7 +400,8 @@ def characterise_pin(pool, conventions, corner_name, cell_name, pin, slews, load
         if with_ccs:
             slot["ccs"][i][j] = {"reference_time": result["reference_time"],
                                  "time": result["ccs_time"], "current": result["ccs_current"],
-                                 "charge_error": result["ccs_charge_error"]}
+                                 "charge_error": result["ccs_charge_error"],
+                                 "charge": result["ccs_charge"]}
     return {"cell": cell_name, "pin": pin, "corner": corner_name, "slews": list(slews),
             "loads": list(loads), "states": states}
 
@@ -323,6 +414,72 @@ def _empty(shape):
             "receiver": [[None] * cols for _ in range(rows)],
             "pin_capacitance": [[None] * cols for _ in range(rows)],
             "ccs": [[None] * cols for _ in range(rows)]}
+
+
+# ------------------------------------------------------------------------------
+# Sample at a fine step
+# ------------------------------------------------------------------------------
+
+def agrees(value, reference, tolerance=SAMPLE_TOLERANCE, floor=SAMPLE_FLOOR):
+    return abs(value - reference) <= max(tolerance * abs(reference), floor)
+
+
+def sample_indices(rows, cols):
+    """The grid's four corners and its centre, each once."""
+    picks = [(0, 0), (0, cols - 1), (rows - 1, 0), (rows - 1, cols - 1), (rows // 2, cols // 2)]
+    return sorted(set(picks))
+
+
+def sample_check(pool, conventions, corner_name, data, task="sample"):
+    """Run the corners and centre of every table again at SAMPLE_STEP and compare.
+
+    An edge whose own step was already finer than SAMPLE_STEP runs at half its step,
+    so the sample is always the finer of the two runs.
+
+    Returns the count of points and the worst share of its bound, or raises with every
+    quantity that misses.
+    """
+    cell = get_cell(data["cell"])
+    pin = data["pin"]
+    related = cell.related_pin(pin)
+    slews, loads = data["slews"], data["loads"]
+    cells = sample_indices(len(slews), len(loads))
+    points = []
+    for state_index, state in enumerate(related.states):
+        for input_rising in (True, False):
+            for i, j in cells:
+                point = Point(state_index, input_rising, slews[i], loads[j],
+                              (state_index, input_rising, i, j), edge_checked=True)
+                edge = "rise" if point.output_rising(state.sense) else "fall"
+                slew = data["states"][state_index][edge]["slew"][i][j]
+                point.max_step = min(SAMPLE_STEP, edge_step(slew) / 2)
+                points.append(point)
+    results = [None] * len(points)
+    _measure(pool, conventions, corner_name, cell, pin, points, range(len(points)), results,
+             task, with_ccs=True)
+
+    worst, misses = 0.0, []
+    for point, result in zip(points, results):
+        state = related.states[point.state]
+        edge = "rise" if point.output_rising(state.sense) else "fall"
+        _, _, i, j = point.key
+        table = data["states"][point.state][edge]
+        pairs = [("delay", result["delay"], table["delay"][i][j], SAMPLE_FLOOR),
+                 ("slew", result["slew"], table["slew"][i][j], SAMPLE_FLOOR)]
+        if table["ccs"][i][j] is not None:
+            pairs.append(("CCS charge", result["ccs_charge"], table["ccs"][i][j]["charge"], 0.0))
+        for name, fine, stored, floor in pairs:
+            bound = max(SAMPLE_TOLERANCE * abs(fine), floor)
+            worst = max(worst, abs(stored - fine) / bound)
+            if not agrees(stored, fine, floor=floor):
+                misses.append(f"{state.when or 'default'} {edge} {name} at slew "
+                              f"{slews[i]:.4g} s, load {loads[j]:.4g} F: {stored:.6g} against "
+                              f"{fine:.6g} at a {point.max_step * 1e12:.3g} ps step")
+    if misses:
+        raise CharacterisationError(f"{cell.name}/{pin} at {corner_name}: {len(misses)} "
+                                    f"sampled figures miss 0.1% or 0.05 ps: "
+                                    + "; ".join(misses))
+    return len(points), worst
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,224 @@
+# ==============================================================================
+# test_step_rule.py    time step, settle check and fine-step sample
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from tandem_wave import measure
+from tandem_wave.cells import get_cell
+from tandem_wave.liberty import arcs
+from tandem_wave.liberty.arcs import CharacterisationError, Point
+from tandem_wave.spice import Pool
+
+PS = 1e-12
+FF = 1e-15
+
+
+# ------------------------------------------------------------------------------
+# Step of an edge
+# ------------------------------------------------------------------------------
+
+def test_step_follows_the_edge_between_its_limits():
+    slew = 400 * PS
+    assert arcs.edge_step(slew) == pytest.approx(slew / arcs.STEPS_PER_EDGE, rel=1e-12)
+
+
+def test_step_just_past_the_finest_limit_is_held_at_it():
+    low = arcs.MIN_STEP * arcs.STEPS_PER_EDGE
+    assert arcs.edge_step(low * 0.999) == arcs.MIN_STEP
+    assert arcs.edge_step(low * 1.001) > arcs.MIN_STEP
+
+
+def test_step_just_past_the_coarsest_limit_is_held_at_it():
+    high = arcs.EDGE_MAX_STEP * arcs.STEPS_PER_EDGE
+    assert arcs.edge_step(high * 1.001) == arcs.EDGE_MAX_STEP
+    assert arcs.edge_step(high * 0.999) < arcs.EDGE_MAX_STEP
+
+
+@pytest.mark.parametrize("slew", [0.0, -1 * PS, math.nan])
+def test_step_of_an_edge_without_slew_is_refused(slew):
+    with pytest.raises(CharacterisationError, match="no time step"):
+        arcs.edge_step(slew)
+
+
+# ------------------------------------------------------------------------------
+# Outer loads and the chord between them
+# ------------------------------------------------------------------------------
+
+def row_points(loads, slews=(50 * PS,)):
+    points = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            points.append(Point(0, True, slew, load, (0, True, i, j)))
+    return points
+
+
+@pytest.mark.parametrize("loads", [[1 * FF, 5 * FF, 20 * FF], [20 * FF, 5 * FF, 1 * FF]])
+def test_outer_loads_are_the_lightest_and_heaviest_of_each_row(loads):
+    points = row_points(loads, slews=(50 * PS, 400 * PS))
+    outer, inner, rows = arcs.outer_loads(points)
+    picked = {(points[k].slew, points[k].load) for k in outer}
+    assert picked == {(s, c) for s in (50 * PS, 400 * PS) for c in (1 * FF, 20 * FF)}
+    assert {points[k].load for k in inner} == {5 * FF}
+    assert len(rows) == 2
+
+
+def test_a_row_of_one_load_has_no_inner_point():
+    outer, inner, _ = arcs.outer_loads(row_points([3 * FF]))
+    assert outer == [0] and inner == []
+
+
+@pytest.mark.parametrize("ends", [((1 * FF, 10 * PS), (21 * FF, 210 * PS)),
+                                  ((1 * FF, 210 * PS), (21 * FF, 10 * PS))])
+def test_chord_between_two_measured_loads(ends):
+    point = Point(0, True, 50 * PS, 6 * FF, (0, True, 0, 1))
+    (c0, s0), (c1, s1) = ends
+    assert arcs.chord_slew(point, *ends) == pytest.approx(s0 + (s1 - s0) * 0.25, rel=1e-12)
+
+
+def test_chord_of_one_load_takes_the_smaller_slew():
+    point = Point(0, True, 50 * PS, 6 * FF, (0, True, 0, 0))
+    assert arcs.chord_slew(point, (6 * FF, 30 * PS), (6 * FF, 20 * PS)) == 20 * PS
+    assert arcs.chord_slew(point, (6 * FF, 20 * PS), (6 * FF, 30 * PS)) == 20 * PS
+
+
+def test_inner_points_start_from_the_chord_over_the_margin(monkeypatch, kit_conventions):
+    """The outer loads are measured first, and the loads between them start from the
+    straight line between those two slews, divided by the margin."""
+    loads = [1 * FF, 6 * FF, 21 * FF]
+    measured = {1 * FF: 20 * PS, 21 * FF: 820 * PS}
+    started = {}
+
+    def fake_measure(pool, conventions, corner, cell, pin, points, indices, results, task,
+                     with_ccs):
+        for k in indices:
+            started[points[k].load] = points[k].max_step
+            results[k] = {"slew": measured.get(points[k].load, 0.0)}
+
+    monkeypatch.setattr(arcs, "_measure", fake_measure)
+    points = row_points(loads)
+    arcs.measure_points(None, kit_conventions, "tt", get_cell("sg13g2_inv_1"), "A", points,
+                        "test")
+    chord = 20 * PS + (820 - 20) * PS * 0.25
+    assert started[6 * FF] == pytest.approx(arcs.edge_step(chord / arcs.STEP_MARGIN),
+                                            rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Settle check
+# ------------------------------------------------------------------------------
+
+LEVELS = [0.5, 0.2, 0.8, measure.CCS_END_SWING]
+
+
+def tail(rising, end_fraction=1.0, back_at=None):
+    time = np.linspace(0, 1e-9, 1001)
+    fraction = end_fraction * (1 - np.exp(-time / 0.1e-9))
+    if back_at is not None:
+        fraction = fraction - 0.7 * np.exp(-((time - back_at) / 30e-12) ** 2)
+    voltage = 1.2 * fraction if rising else 1.2 * (1 - fraction)
+    return time, voltage
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_run_passes(rising):
+    time, voltage = tail(rising)
+    start, final = (0.0, 1.2) if rising else (1.2, 0.0)
+    measure.check_settled(time, voltage, start, final, LEVELS)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_that_turns_back_across_a_level_fails(rising):
+    time, voltage = tail(rising, back_at=0.8e-9)
+    start, final = (0.0, 1.2) if rising else (1.2, 0.0)
+    with pytest.raises(measure.MeasurementError, match="again"):
+        measure.check_settled(time, voltage, start, final, [0.5])
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_run_that_ends_short_of_the_last_level_fails(rising):
+    time, voltage = tail(rising, end_fraction=0.9985)
+    start, final = (0.0, 1.2) if rising else (1.2, 0.0)
+    with pytest.raises(measure.MeasurementError, match="before the output passed 99.9%"):
+        measure.check_settled(time, voltage, start, final, LEVELS)
+
+
+def test_settle_check_refuses_a_garbled_waveform():
+    time, voltage = tail(True)
+    voltage[500] = np.nan
+    with pytest.raises(measure.MeasurementError, match="non-finite"):
+        measure.check_settled(time, voltage, 0.0, 1.2, LEVELS)
+
+
+# ------------------------------------------------------------------------------
+# Agreement with the fine-step sample
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_just_past_the_relative_bound(sign):
+    reference = 400 * PS
+    assert arcs.agrees(reference * (1 + sign * 0.00099), reference)
+    assert not arcs.agrees(reference * (1 + sign * 0.00101), reference)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_just_past_the_floor(sign):
+    reference = 10 * PS
+    assert arcs.agrees(reference + sign * 0.0499 * PS, reference)
+    assert not arcs.agrees(reference + sign * 0.0501 * PS, reference)
+
+
+def test_charge_has_no_floor():
+    assert not arcs.agrees(1.0011e-15, 1e-15, floor=0.0)
+    assert arcs.agrees(1.0009e-15, 1e-15, floor=0.0)
+
+
+def test_sample_holds_the_corners_and_centre():
+    assert arcs.sample_indices(15, 14) == [(0, 0), (0, 13), (7, 7), (14, 0), (14, 13)]
+    assert arcs.sample_indices(1, 1) == [(0, 0)]
+
+
+@pytest.mark.parametrize("count, jobs, size", [(450, 2, 64), (40, 2, 10), (10, 8, 8)])
+def test_deck_size_stays_within_its_bounds(count, jobs, size):
+    assert arcs.deck_size(count, jobs) == size
+
+
+# ------------------------------------------------------------------------------
+# In ngspice
+# ------------------------------------------------------------------------------
+
+def small_pin(tmp_path, conventions):
+    pool = Pool(tmp_path, conventions["paths"]["spiceinit"], jobs=2)
+    data = arcs.characterise_pin(pool, conventions, "tt", "sg13g2_inv_1", "A",
+                                 [30 * PS, 300 * PS], [2 * FF, 40 * FF])
+    return pool, data
+
+
+def test_a_deck_of_many_points_equals_one_point_a_deck(tmp_path, kit_conventions):
+    """Points that follow one another in a deck, changed by alter with no reset, give
+    what each gives alone in its own deck."""
+    cell = get_cell("sg13g2_inv_1")
+    pool = Pool(tmp_path, kit_conventions["paths"]["spiceinit"], jobs=1)
+    points = arcs.make_points(cell, "A", [30 * PS, 300 * PS], [2 * FF, 40 * FF])
+    together = arcs.run_points(pool, kit_conventions, "tt", cell, "A", points, "together")
+    for point, wave in zip(points, together):
+        alone = arcs.run_points(pool, kit_conventions, "tt", cell, "A", [point], "alone")[0]
+        assert np.array_equal(alone["time"], wave["time"])
+        assert np.array_equal(alone["v(y)"], wave["v(y)"])
+
+
+def test_sample_at_a_fine_step_agrees_with_the_tables(tmp_path, kit_conventions):
+    pool, data = small_pin(tmp_path, kit_conventions)
+    count, worst = arcs.sample_check(pool, kit_conventions, "tt", data)
+    assert count == 8 and worst <= 1.0
+
+
+def test_sample_finds_a_table_entry_moved_past_its_bound(tmp_path, kit_conventions):
+    pool, data = small_pin(tmp_path, kit_conventions)
+    table = data["states"][0]["fall"]
+    table["delay"][1][1] *= 1.003
+    with pytest.raises(CharacterisationError, match="fall delay at slew 3e-10 s"):
+        arcs.sample_check(pool, kit_conventions, "tt", data)
