@@ -3,12 +3,12 @@
 # ==============================================================================
 
 import functools
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
-from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from .. import measure
@@ -100,10 +100,24 @@ def parse_library(path):
 
 
 def read_vectors(path, cell_name, pin, edge, when=""):
-    """Vectors of a written library, converted from its own units to SI."""
-    path = Path(path)
+    """Vectors of a written library, converted from its own units to SI.
+
+    The gate asks for the same arc many times, so the vectors are read once per file
+    version and each caller gets its own copy of the grid around read-only arrays.
+    """
     if edge not in EDGES:
         raise CcsError(f"edge '{edge}' is neither rise nor fall")
+    parse_library(path)
+    status = Path(path).resolve().stat()
+    found = _read_vectors(str(path), (status.st_mtime_ns, status.st_size), cell_name, pin,
+                          edge, when)
+    return Vectors(list(found.slews), list(found.loads), dict(found.reference),
+                   dict(found.time), dict(found.current))
+
+
+@functools.lru_cache(maxsize=64)
+def _read_vectors(path_text, stamp, cell_name, pin, edge, when):
+    path = Path(path_text)
     library = parse_library(path)
     time_unit, cap_unit, current_unit = _library_scales(library, path)
     cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell_name]
@@ -134,7 +148,11 @@ def read_vectors(path, cell_name, pin, edge, when=""):
             found[(slew, load)] = (float(vector["reference_time"]) * time_unit, time, current)
     except (TypeError, ValueError, KeyError, AttributeError) as error:
         raise CcsError(f"{path}: {group} cannot be read ({error})") from None
-    return _grid_of(found, f"{path}: {group}")
+    vectors = _grid_of(found, f"{path}: {group}")
+    for arrays in (vectors.time, vectors.current):
+        for array in arrays.values():
+            array.flags.writeable = False
+    return vectors
 
 
 def _library_scales(library, path):
@@ -371,19 +389,89 @@ def slice_curve(axis, volts, currents, valid, v_final, rising):
     held further out, would carry a light load away. Toward the starting rail the
     outermost sample is held.
     """
+    return slice_curves(axis, volts[None], currents[None], valid[None], v_final, rising)[0]
+
+
+def slice_curves(axis, volts, currents, valid, v_final, rising):
+    """slice_curve of every row of volts, currents and valid at once."""
     beyond = (volts < v_final) if rising else (volts > v_final)
     keep = valid & beyond
-    points = np.append(volts[keep], v_final)
-    values = np.append(currents[keep], 0.0)
-    unique, inverse = np.unique(points, return_inverse=True)
-    merged = np.bincount(inverse, weights=values) / np.bincount(inverse)
-    inside = np.clip(axis, unique[0], unique[-1])
-    if unique.size >= 3:
-        curve = PchipInterpolator(unique, merged)(inside)
-    else:
-        curve = np.interp(inside, unique, merged)
-    curve[(axis >= v_final) if rising else (axis <= v_final)] = 0.0
+    rail = np.full((volts.shape[0], 1), v_final)
+    points = np.concatenate([np.where(keep, volts, np.inf), rail], axis=1)
+    values = np.concatenate([np.where(keep, currents, 0.0), np.zeros_like(rail)], axis=1)
+    x, y, count = merged(points, values)
+    last = x[np.arange(x.shape[0]), count - 1]
+    inside = np.clip(axis[None, :], x[:, :1], last[:, None])
+    curve = pchip(x, y, count, inside)
+    curve[:, (axis >= v_final) if rising else (axis <= v_final)] = 0.0
     return curve
+
+
+def merged(points, values):
+    """Each row's finite points in rising order, equal points merged to the mean of their
+    values, and how many are left in each row (the rest of the row is infinite)."""
+    rows, width = points.shape
+    order = np.argsort(points, axis=1, kind="stable")
+    points = np.take_along_axis(points, order, 1)
+    values = np.take_along_axis(values, order, 1)
+    finite = np.isfinite(points)
+    new = finite & np.concatenate([np.ones((rows, 1), bool), points[:, 1:] != points[:, :-1]],
+                                  axis=1)
+    slot = ((np.arange(rows) * width)[:, None] + np.cumsum(new, axis=1) - 1)[finite]
+    sums = np.bincount(slot, weights=values[finite], minlength=rows * width)
+    counts = np.bincount(slot, minlength=rows * width)
+    x = np.full(rows * width, np.inf)
+    x[slot] = points[finite]
+    y = np.where(counts > 0, sums / np.maximum(counts, 1), 0.0)
+    return x.reshape(rows, width), y.reshape(rows, width), new.sum(axis=1)
+
+
+def pchip(x, y, count, at):
+    """Monotone cubic through the first count points of each row of x (rising) and y,
+    read at the positions of the same row of at, all inside them. A row of two points is
+    a straight line and a row of one a constant.
+
+    The arithmetic is that of scipy's PchipInterpolator, written out because the
+    surface needs one curve per time row and scipy takes a millisecond for each.
+    """
+    rows, width = x.shape
+    row = np.arange(rows)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        h = np.diff(x, axis=1)
+        slope = np.diff(y, axis=1) / h
+
+        # interior derivatives, the weighted harmonic mean of the two slopes
+        sign = np.sign(slope)
+        flat = (sign[:, 1:] != sign[:, :-1]) | (slope[:, 1:] == 0) | (slope[:, :-1] == 0)
+        w1 = 2 * h[:, 1:] + h[:, :-1]
+        w2 = h[:, 1:] + 2 * h[:, :-1]
+        mean = (w1 / slope[:, :-1] + w2 / slope[:, 1:]) / (w1 + w2)
+        interior = np.arange(1, width - 1)[None, :] <= (count - 2)[:, None]
+        derivative = np.zeros_like(x)
+        derivative[:, 1:-1] = np.where(interior & ~flat, 1.0 / mean, 0.0)
+
+        # end derivatives, one-sided from three points
+        cubic = count >= 3
+        last = np.minimum(np.maximum(count - 1, 2), width - 1)
+        for end, near, far in ((np.zeros_like(last), 0, 1), (last, last - 1, last - 2)):
+            h0, h1 = h[row, near], h[row, far]
+            m0, m1 = slope[row, near], slope[row, far]
+            value = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+            steep = (np.sign(m0) != np.sign(m1)) & (np.abs(value) > 3 * np.abs(m0))
+            value = np.where(np.sign(value) != np.sign(m0), 0.0, np.where(steep, 3 * m0, value))
+            derivative[row[cubic], end[cubic]] = value[cubic]
+        straight = count == 2
+        derivative[straight, 0] = derivative[straight, 1] = slope[straight, 0]
+
+        # Hermite cubic of each interval
+        k = (x[:, None, :] <= at[:, :, None]).sum(axis=2) - 1
+        k = np.clip(k, 0, np.maximum(count - 2, 0)[:, None])
+        pick = lambda values: np.take_along_axis(values, k, 1)
+        t = (derivative[:, :-1] + derivative[:, 1:] - 2 * slope) / h
+        c0, c1 = t / h, (slope - derivative[:, :-1]) / h - t
+        step = at - pick(x)
+        curve = ((pick(c0) * step + pick(c1)) * step + pick(derivative)) * step + pick(y)
+    return np.where((count == 1)[:, None], y[:, :1], curve)
 
 
 def voltage_axis(vdd):
@@ -528,6 +616,13 @@ def surface(vectors, slew, vdd, rising, own=0.0):
     With the pin's own capacitance (own, F) the surface holds the driver's whole current
     (trajectories), and the playback deck puts own on the pin beside the load.
     """
+    rows, axis, sampled = surface_samples(vectors, slew, vdd, rising, own)
+    return rows, axis, slices(axis, sampled, vdd, rising)
+
+
+def surface_samples(vectors, slew, vdd, rising, own=0.0):
+    """Time rows and voltage axis of the surface at the input slew, and every load's pin
+    voltage and current at each row (samples)."""
     slews = vectors.slews
     if not slews[0] <= slew <= slews[-1]:
         raise CcsError(f"slew {slew:.4g} s lies outside the index {slews[0]:.4g} to "
@@ -548,11 +643,19 @@ def surface(vectors, slew, vdd, rising, own=0.0):
         # own vector times, which span them, and are halved where the mixed edges move
         start = np.concatenate([path.time for path in lower + upper])
     rows = time_rows(paths, vdd, start)
-    axis = voltage_axis(vdd)
-    volts, currents, valid = samples(paths, rows, v_start, v_final)
-    table = np.array([slice_curve(axis, volts[row], currents[row], valid[row], v_final, rising)
-                      for row in range(rows.size)])
-    return rows, axis, table
+    return rows, voltage_axis(vdd), samples(paths, rows, v_start, v_final)
+
+
+def slices(axis, sampled, vdd, rising, computed=None):
+    """The I-V curve of each time row (slice_curve), or of the rows that the mask computed
+    selects, the rest left at zero for the caller to fill."""
+    volts, currents, valid = sampled
+    _, v_final = rails(vdd, rising)
+    chosen = np.arange(volts.shape[0]) if computed is None else np.flatnonzero(computed)
+    table = np.zeros((volts.shape[0], axis.size))
+    table[chosen] = slice_curves(axis, volts[chosen], currents[chosen], valid[chosen], v_final,
+                                 rising)
+    return table
 
 
 # ------------------------------------------------------------------------------
@@ -654,17 +757,33 @@ def settled_curve(vectors, header, vdd, rising, own, axis):
     return curve, np.array(moments)
 
 
-def static_curves(edges, slew, corner, rising, axis, own):
+def static_curves(edges, slew, corner, rising, axis, own, cache=None):
     """The starting state's curve, from the opposite edge's settled samples, the final
     state's curve, from this edge's own, and the moment after the reference from which
     the final curve holds at the slew (own: the pin's own capacitance of each edge,
-    keyed by edge)."""
+    keyed by edge; cache: as in prepare)."""
     vdd, header = corner["vdd"], corner["header"]
     edge, opposite = ("rise", "fall") if rising else ("fall", "rise")
-    start, _ = settled_curve(edges[opposite], header, vdd, not rising, own[opposite], axis)
-    final, moments = settled_curve(edges[edge], header, vdd, rising, own[edge], axis)
+    settled = {both: kept(cache, ("settled", both), (edges[both], corner, axis),
+                          lambda both=both: settled_curve(edges[both], header, vdd,
+                                                          both == "rise", own[both], axis))
+               for both in (opposite, edge)}
+    start, _ = settled[opposite]
+    final, moments = settled[edge]
     static = float(np.interp(slew, edges[edge].slews, moments))
     return start, final, static
+
+
+def kept(cache, key, inputs, make):
+    """make(), or the value that cache holds under key from the same inputs: the same
+    objects, and equal arrays."""
+    if cache is None:
+        return make()
+    same = lambda a, b: np.array_equal(a, b) if isinstance(a, np.ndarray) else a is b
+    entry = cache.get(key)
+    if entry is None or not all(same(a, b) for a, b in zip(entry[0], inputs)):
+        entry = cache[key] = (inputs, make())
+    return entry[1]
 
 
 def dc_level(axis, curve, load, rail):
@@ -683,6 +802,16 @@ def dc_level(axis, curve, load, rail):
 # Playback deck
 # ------------------------------------------------------------------------------
 
+def repeated(table):
+    """Rows of the table equal to the two rows on each side of them."""
+    found = np.zeros(table.shape[0], bool)
+    end = max(table.shape[0] - 2, 2)
+    found[2:end] = True
+    for shift in (-2, -1, 1, 2):
+        found[2:end] &= np.all(table[2:end] == table[2 + shift:end + shift], axis=1)
+    return found
+
+
 def write_table(path, times, volts, table, start, end, first=None, last=None):
     """table2D file: x the pin voltage, y the time in ns.
 
@@ -693,6 +822,14 @@ def write_table(path, times, volts, table, start, end, first=None, last=None):
     first = np.zeros(volts.size) if first is None else first
     last = np.zeros(volts.size) if last is None else last
     table = np.vstack([first, table, last])
+
+    # table2D's read-in is most of a playback run's time, so a row or column equal to
+    # the two on each side of it is left out. No lookup changes, because table2D
+    # interpolates between neighbours and takes its derivatives from the nearest row or
+    # column and the spacing of the two next to it
+    rows, columns = ~repeated(table), ~repeated(table.T)
+    times, volts, table = times[rows], volts[columns], table[rows][:, columns]
+
     with open(path, "w") as handle:
         handle.write("* CCS current surface: x pin voltage (V), y time (ns), values (A)\n")
         handle.write(f"{volts.size}\n{times.size}\n")
@@ -756,21 +893,29 @@ class Prepared:
     start: np.ndarray       # A, the static curve before the edge
     final: np.ndarray       # A, the static curve once the driver is static
     own: float = 0.0        # F, the pin's own capacitance, on the pin in the deck
+    static: float = math.inf    # s after the reference, from which the rows hold final
 
 
-def prepare(edges, slew, corner, rising, folder, name):
+def prepare(edges, slew, corner, rising, folder, name, cache=None):
     """Build the surface of one edge at the input slew, with the pin's own capacitance
     read from the vectors, and write its table into folder (edges: the vectors of both
     output edges, keyed rise and fall).
 
     Once the driver is static the rows hold the final state's static curve, and the
-    rows before the edge hold the starting state's (static_curves).
+    rows before the edge hold the starting state's (static_curves). Neither depends on
+    the slew, so with a cache (a dict kept by the caller) the own capacitance and the
+    static curves are computed once for the same vectors and corner.
     """
     vdd, edge = corner["vdd"], "rise" if rising else "fall"
-    own = {both: own_capacitance(edges[both], *rails(vdd, both == "rise")) for both in EDGES}
-    times, volts, table = surface(edges[edge], slew, vdd, rising, own[edge])
-    start, final, static = static_curves(edges, slew, corner, rising, volts, own)
+    own = {both: kept(cache, ("own", both), (edges[both], corner),
+                      lambda both=both: own_capacitance(edges[both], *rails(vdd, both == "rise")))
+           for both in EDGES}
+    times, volts, sampled = surface_samples(edges[edge], slew, vdd, rising, own[edge])
+    start, final, static = static_curves(edges, slew, corner, rising, volts, own, cache)
     before, _ = input_window(slew, corner["header"])
+
+    # only the rows between the two static curves are sliced
+    table = slices(volts, sampled, vdd, rising, (times > -before) & (times < static))
     table[times >= static] = final
     table[times <= -before] = start
     folder = Path(folder).resolve()
@@ -779,7 +924,7 @@ def prepare(edges, slew, corner, rising, folder, name):
     path = folder / f"{name}.table"
     write_table(path, times, volts, table, -offset, times[-1] + TAIL_WINDOW + 1e-12, start,
                 final)
-    return Prepared(path, offset, times[-1], volts, start, final, own[edge])
+    return Prepared(path, offset, times[-1], volts, start, final, own[edge], static)
 
 
 def levels(prepared, load, vdd, rising):
@@ -807,9 +952,10 @@ def play_prepared(prepared, vectors, slew, load, corner, rising, folder, spicein
     """Pin waveform of a prepared surface into the load, time zero at the reference time,
     and the pin's level before and after the edge.
 
-    The run starts at the level before the edge and ends once the heaviest vector has
-    ended and the pin has passed the last slew threshold of its actual swing; a run that
-    never gets there is a miss.
+    The run starts at the level before the edge and ends once the driver is static (or
+    the heaviest vector has ended) and the pin has passed the last slew threshold of its
+    actual swing; a run that never gets there is a miss. The measurement reads first
+    crossings, which all lie before that stop.
     """
     vdd = corner["vdd"]
     load.check(vdd)
@@ -822,7 +968,7 @@ def play_prepared(prepared, vectors, slew, load, corner, rising, folder, spicein
     text = render("ccs.sp.j2", title=name, corner=corner, offset=offset, tmax=tmax,
                   table=str(prepared.table), own=prepared.own, load_lines=load.lines(),
                   nodes=load.nodes(), v_start=initial, last=last, rising=rising,
-                  tend=offset + heaviest, tstep=step, maxstep=step)
+                  tend=offset + min(prepared.static, heaviest), tstep=step, maxstep=step)
     log = run_deck(text, name, folder, spiceinit)
     if "deck complete" not in log:
         raise SimulationError(f"deck {folder}/{name}.sp stopped before its end "

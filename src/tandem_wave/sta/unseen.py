@@ -146,22 +146,22 @@ def spice_job(conventions, plan, kind, items):
     output = cell.output.lower()
     settle = "far" if kind == "pi" else output
 
+    # every point alters the load, the input ramp and the settle flag's sources
     points = []
     for k, (case, edge) in enumerate(items):
         rising = input_rising(state, edge)
         ramp, _ = ramp_and_reference(case.slew, rising, header)
-        params = {"v0": 0.0 if rising else vdd, "v1": vdd if rising else 0.0, "tr": ramp,
-                  "c1": case.c1, "vfinal": vdd if edge == "rise" else 0.0, "tend": T0 + ramp}
-        if kind == "pi":
-            params.update(rpi=case.r, c2=case.c2)
-        for side, level in state.sides:
-            params[f"lvl_{side.lower()}"] = vdd if level else 0.0
-        points.append({"params": params, "file": f"p{k}.dat", "tmax": T0 + ramp + TAIL_WINDOW,
+        v0, v1 = (0.0, vdd) if rising else (vdd, 0.0)
+        points.append({"c1": case.c1, "r": case.r, "c2": case.c2,
+                       "pwl": [(0.0, v0), (T0, v0), (T0 + ramp, v1)],
+                       "vfinal": vdd if edge == "rise" else 0.0, "tend": T0 + ramp,
+                       "file": f"p{k}.dat", "tmax": T0 + ramp + TAIL_WINDOW,
                        "maxstep": MAX_STEP})
+    sides = [(side, vdd if level else 0.0) for side, level in state.sides]
     saves = [f"v({pin.lower()})", f"v({output})"] + (["v(far)"] if kind == "pi" else [])
     task = f"unseen_{kind}"
     text = render("rcload.sp.j2", task=task, cell=cell_name, corner=corner, t0=T0,
-                  band=SETTLE_BAND * vdd, pi=kind == "pi", sides=list(state.sides),
+                  band=SETTLE_BAND * vdd, pi=kind == "pi", sides=sides,
                   switch=pin, ports=ports, output=cell.output, settle_node=settle,
                   points=points, tstep=TSTEP, saves=saves)
 
@@ -302,14 +302,14 @@ def playback_job(conventions, plan, items):
         vectors = {edge: ccs.read_vectors(plan.liberty, cell_name, pin, edge, plan.group_when)
                    for edge in EDGES}
         # one surface for each slew and edge, played into every load of it
-        surfaces, results = {}, {}
+        surfaces, results, statics = {}, {}, {}
         name = f"playback_{cell_name}_{pin}_{corner_name}"
         for k, (case, edge) in enumerate(items):
             rising, key = edge == "rise", (case.slew, edge)
             if key not in surfaces:
                 try:
                     surfaces[key] = ccs.prepare(vectors, case.slew, corner, rising, folder,
-                                                f"{name}_{len(surfaces)}")
+                                                f"{name}_{len(surfaces)}", statics)
                 except ccs.CcsMiss as miss:
                     surfaces[key] = miss
             if isinstance(surfaces[key], ccs.CcsMiss):
