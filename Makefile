@@ -6,11 +6,12 @@ PYTHON   ?= python3
 VENV     ?= .venv
 BIN      := $(VENV)/bin
 JOBS     ?=
+REPLAY   ?=
 export PDK_ROOT ?= /opt/pdk
 
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: run test install rewrite gates ibis study coefficients study-check record
+.PHONY: run refine test install rewrite gates replay ibis study coefficients study-check record
 
 # the copy's own sources come first, so a fault planted in a copy is what runs
 TANDEM := PYTHONPATH=src $(BIN)/python -m tandem_wave.cli
@@ -28,13 +29,16 @@ $(BIN)/tandem-wave: pyproject.toml
 install: $(BIN)/tandem-wave
 
 # ------------------------------------------------------------------------------
-# Full build: refined indices, then the library
+# Full build on the committed indices, and the refinement that writes them
 # ------------------------------------------------------------------------------
 
 run: install
-	$(TANDEM) lib --refine $(JOBS_FLAG)
+	$(TANDEM) lib $(JOBS_FLAG)
 	$(TANDEM) ibis $(JOBS_FLAG)
 	$(TANDEM) study --record $(JOBS_FLAG)
+
+refine: install
+	$(TANDEM) lib --refine $(JOBS_FLAG)
 
 # ------------------------------------------------------------------------------
 # Libraries rewritten from stored results, and the accuracy gates
@@ -45,6 +49,10 @@ rewrite: install
 
 gates: install
 	$(TANDEM) gates $(JOBS_FLAG)
+
+replay: install
+	$(if $(REPLAY),,$(error REPLAY=FILE names the case list, e.g. REPLAY=tests/cases/replay_sg13g2_inv_1_tt.txt))
+	$(TANDEM) gates --replay-file $(REPLAY) $(JOBS_FLAG)
 
 # ------------------------------------------------------------------------------
 # IBIS tables, fixture waveforms and .ibs files of every cell and study point
@@ -73,10 +81,10 @@ record: install
 # Test: unit tests, library on committed indices, own gates, IBIS files, the
 # study's reproduction check, signoff
 #
-# signoff runs twice: first its model checks on the candidate libraries, whose
-# tables it checks against ngspice and the kit even where an arc is left out of
-# the written library, then whole on the written libraries, whose verdict is
-# the last line.
+# signoff runs whole on the written libraries, whose verdict is the last line.
+# Before it, its model checks run on the candidate libraries only when the
+# pending list leaves an arc out of the written library, because the candidate
+# then holds tables that the whole run never reads.
 # ------------------------------------------------------------------------------
 
 test: install
@@ -87,5 +95,11 @@ test: install
 	$(TANDEM) ibis $(JOBS_FLAG)
 	$(TANDEM) study --coefficients $(JOBS_FLAG)
 	$(TANDEM) study --check $(JOBS_FLAG)
-	signoff run signoff/tandem_wave.toml -D libs=build/lib/candidate --only logic,liberty,arcs,reference
+	@arcs="$$($(TANDEM) left-out)" || exit 1; \
+	if [ -n "$$arcs" ]; then \
+		echo "signoff on the candidate libraries, for the arcs left out:" $$arcs; \
+		signoff run signoff/tandem_wave.toml -D libs=build/lib/candidate --only logic,liberty,arcs,reference; \
+	else \
+		echo "signoff on the candidate libraries not run: no arc row in signoff/pending, so the written libraries hold every arc"; \
+	fi
 	signoff run signoff/tandem_wave.toml

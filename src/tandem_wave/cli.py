@@ -170,6 +170,19 @@ def command_pending_guard(args):
     return main([args.pending])
 
 
+def command_left_out(args):
+    from .sta.verdict import VerdictError, read_pending
+    try:
+        pending = read_pending(args.pending)
+    except VerdictError as error:
+        print(f"tandem-wave: error: {error}", file=sys.stderr)
+        return 1
+    for key, _ in pending.rows:
+        if key.startswith("arc:"):
+            print(key)
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tandem-wave")
     commands = top.add_subparsers(dest="command", required=True)
@@ -197,6 +210,12 @@ def parser():
     guard.add_argument("--pending", default=PENDING,
                        help=f"pending list to check (default: {PENDING})")
     guard.set_defaults(run=command_pending_guard)
+
+    left_out = commands.add_parser("left-out", help="print the arc rows of the pending list, "
+                                   "the arcs that the written library leaves out")
+    left_out.add_argument("--pending", default=PENDING,
+                          help=f"pending list to read (default: {PENDING})")
+    left_out.set_defaults(run=command_left_out)
 
     from .ibis import command as ibis_command
     from .sta import gates

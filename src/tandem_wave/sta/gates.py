@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from ..cells import built_cells
+from ..cells import built_cells, get_cell
 from .. import kit
 from ..kit import KitError
 from ..liberty.arcs import CharacterisationError
@@ -30,6 +30,8 @@ ERRORS  = (KitError, SimulationError, MeasurementError, StaError, SpefError, Des
            CharacterisationError, drive.DriveError, unseen.UnseenError, paths.PathError,
            MappingError, verdict.VerdictError, calculators.CalculatorError,
            region.RegionError, ccs.CcsError)
+REPLAY_TOOLS = ("ngspice", "sta")
+REPLAY_FORM  = "CELL/PIN/CORNER/STATE/CASE/EDGE"
 UNSEEN_COLUMNS = ["cell", "arc", "when", "edge", "corner", "case", "kind", "slew_ps", "c1_fF", "r_ohm",
                   "c2_fF", "model", "quantity", "model_ps", "spice_ps", "error_ps", "error_pct",
                   "limit_ps", "result", "note"]
@@ -121,8 +123,8 @@ def print_paths(rows):
 # Stages
 # ------------------------------------------------------------------------------
 
-def check_tools():
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+def check_tools(tools=TOOLS):
+    missing = [tool for tool in tools if shutil.which(tool) is None]
     if missing:
         raise GateError(f"required tools not on PATH: {', '.join(missing)}")
 
@@ -229,10 +231,151 @@ def yosys_stage(pool, build, corners, cases):
 
 
 # ------------------------------------------------------------------------------
+# Replay of named unseen-points cases
+# ------------------------------------------------------------------------------
+
+def replay_names(names, path):
+    """Names given on the command line, then those of the case list, one a line."""
+    names = list(names or [])
+    if path:
+        path = Path(path)
+        if not path.is_file():
+            raise InputError(f"replay case list {path} not found")
+        try:
+            lines = path.read_text().splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            raise InputError(f"replay case list {path} cannot be read ({error})") from None
+        listed = [line.strip() for line in lines
+                  if line.strip() and not line.lstrip().startswith("#")]
+        if not listed:
+            raise InputError(f"replay case list {path} names no case (one {REPLAY_FORM} "
+                             f"a line)")
+        names += listed
+    for name in names:
+        if names.count(name) > 1:
+            raise InputError(f"replay case '{name}' is named twice")
+    return names
+
+
+def case_labels(build, corner, cell_name, pin):
+    # the pi labels give R as a share of R_fixture, so any value names the cases alike
+    slews, loads = unseen.read_indices(build, corner, cell_name, pin)
+    return [case.label for case in unseen.make_cases(slews, loads, 1.0)]
+
+
+def check_replay(build, conventions, kit_file, names):
+    """Cells and corners of the named cases, once each, every part of each name found in
+    the build."""
+    stored = stored_corners(conventions)
+    cells, corners, labels = [], [], {}
+    for name in names:
+        parts = name.split("/")
+        if len(parts) != 6 or not all(part.strip() == part != "" for part in parts):
+            raise InputError(f"replay case '{name}' is not of the form {REPLAY_FORM}")
+        cell_name, pin, corner, state, label, edge = parts
+        try:
+            characterised_cells([cell_name], conventions, kit_file)
+            check_names("corner", [corner], stored)
+            unseen.library_path(build, corner, "candidate")
+            cell = get_cell(cell_name)
+            pins = [entry.pin for entry in cell.related]
+            if pin not in pins:
+                raise InputError(f"{cell_name} has no arc from pin '{pin}' "
+                                 f"(valid: {', '.join(pins)})")
+            states = [entry.when or "-" for entry in cell.related_pin(pin).states]
+            if state not in states:
+                raise InputError(f"{cell_name}/{pin} has no side state '{state}' "
+                                 f"(valid: {', '.join(states)})")
+            key = (cell_name, pin, corner)
+            if key not in labels:
+                labels[key] = case_labels(build, corner, cell_name, pin)
+            if label not in labels[key]:
+                raise InputError(f"{cell_name}/{pin} at {corner} has no case '{label}' "
+                                 f"(valid: {', '.join(labels[key])})")
+            check_names("edge", [edge], list(unseen.EDGES))
+        except (InputError, unseen.UnseenError) as error:
+            raise InputError(f"replay case '{name}': {error}") from None
+        if cell_name not in cells:
+            cells.append(cell_name)
+        if corner not in corners:
+            corners.append(corner)
+    return cells, corners
+
+
+def replay_name(row):
+    return unseen.case_name(row["cell"], row["pin"], row["corner"], row["when"], row["case"],
+                            row["edge"])
+
+
+def replay_verdicts(names, rows):
+    """(name, worst row, passed) for each name, in the order given. A case passes when
+    every row of it passes, and a name that gave no row is an error."""
+    groups = {}
+    for row in rows:
+        groups.setdefault(replay_name(row), []).append(row)
+    verdicts = []
+    for name in names:
+        if name not in groups:
+            raise GateError(f"replay case '{name}' gave no compared row")
+        members = groups[name]
+        verdicts.append((name, worst(members), all(r["result"] == "pass" for r in members)))
+    return verdicts
+
+
+def print_replay(verdicts):
+    width = max(len(name) for name, _, _ in verdicts)
+    for name, row, passed in verdicts:
+        say(f"{name:<{width}}  {'pass' if passed else 'MISS'}  worst {row['model']} "
+            f"{row['quantity']} {row['error_pct']:.2f} % ({row['error_ps']:.3f} ps, limit "
+            f"{row['limit_ps']:.3f} ps)" + (f" ({row['note']})" if row["note"] else ""))
+
+
+def command_replay(args):
+    build = Path(args.build)
+    started = time.time()
+
+    # every name is found in the build before a run writes into it
+    try:
+        if args.cells or args.corners:
+            raise InputError("--replay and --replay-file take the cells and corners from "
+                             "the case names, so --cells and --corners cannot go with them")
+        names = replay_names(args.replay, args.replay_file)
+        kit_file = build / "kit.json"
+        conventions = kit.load_conventions(kit_file, "tandem-wave lib")
+        cells, corners = check_replay(build, conventions, kit_file, names)
+        check_tools(REPLAY_TOOLS)
+    except (GateError, InputError, KitError) as error:
+        print(f"tandem-wave: error: {error}", file=sys.stderr)
+        return 1
+    pool = Pool(build / "gates", conventions["paths"]["spiceinit"], args.jobs)
+
+    try:
+        resistances = resistance_stage(pool, conventions, cells)
+        rows, _, _ = unseen.run(pool, conventions, build, cells, corners, resistances,
+                                set(names))
+        verdicts = replay_verdicts(names, rows)
+    except ERRORS + (GateError,) as error:
+        say(f"replay could not run: {error}")
+        return 1
+    print_unseen(rows)
+    say()
+    print_replay(verdicts)
+
+    say()
+    missed = [name for name, _, passed in verdicts if not passed]
+    for name in missed:
+        say(f"replay case {name} misses")
+    say(f"replay: {len(missed)} of {len(verdicts)} cases miss ({time.time() - started:.1f} s)")
+    return 1 if missed else 0
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
 def command_gates(args):
+    if args.replay or args.replay_file:
+        return command_replay(args)
     build = Path(args.build)
     started = time.time()
     outcomes = []
@@ -313,4 +456,14 @@ def add_commands(commands):
     gates.add_argument("--pending", default=PENDING,
                        help=f"pending list whose arc rows excuse listed misses "
                             f"(default: {PENDING})")
+    gates.add_argument("--replay", nargs="+", metavar="NAME",
+                       help=f"replay only the named unseen-points cases, each named "
+                            f"{REPLAY_FORM} in the gate's own labels (STATE is the when of "
+                            f"the side state, or - for a pin's one state), for example "
+                            f"'sg13g2_inv_1/A/tt/-/C=213.4f S=23.62p/rise' (default: "
+                            f"every case, with the timed-paths gate)")
+    gates.add_argument("--replay-file", metavar="FILE",
+                       help="replay the cases named in FILE, one a line, as --replay does, "
+                            "skipping blank lines and lines that start with # (default: "
+                            "none)")
     gates.set_defaults(run=command_gates)

@@ -4,7 +4,7 @@
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import measure
@@ -91,6 +91,11 @@ def make_cases(slews, loads, r_fixture):
                               "pi", slew, PI_NEAR * c_max, r_share * r_fixture,
                               far_share * c_max))
     return cases
+
+
+def case_name(cell, pin, corner, when, label, edge):
+    """The replay name of one case and output edge, - standing for a pin's one state."""
+    return "/".join((cell, pin, corner, when or "-", label, edge))
 
 
 def read_indices(build, corner, cell, pin):
@@ -389,9 +394,15 @@ def simulated_key(plan, case, edge):
     return (plan.cell, plan.corner, plan.pin, plan.when, case, edge)
 
 
-def make_plans(build, cells, corners, resistances):
+def selected(select, plan, case, edge):
+    return select is None or case_name(plan.cell, plan.pin, plan.corner, plan.when,
+                                       case.label, edge) in select
+
+
+def make_plans(build, cells, corners, resistances, select=None):
     """One plan for every related pin and side state of every cell at every corner, on
-    the pin's own indices and the cell's R_fixture."""
+    the pin's own indices and the cell's R_fixture. With select, a set of case names, a
+    plan keeps only the cases named for either edge, and a plan left with none is dropped."""
     plans = []
     for corner_name in corners:
         liberty = library_path(build, corner_name, "candidate")
@@ -402,28 +413,36 @@ def make_plans(build, cells, corners, resistances):
                 slews, loads = read_indices(build, corner_name, cell_name, related.pin)
                 cases = tuple(make_cases(slews, loads, resistances[cell_name]))
                 for state in related.states:
-                    plans.append(Plan(cell_name, corner_name, related.pin, state, cases,
-                                      liberty, related.group_when(state)))
+                    plan = Plan(cell_name, corner_name, related.pin, state, cases, liberty,
+                                related.group_when(state))
+                    kept = tuple(case for case in cases
+                                 if any(selected(select, plan, case, edge) for edge in EDGES))
+                    if kept:
+                        plans.append(replace(plan, cases=kept))
     return plans
 
 
-def run(pool, conventions, build, cells, corners, resistances):
+def run(pool, conventions, build, cells, corners, resistances, select=None):
     """Gate rows for every case, edge, side state, pin, cell and corner, the plans and
-    the direct ngspice figures keyed by simulated_key.
+    the direct ngspice figures keyed by simulated_key. With select, a set of case names,
+    only the named cases and edges are run and compared.
 
     The gate holds the lumped cases through OpenSTA and through the CCS playback, and
     the pi cases through the playback alone.
     """
-    plans = make_plans(build, cells, corners, resistances)
+    plans = make_plans(build, cells, corners, resistances, select)
 
     spice_jobs, keys = [], []
     for plan in plans:
         for kind in ("lumped", "pi"):
-            items = [(c, e) for c in plan.cases if c.kind == kind for e in EDGES]
-            spice_jobs.append(spice_job(conventions, plan, kind, items))
-            keys.append((plan, items))
+            items = [(c, e) for c in plan.cases if c.kind == kind for e in EDGES
+                     if selected(select, plan, c, e)]
+            if items:
+                spice_jobs.append(spice_job(conventions, plan, kind, items))
+                keys.append((plan, items))
     sta_jobs = [sta_job(build, plan, plan.cases) for plan in plans]
-    playback_jobs = [playback_job(conventions, plan, [(c, e) for c in plan.cases for e in EDGES])
+    playback_jobs = [playback_job(conventions, plan, [(c, e) for c in plan.cases for e in EDGES
+                                                      if selected(select, plan, c, e)])
                      for plan in plans]
 
     spice_results = pool.map(lambda job, folder: job(folder), spice_jobs)
@@ -439,6 +458,8 @@ def run(pool, conventions, build, cells, corners, resistances):
     for plan, timed, played in zip(plans, sta_results, playback_results):
         for case in plan.cases:
             for edge in EDGES:
+                if not selected(select, plan, case, edge):
+                    continue
                 base = base_row(plan, case, edge)
                 spice_values = simulated[simulated_key(plan, case, edge)]
                 models = [("playback", played[(case, edge)])]

@@ -24,13 +24,13 @@ The Python dependencies (numpy, scipy, pandas, matplotlib, jinja2, liberty-parse
 On a fresh machine with the tools above, the two commands below are the whole set-up. Each makes a virtual environment in `.venv` and installs the package into it first.
 
 ```
-make run     # refine the indices, characterise, write the Liberty and the IBIS files,
-             # record the study's check set
+make run     # characterise on the committed indices, write the Liberty and the IBIS
+             # files, record the study's check set
 make test    # unit tests, the library on the committed indices, the accuracy gates,
              # the IBIS files, the study's reproduction check, signoff run
 ```
 
-`make run` rewrites the committed indices in `liberty/grids/` and the record `reports/findings.csv`, so `git status` shows any result that differs from the committed one. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`make run` rewrites the record `reports/findings.csv`, and `make refine` rewrites the committed indices in `liberty/grids/`, so `git status` shows any result that differs from the committed one. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread, and no process of `make run` grew past 243 MB.
 
@@ -39,15 +39,19 @@ The other targets of the Makefile run one stage each, as the following table sho
 | Target | Command | What it does |
 |---|---|---|
 | `make install` | | makes `.venv` and installs the package |
+| `make refine` | `tandem-wave lib --refine` | refines the indices of every pin into `liberty/grids/`, then characterises and writes the Liberty files on them |
 | `make rewrite` | `tandem-wave lib --write-only` | rewrites the Liberty files from stored results in seconds |
 | `make gates` | `tandem-wave gates` | the unseen-points and timed-paths gates and OpenSTA's calculators on the pi loads |
+| `make replay REPLAY=FILE` | `tandem-wave gates --replay-file FILE` | only the unseen-points cases named in FILE, one a line |
 | `make ibis` | `tandem-wave ibis` | I-V tables, C_comp, fixture waveforms and `.ibs` files of every cell and study point, read back and plotted |
 | `make coefficients` | `tandem-wave study --coefficients` | solves the switching coefficients of the check set from the `.ibs` files |
 | `make study-check` | `tandem-wave study --check` | replays the check set and compares it with `reports/findings.csv` |
 | `make study` | | `coefficients`, then `study-check` |
 | `make record` | `tandem-wave study --record` | solves, replays and writes `reports/findings.csv` anew |
 
-`make ibis` writes `build/ibis/CELL.ibs` (typ, min and max columns) and `build/ibis/POINT/CELL.ibs` (one study point as the typ column) for every cell, and draws the I-V tables and waveforms of each column under `build/ibis/plots/`. `make test` runs `signoff run signoff/tandem_wave.toml` on what it has just built.
+`make ibis` writes `build/ibis/CELL.ibs` (typ, min and max columns) and `build/ibis/POINT/CELL.ibs` (one study point as the typ column) for every cell, and draws the I-V tables and waveforms of each column under `build/ibis/plots/`. `make test` runs `signoff run signoff/tandem_wave.toml` on what it has just built. Before it, signoff's model checks run on the candidate libraries (`-D libs=build/lib/candidate`) only when `signoff/pending` holds an `arc:CELL/PIN/CORNER` row, because only then does the written library leave an arc out.
+
+A replayed case is named CELL/PIN/CORNER/STATE/CASE/EDGE in the gate's own labels, where STATE is the side state's `when`, or `-` for a pin with one side state (`sg13g2_inv_1/A/tt/-/C=213.4f S=23.62p/rise`). Only the transistor runs, OpenSTA and the CCS playback of the named cases are run, on the candidate library. The command prints one line a case and exits with 1 when a case misses. Each planted CCS fault of `signoff/tandem_wave.toml` replays its own list in `tests/cases/replay_*.txt`. The case labels are made from the committed indices, so a refinement that changes the indices of a listed pin must be followed by new lists.
 
 ## 3 Run time and disk
 
@@ -55,7 +59,7 @@ The figures below were measured on an 8-core machine and name the run that made 
 
 | Command | Cores | Time | Disk under `build/` |
 |---|---|---|---|
-| `make run` | 4 | 1 h 59 min, of it refinement 1 h 55 min | 16 MB |
+| `make refine` | 4 | 1 h 55 min | at most 16 MB |
 | `.ci/run` (`make test`) | 2 | 20 min 30 s | 20 MB |
 
 Each worker keeps one run folder under `build/**/runs/` and empties it once a run's results are stored. A run that fails keeps its folder as it was, and the error names it.
@@ -73,7 +77,7 @@ The repository is laid out as the following table gives.
 | `src/tandem_wave/study/` | study loads, direct transistor runs, findings and their reproduction check |
 | `src/tandem_wave/liberty/` | arc runs, grid refinement and the Liberty writer |
 | `src/tandem_wave/sta/` | SPEF writer, OpenSTA scripts, the accuracy gates, OpenSTA's calculators on the pi loads and the ccs_ceff region recomputation |
-| `liberty/grids/` | refined indices, generated by `make run` (`tandem-wave lib --refine`) |
+| `liberty/grids/` | refined indices, generated by `make refine` (`tandem-wave lib --refine`) |
 | `liberty/samples/` | a generated Liberty sample (sg13g2_inv_1 at tt, with its timing, CCS and power groups), compared by `signoff run` |
 | `ibis/samples/` | generated .ibs samples (sg13g2_inv_1, sg13g2_ebufn_2), compared by `signoff run` |
 | `reports/` | generated figures and findings, each named with its generator in `reports/README.md` |
