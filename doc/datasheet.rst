@@ -104,18 +104,18 @@ the output stays in it, and it ends at the first sample past 99.9% of the
 swing. Its charge is checked against C times the change from the starting
 rail, where a reader integrates it from.
 
-The indices were refined by ``tandem-wave lib --refine`` (run *f58ecb2*, one
-process a corner with 2 workers each, 36 minutes beside other runs on the same 8
-cores). Each round simulates the centre of every grid cell, the slew midpoints on
-every grid load and the load midpoints on every grid slew, and judges each of
-them twice against its own transistor run: by bilinear interpolation of the
-tables, and by the CCS playback of the grid's vectors into a lumped load of the
-probe's capacitance at the probe's slew (section 5). A centre that misses
-1.5% or 0.6 ps either way adds a midpoint to the axis whose edge probes miss,
-for at most four rounds and 15 points an axis. A point simulated in one round
-is kept for the next, so a probe that becomes a grid point is not run again.
-The table gives the indices that are committed and each table's worst centre,
-as a multiple of the bound, after its last round.
+The indices were refined by ``tandem-wave lib --refine`` (run *bc4ed57*, one
+process a corner with 2 workers each, 26, 27 and 22 minutes for tt, ss and ff
+on 6 of the 8 cores). Each round simulates the centre of every grid cell, the
+slew midpoints on every grid load and the load midpoints on every grid slew,
+and judges each of them twice against its own transistor run: by bilinear
+interpolation of the tables, and by the CCS playback of the grid's vectors into
+a lumped load of the probe's capacitance at the probe's slew (section 5). A
+centre that misses 1.5% or 0.6 ps either way adds a midpoint to the axis whose
+edge probes miss, for at most four rounds and 15 points an axis. A point
+simulated in one round is kept for the next, so a probe that becomes a grid
+point is not run again. The table gives the indices that are committed and each
+table's worst centre, as a multiple of the bound, after its last round.
 
 .. list-table::
    :header-rows: 1
@@ -127,129 +127,79 @@ as a multiple of the bound, after its last round.
      - Worst, either way
      - Worst, playback
    * - sg13g2_inv_1, tt
-     - 15 by 15
+     - 15 by 14
      - 4
-     - 0
-     - 0.98
-     - 0.98
+     - 2
+     - 1.01
+     - 1.01
    * - sg13g2_inv_1, ss
      - 15 by 15
      - 4
-     - 5
-     - 1.25
-     - 1.12
+     - 2
+     - 1.13
+     - 1.13
    * - sg13g2_inv_1, ff
      - 15 by 15
      - 3, both axes full
      - 21
      - 2.10
-     - 1.98
+     - 1.96
    * - sg13g2_buf_8, tt
      - 15 by 12
      - 4
      - 0
-     - 0.69
-     - 0.69
+     - 0.98
+     - 0.98
    * - sg13g2_buf_8, ss
      - 15 by 12
      - 4
-     - 0
-     - 0.71
-     - 0.71
+     - 5
+     - 1.62
+     - 1.62
    * - sg13g2_buf_8, ff
      - 15 by 11
      - 4
      - 0
-     - 0.77
-     - 0.77
+     - 0.83
+     - 0.83
 
-Four of the six tables met the bound at every centre; the indices of run
-*f945e5f* met it at none. The changes of design review P3 and P4 stand
-between the two: vectors picked until their chords stray less than 0.2% of the
-peak, which took the playback of a grid point's own vectors from about 0.5%
-slow in slew to about 0.1%; edges between two slew indices mixed level by level
-instead of as two shifted currents, which took the slew midpoints of
-sg13g2_inv_1 at ss from 1.98 to 0.99 times the bound on the grid of
-*f945e5f*; and a refinement that judges the slew midpoints by the playback too
-and splits both axes of a missing centre in its last round. Which of them each
-table owes its result to was not taken apart. sg13g2_inv_1 at ff still misses
-with both axes full, its slew axis after the first two rounds. By bilinear
-interpolation the misses lie in the lightest load interval (1 to 3.8 fF) at
-every slew, 0.8 to 1.9 ps, and are worst in the fastest slew interval (18.6 to
-57.6 ps, 2.10 times); by the playback they lie in that fastest interval alone
-(1.98 times, 4.4% early in delay at the lightest load), where the output edge
-overlaps the input and the coupled dip is deepest. The bound leaves the margin to the specification's 5% or 2 ps for the
-delay calculator and for the playback, and signoff's check between grid points
-and the unseen-points gate both pass on these indices (sections 3 and 5). The
-row ``playback:ccs`` of ``signoff/pending`` holds the two tables that miss.
+Two of the six tables meet the bound at every centre. The row ``playback:ccs``
+of ``signoff/pending`` holds the four that miss, and signoff's check between
+grid points and the unseen-points gate both pass on these indices (``tandem-wave
+gates`` on the sources of *2ce727c*). The indices committed before, from run
+*f58ecb2*, met the bound at four tables (sg13g2_inv_1 missed at ss by 1.25
+times and at ff by 2.10 times), and a refinement on the sources of *677fde8*
+ended with three tables short of it. Between those runs and this one the
+playback came to hold the static curve (section 5), the arc runs took a step
+that follows the output edge (section 8.1), which moved the tables of
+sg13g2_inv_1 by up to 0.52% at the fastest slew, and the playback came to stop
+once the driver is static. Which change moved which table was not taken apart.
+The refinement's path depends on which axis each round charges, and a change
+that moves a centre's probes across 1 moves the rest of the path with it.
 
-The playback of *f6cfb4a*, whose rows hold the static curve once the driver is
-static (section 5), also judges the refinement's lumped probes, so the
-refinement was run again on the sources of *677fde8*, which hold that playback
-(one process a corner with 2 workers each, 56, 58 and 43 minutes for tt, ss
-and ff on 6 of the 8 cores). The
-table gives where it ended.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell and corner
-     - Slews by loads
-     - Centres missing
-     - Worst, either way
-     - Worst, playback
-   * - sg13g2_inv_1, tt
-     - 15 by 15, as committed
-     - 0
-     - 0.97
-     - 0.96
-   * - sg13g2_inv_1, ss
-     - 15 by 14
-     - 0
-     - 1.00
-     - 0.98
-   * - sg13g2_inv_1, ff
-     - 15 by 15, as committed
-     - 21
-     - 2.10
-     - 1.98
-   * - sg13g2_buf_8, tt
-     - 15 by 12, other slews
-     - 1
-     - 1.13
-     - 0.94
-   * - sg13g2_buf_8, ss
-     - 15 by 12, other slews
-     - 5
-     - 1.47
-     - 1.47
-   * - sg13g2_buf_8, ff
-     - 15 by 11, as committed
-     - 0
-     - 0.77
-     - 0.77
-
-sg13g2_inv_1 at ss now meets the bound, while sg13g2_buf_8 at tt and ss
-also split the slew axis in their second round, where the earlier run split the
-load axis alone (at tt 10 by 8 went to 11 by 10 instead of 10 by 10), and end
-short of it, three tables against two. Those indices were not committed: the committed ones stay those
-of *f58ecb2*, on which the gates of *677fde8* and signoff pass, so ``make
-run`` on this release writes the indices of this table over them. The
-refinement's path depends on which axis each round charges, and a change in
-the playback that moves a centre's probes across 1 moves the rest of the path
-with it.
+sg13g2_inv_1 at ff misses with both axes full, its slew axis after the first
+two rounds. In the analysis of the indices of *f58ecb2*, whose ff grid held
+1.5741 ns where this one holds 0.79635 ns and is otherwise the same, the misses by bilinear interpolation lay in the lightest load interval
+(1 to 3.8 fF) at every slew, 0.8 to 1.9 ps, and were worst in the fastest slew
+interval (18.6 to 57.6 ps, 2.10 times), and by the playback they lay in that
+fastest interval alone (1.98 times, 4.4% early in delay at the lightest load),
+where the output edge overlaps the input and the coupled dip is deepest. The
+bound leaves the margin to the specification's 5% or 2 ps for the delay
+calculator and for the playback.
 
 3 Signoff verdict
 =================
 
-``make test`` runs ``signoff run signoff/tandem_wave.toml`` twice. The
-candidate libraries are judged first, by the model checks alone, so that a
-left-out table would still be checked against ngspice and the kit. The written
-libraries are judged last and whole, and that verdict is the one that counts.
-The figures below come from those two runs in ``.ci/run`` on *f6cfb4a* (the
-whole run after ``tandem-wave ibis`` and the study's coefficients, as ``make
-test`` orders them); run *f58ecb2* gave the same. In this release no arc is left out, so both sets of libraries hold the
-same tables.
+``make test`` runs ``signoff run signoff/tandem_wave.toml`` whole on the
+written libraries, and that verdict is the one that counts. When
+``signoff/pending`` leaves an arc out of the written library, the candidate
+libraries are judged first by the model checks alone, so that the left-out
+table is still checked against ngspice and the kit. The figures below come
+from ``.ci/run`` on *f6cfb4a*, which still ran both (the whole run after
+``tandem-wave ibis`` and the study's coefficients, as ``make test`` orders
+them), and run *f58ecb2* gave the same. No arc was left out, so both sets of
+libraries held the same tables. In this release no arc is left out either, so
+``make test`` runs the whole check alone.
 
 .. list-table::
    :header-rows: 1
@@ -1121,41 +1071,308 @@ sets and their three playbacks), so the more workers wait on one map's last
 task, the more of them stand idle; how much of the idle time each map holds was
 not measured.
 
-The gate of *677fde8* holds 24 cases (12 loads, two edges) for each related pin,
-side state and corner, against 16 before the two new pi loads, and it cost
-1.73 core-s a case. The forecast for six cells below takes today's rates:
-0.24 core-s an edge run on sg13g2_inv_1 and sg13g2_buf_8 (the arc runs of
-*677fde8*, 2,400 edge runs in 292 s on 2 cores), 0.38 core-s an edge run on
-the multi-input cells (sg13g2_mux2_1 at ss on *0e7c883*), grids of 15 by 14
-for the 18 related-pin states not refined yet, and the gate's rate for every
-case. Each CCS fault reruns the gate over the whole library.
+Before the runs below, the gate of *677fde8* cost 1.73 core-s a case, an edge
+run cost 0.24 core-s on the two built cells and 0.38 core-s on the
+multi-input cells, and each CCS fault reran the whole gate, so six cells were
+forecast at about 150 minutes of ``.ci/run`` on 2 cores.
+
+8.1 Arc runs
+------------
+
+A deck loads the models and the cell once and runs up to 64 points, each
+changed from the last by ``alter`` on the load capacitor, the input source's
+corners, the side inputs and the two sources that set the settle flag, with
+no ``reset``. On sg13g2_inv_1 at ss the 450 points of the 15 by 15 grid gave
+the same delays and slews to the last digit with and without the reset (a probe
+while *5026ea0* was made, at the old step). The
+input ramp is written with 40 equal segments, because ngspice places a time
+point at every corner of a pwl source, so the input edge is resolved whatever
+the maximum step.
+
+The maximum step is the output slew over 40, held between 0.2 ps and 50 ps.
+The lightest and the heaviest load of each slew row run first from the input
+ramp's time, and again where their measured slew asks for a finer step. The
+loads between them start from the straight line between those two slews in
+load, divided by 1.25, because on sg13g2_inv_1 at ss that line lies up to 20%
+above and 36% below the measured slews. A point whose measured slew
+still asks for a finer step runs again at it. A run stops once the output is
+within 0.1% of the swing of its final rail after the input ramp has ended,
+which is the last level that a measurement reads (the end of the CCS vector),
+and a run whose output crosses a measured level again after passing it is an
+error.
+
+The fixed 5 ps step did not resolve a fast input. Against runs of every point
+at a 1 ps maximum step, the tables of the old rule missed 0.1% or 0.05 ps at
+79 of the 450 points of sg13g2_inv_1 at ss, by up to 5.1 times the bound
+(fastest slew, 23 fF). A step of the shorter of the input ramp and the output
+slew over 25 still missed by up to 1.8 times the bound, over 40 it used 0.7 of
+it. The rule above missed at none of the 450 points (probes while *5026ea0*
+was made).
+
+Every ``tandem-wave lib`` runs the four corners and the centre of each table
+again, both input edges, at a maximum step of 1 ps or half the point's own
+step where that is finer, and each delay, slew and CCS charge (the raw current
+integrated over the vector's span) must agree within 0.1% or 0.05 ps. A
+point that misses stops the build. On *5026ea0* the worst sampled figure
+used 61% of its bound (sg13g2_inv_1 at ff), and the sample took 2 to 5 s a
+table on 2 cores.
+
+The following table gives the core-seconds an edge run of the switching pin
+of each cell at ss, from ``benchmarks/grid_point.py`` with one worker, on the
+committed grid of the built cells and on the kit's 7 by 7 grid of the others,
+beside the code of *98b3160* in the same session. Each figure is the median of
+three runs, run in turn with the old code on one pinned core, and the ratio is
+the median of the whole-process CPU time, new over old, pair by pair.
 
 .. list-table::
    :header-rows: 1
 
-   * - Work of ``.ci/run`` for six cells, 2 cores
-     - Count
-     - Forecast (minutes)
-   * - Install and unit tests
-     -
-     - 4
-   * - Arc runs
-     - 2,400 + 22,680 edge runs
-     - 77
-   * - Unseen-points gate
-     - 1,440 cases
-     - 21
-   * - IBIS files, study reproduction, signoff less its faults
-     -
-     - 5
-   * - Four planted faults, the two CCS faults each rerunning the gate
-     -
-     - 43
-   * - Total
-     -
-     - 150
+   * - Pin at ss
+     - Grid, states
+     - Core-s an edge run
+     - *98b3160*
+     - Ratio
+   * - sg13g2_inv_1 A
+     - 15 by 15, 1
+     - 0.064
+     - 0.118
+     - 0.57
+   * - sg13g2_buf_8 A
+     - 15 by 12, 1
+     - 0.114
+     - 0.175
+     - 0.76
+   * - sg13g2_a21oi_2 B1
+     - 7 by 7, 3
+     - 0.140
+     - 0.230
+     - 0.66
+   * - sg13g2_mux2_1 A0
+     - 7 by 7, 2
+     - 0.287
+     - 0.347
+     - 0.90
+   * - sg13g2_mux2_1 S
+     - 7 by 7, 2
+     - 0.341
+     - 0.382
+     - 0.82
+   * - sg13g2_xnor2_1 A
+     - 7 by 7, 2
+     - 0.224
+     - 0.374
+     - 0.65
+   * - sg13g2_ebufn_2 A
+     - 7 by 7, 1
+     - 0.212
+     - 0.326
+     - 0.71
 
-The forecast is about 150 minutes against the 45 of the budget, so the whole
-library does not fit in CI at today's rates. Bringing the edge run to 0.08
-core-s and the gate case to 0.8 core-s, and giving each fault a fixed case
-set, belongs to the cost of a run and of the gate, which is not built yet.
+The average over the six switching pins is 0.174 core-s an edge run, against
+the budget's 0.08, so the figure stands in ``signoff/pending`` with the rows
+of the cells it concerns. The multi-input cells gain least, because their
+output stage sharpens a slow input into a fast edge. On sg13g2_mux2_1 S at the
+slowest slew the output edge is about 35 ps long while the run must cover the
+whole 4.2 ns input ramp, whose charge the pin capacitance and the energy
+read, so a run at 0.9 ps holds up to 8,800 time points (profile on the
+sources of *5026ea0*, median 394 a run). Fine time points around the predicted
+output edge alone, with a 50 ps step elsewhere, took 20% less time but missed
+the 1 ps runs by up to 4.9 times the bound in slew, so they were not taken.
+
+The profile below counts the runs and time points of one pin on the kit's 7 by
+7 grid at ss, one worker, with the ngspice time of each deck (sources of
+*5026ea0*, and of *98b3160* for the last row). The window of a run ends at the
+later of the input ramp's end and the output's settling, so a slow input holds
+a run open long after a buffered output has switched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin at ss
+     - Runs (edge runs and reruns)
+     - Time points a run, mean
+     - ms a time point
+     - ngspice (s)
+   * - sg13g2_inv_1 A
+     - 116
+     - 531
+     - 0.115
+     - 7.1
+   * - sg13g2_buf_8 A
+     - 116
+     - 627
+     - 0.168
+     - 12.2
+   * - sg13g2_mux2_1 S
+     - 237
+     - 683
+     - 0.447
+     - 72.3
+   * - sg13g2_mux2_1 S, *98b3160*
+     - 224
+     - 654
+     - 0.570
+     - 83.4
+
+The reset was priced apart: 24 runs of one point of sg13g2_mux2_1 S (100 ps,
+10 fF, 2 ps step) after a first one took 5.5 s in one deck both with the old
+deck's ``alterparam`` and ``reset`` and with the new deck's ``alter``, so on
+these decks the reset costs too little to measure and the gain comes from the
+step and the window.
+
+8.2 Gate cases
+--------------
+
+A gate case is one unseen-points case and output edge, with its direct
+transistor run, its CCS playback and its share of the OpenSTA runs. The
+following table gives the unseen-points stage with OpenSTA's calculators on
+2 cells at 3 corners (144 cases), one core, before and after the changes of
+*2ebd1f1*, as the mean of three and of two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Before (s)
+     - After (s)
+   * - Direct transistor runs, 12 decks
+     - 17.9
+     - 17.3
+   * - OpenSTA for the gate, 6 runs
+     - 0.9
+     - 1.0
+   * - I(V, t) surfaces, 24
+     - 39.4
+     - 10.2
+   * - Playback runs in ngspice, 144
+     - 84.6
+     - 50.0
+   * - Reading the library's vectors
+     - 5.7
+     - 3.0
+   * - OpenSTA's calculators and the region recomputation
+     - 10.4
+     - 9.2
+   * - Unseen-points stage
+     - 158.2 (1.10 core-s a case)
+     - 91.7 (0.64 core-s a case)
+
+The surfaces now reuse the library's vectors, the driver's own capacitance and
+its static curves once an arc, fit every time row at once, and write no row
+or column that equals the two on each side of it. A playback stops once the
+driver is static and the pin has passed its last threshold. The direct runs
+change their loads by ``alter``. No gate figure moved by more than 0.001 ps,
+and every row kept its pass or miss. The whole ``tandem-wave gates`` command,
+with the read-back, the timed paths and Yosys, came to 0.72 core-s a case.
+Most of a playback run is ngspice reading the table file, which it reads anew
+at every ``tran``, and most of a direct run on a pi load is the far node
+settling at 5 ps steps after the pin has crossed.
+
+Each CCS fault now replays three named cases of the cell and corner it
+touches (two lumped loads and a pi load, listed in
+``tests/cases/replay_*.txt``), which the clean candidate library passes. A
+replay took 13 s and 16 s on 2 cores, against about 135 s for the whole gate.
+signoff's model checks on the candidate libraries run only when
+``signoff/pending`` holds an ``arc:`` row.
+
+8.3 Budget and forecast
+-----------------------
+
+The budget holds ``.ci/run`` on 2 cores to 90 core-minutes. The following
+table sets each line of it beside ``make test`` of *3322d73* on 2 cores
+(``.ci/run``, fresh clone, empty HOME, two cells at three corners) and beside
+the forecast for six cells. The forecast takes the core-seconds an edge run of
+section 8.1 at every corner, times 1.33, which is what the arc runs of the
+two built cells cost in that ``.ci/run`` over their benchmark figures (the
+workers of a pin wait on one another at the end of each map, and the
+measurements share one Python process). It takes grids of 15 by 14 for the 18
+related-pin states not refined yet, three states for sg13g2_ebufn_2 with one
+run an edge, and the gate's rate of that ``.ci/run`` for 24 cases a state and
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work in CI
+     - Budget (core-min)
+     - *3322d73*, 2 cells (s)
+     - Six cells (count)
+     - Forecast (min on 2 cores)
+   * - Installation and unit tests
+     - 6
+     - 168 (unit tests alone, the installation not timed apart)
+     -
+     - 4.2
+   * - Arc runs, with receiver and pin capacitance, leakage and energy
+     - 36
+     - 137 (2,400 edge runs)
+     - 25,080 edge runs
+     - 59.7
+   * - Corners and centre again at a 1 ps step
+     -
+     - 15 (60 edge runs)
+     - 600 edge runs
+     - 6.2
+   * - Unseen-points gate, timed paths, read-back, Yosys
+     - 20
+     - 63 (144 cases)
+     - 1,440 cases
+     - 10.5
+   * - IBIS tables and files, the study check set
+     - 5
+     - 86
+     -
+     - 1.4
+   * - signoff run, whole, less its faults
+     - 15
+     - about 15
+     -
+     - 0.8
+   * - Four planted faults, each on its fixed cases
+     - 4
+     - 93
+     -
+     - 1.6
+   * - signoff's model checks on the candidate libraries
+     - 4
+     - not run, no arc left out
+     -
+     - 0
+   * - Total
+     - 90
+     - 672 s of ``make test``, 11 min 12 s
+     -
+     - 84
+
+The gate case meets its budget at 0.64 core-s (0.87 in ``.ci/run``, with the
+read-back, timed paths and Yosys), and the faults fit theirs. The edge run
+does not. The six switching pins average 0.174 core-s against 0.08, and the
+arc runs of the four cells not built yet would take about 57 minutes of
+``.ci/run`` on their own. The forecast of 84 minutes stands in ``signoff/pending`` with the
+rows of the four cells not built yet, and it is also past the 60-minute limit
+of CI, so those cells cannot join CI on the committed code without a cheaper
+edge run or fewer edge runs a table. The ``make test`` of *3322d73* failed
+at its end only because the committed Liberty sample still held the tables of
+the old step, which *bc4ed57* replaced.
+
+``make run`` on 4 cores (``taskset -c 2-5``), from a fresh clone of *3322d73*
+with an empty HOME, took 264 s with a peak resident set of 204 MB and left
+17.6 MB under ``build/``. The findings it recorded were byte for byte the
+committed ones.
+
+Refinement runs apart from CI, by ``make refine``. Its forecast for six cells
+comes from a profile of the refinement of sg13g2_mux2_1 S at ss (two side
+states, 2 workers on 2 cores, sources of *5026ea0*, which hold the new arc
+runs but not yet the faster surfaces and playback of *2ebd1f1*). It took
+3,243 s for four rounds and ended at 15 by 11 with 8 centres above the bound,
+worst 2.37 times. It ran 3,476 edge runs (901 s of run time), 716 surfaces
+(1,363 s) and 6,200 playbacks (4,039 s), so the playback, not the cell, set
+its time. At the surface and playback rates of *2ebd1f1* (section 8.2) the
+same counts come to about 3,600 core-s, or 1,800 core-s a state and corner.
+The 18 states not refined yet, at three corners, then take about 27
+core-hours, and the two built cells 2.5 more (the run of *bc4ed57* in section
+2, 26, 27 and 22 minutes on 2 cores a corner), so
+``make refine`` for six cells is forecast at about 30 core-hours, some 4 hours
+on 8 cores. The forecast takes every new state at the cost of a state of
+sg13g2_mux2_1 S, which overstates the cheaper cells in their edge runs, a
+quarter of the time.

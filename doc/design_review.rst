@@ -401,9 +401,11 @@ read once more, with the figures measured on the first two cells.
      - The budget is rebuilt from the committed grid sizes and measured rates,
        with a fixed case set for each fault and a forecast that stands in
        ``signoff/pending`` while it passes 45 minutes.
-     - Not built yet. It belongs to the cost of a run and of the gate, whose
-       benchmarks and forecast are still to come; ``.ci/run`` is timed on 2
-       cores at each change that adds runs (datasheet, section 8).
+     - ``benchmarks/grid_point.py`` on the switching pin of each cell at ss
+       beside the code of *98b3160*, the gate's profile, ``.ci/run`` on 2
+       cores, and the budget table with its forecast (datasheet, sections 8.1
+       to 8.3). The forecast for six cells is 84 minutes, so it stands in
+       ``signoff/pending`` with the rows of the four cells not built yet.
    * - D2
      - sg13g2_buf_8 at ss, falling output, a pi load of R = 3 R_fixture and
        C2 = 0.3 C_max: the playback's slew lagged by up to 7.8% past 60% of
@@ -452,8 +454,9 @@ read once more, with the figures measured on the first two cells.
      - medium
      - Refinement stays out of CI, and its time is forecast from a profile of
        one multi-input pin.
-     - Not built yet. It belongs to the cost of a run and of the gate; the
-       present refinement's idle share is measured (datasheet, section 8).
+     - ``make refine`` runs apart from ``make run`` and CI, and its forecast
+       for six cells comes from a profile of the refinement of sg13g2_mux2_1 S
+       at ss (datasheet, section 8.3).
 
 
 7 Findings while building the wider pi family

@@ -55,12 +55,15 @@ A replayed case is named CELL/PIN/CORNER/STATE/CASE/EDGE in the gate's own label
 
 ## 3 Run time and disk
 
-The figures below were measured on an 8-core machine and name the run that made them in `doc/datasheet.rst`, section 8.
+The figures below were measured on an 8-core machine, from a fresh clone with an empty HOME, and the datasheet (section 8) names the run that made each.
 
 | Command | Cores | Time | Disk under `build/` |
 |---|---|---|---|
-| `make refine` | 4 | 1 h 55 min | at most 16 MB |
-| `.ci/run` (`make test`) | 2 | 20 min 30 s | 20 MB |
+| `make run` | 4 | 4 min 24 s | 18 MB |
+| `tandem-wave lib --refine --corners C`, one process a corner | 2 a corner | 22 to 27 min | 4 MB a corner |
+| `.ci/run` (`make test`) | 2 | 11 min 12 s | 19 MB |
+
+`make refine` is forecast at about 30 core-hours, some 4 hours on 8 cores, once the four cells not built yet join it (datasheet, section 8.3).
 
 Each worker keeps one run folder under `build/**/runs/` and empties it once a run's results are stored. A run that fails keeps its folder as it was, and the error names it.
 
