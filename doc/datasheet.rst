@@ -1107,7 +1107,20 @@ at a 1 ps maximum step, the tables of the old rule missed 0.1% or 0.05 ps at
 (fastest slew, 23 fF). A step of the shorter of the input ramp and the output
 slew over 25 still missed by up to 1.8 times the bound, over 40 it used 0.7 of
 it. The rule above missed at none of the 450 points (probes while *5026ea0*
-was made).
+was made), nor at any of the 98 points of the kit grid of sg13g2_buf_8 at tt
+or of sg13g2_inv_1 at ff against 1 ps runs of the same points (probes on *dff7c37*).
+
+The rule does not yet hold for every cell. In a trial with sg13g2_a21oi_2
+marked built in a copy of *dff7c37*, the sample below stopped the build at
+pin B1, state A1&!A2, at tt, the slowest slew and 1 fF: 116.34 ps against
+116.15 ps, 0.16%. That delay settles slowly with the step (116.32, 116.23,
+116.17 and 116.15 ps at 8, 4, 2 and 1 ps), so the rule's 7.2 ps step, from a
+288 ps output slew, is too coarse for it. On the kit's grid of that pin at tt,
+against every point at 1 ps, 2 of 294 points missed at 40 steps an edge (worst
+1.62 times the bound) and none at 60 or 80. The multi-input cells need a
+finer rule before they are built. On sg13g2_inv_1 at ss, 80 steps an edge took
+45% more time than 40 in one pass with known slews (probes while *5026ea0* was
+made), and 60 was not timed.
 
 Every ``tandem-wave lib`` runs the four corners and the centre of each table
 again, both input edges, at a maximum step of 1 ps or half the point's own
