@@ -84,6 +84,18 @@ def test_read_wrdata_columns_by_name():
     assert wave["i(vsense)"][1] == pytest.approx(2e-5)
 
 
+def test_read_wrdata_keeps_the_last_row_of_a_repeated_time():
+    wave = spice.read_wrdata(CASES / "wrdata_repeated_time.dat")
+    assert wave["time"].tolist() == [0.0, 1e-12, 2e-12, 3e-12]
+    assert wave["v(out)"].tolist() == [0.0, 0.1, 0.22, 0.3]
+    assert wave["i(vsense)"][2] == pytest.approx(1.2e-5)
+
+
+def test_read_wrdata_time_running_back_raises():
+    with pytest.raises(SimulationError, match="runs back in time at row 3 in deck arcs.sp"):
+        spice.read_wrdata(CASES / "wrdata_backward_time.dat", "arcs.sp", "w00")
+
+
 def test_read_wrdata_missing_file_raises(tmp_path):
     with pytest.raises(SimulationError, match="waveform p0.dat missing from deck arcs.sp"):
         spice.read_wrdata(tmp_path / "p0.dat", "arcs.sp", tmp_path)

@@ -137,7 +137,24 @@ def read_wrdata(path, deck="", folder=""):
         data = None
     if data is None or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise SimulationError(f"waveform {path.name} is garbled in deck {deck} (run folder {folder})")
+    if names[0] == "time":
+        data = merge_repeated_times(data, path, deck, folder)
     return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def merge_repeated_times(data, path, deck, folder):
+    """Rows of a transient in rising time, the last row of each printed time kept.
+
+    Right after a breakpoint (a pwl corner) ngspice can take several steps far below
+    the resolution that wrdata prints, so they print as one time. The last of them is
+    the point the solver went on from.
+    """
+    step = np.diff(data[:, 0])
+    backward = np.flatnonzero(step < 0)
+    if backward.size:
+        raise SimulationError(f"waveform {path.name} runs back in time at row "
+                              f"{backward[0] + 2} in deck {deck} (run folder {folder})")
+    return data[np.append(step > 0, True)]
 
 
 def run_settled_points(deck_text, name, folder, spiceinit, count, window):
