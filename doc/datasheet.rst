@@ -1101,6 +1101,13 @@ which is the last level that a measurement reads (the end of the CCS vector),
 and a run whose output crosses a measured level again after passing it is an
 error.
 
+Right after a corner of the input ramp ngspice can take steps far below the
+resolution that ``wrdata`` prints, so several rows print one time. A transient
+read keeps the last of them, and a time that runs back is an error. Before
+*24d0ba5* such rows stopped a CCS vector as time that does not rise, which
+showed at 60 steps an edge on sg13g2_inv_1 at tt (38.1 ps, 1 fF, four rows at
+21.5875 ps), while no run of the two built cells at 40 steps met it.
+
 The fixed 5 ps step did not resolve a fast input. Against runs of every point
 at a 1 ps maximum step, the tables of the old rule missed 0.1% or 0.05 ps at
 79 of the 450 points of sg13g2_inv_1 at ss, by up to 5.1 times the bound
@@ -1120,7 +1127,10 @@ against every point at 1 ps, 2 of 294 points missed at 40 steps an edge (worst
 1.62 times the bound) and none at 60 or 80. The multi-input cells need a
 finer rule before they are built. On sg13g2_inv_1 at ss, 80 steps an edge took
 45% more time than 40 in one pass with known slews (probes while *5026ea0* was
-made), and 60 was not timed.
+made), and 60 was not timed. A plain 60 steps an edge is not that rule: in a
+trial on the sources of *24d0ba5*, ``tandem-wave lib`` at 60 stopped on
+sg13g2_buf_8 at tt with ngspice's "Timestep too small" at 44 ps, inside a fast
+input ramp whose 40 corners are each a breakpoint.
 
 Every ``tandem-wave lib`` runs the four corners and the centre of each table
 again, both input edges, at a maximum step of 1 ps or half the point's own
