@@ -1130,10 +1130,10 @@ finer rule before they are built. On sg13g2_inv_1 at ss, 80 steps an edge took
 made), and 60 was not timed. A plain 60 steps an edge is not that rule: in a
 trial on the sources of *24d0ba5*, ``tandem-wave lib`` at 60 stopped on
 sg13g2_buf_8 at tt with ngspice's "Timestep too small". Run one at a time, 11
-of the 48 outer-load runs of that table failed so, for example at a 1.263 ns
+of the 60 outer-load runs of that table failed so, for example at a 1.263 ns
 slew and 1 fF with a first step of 35 ps, at 177.875 ps, the third corner of
 the input ramp. The same runs passed with the ramp in 20, 10 or one segment,
-and all 48 passed at 40 steps an edge. The corners that resolve the input
+and all 60 passed at 40 steps an edge. The corners that resolve the input
 make the run depend on how the step meets them, so the finer rule for the
 multi-input cells must be tried against this failure too.
 
