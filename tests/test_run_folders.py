@@ -71,10 +71,12 @@ def test_clear_folder_keeps_the_spiceinit(tmp_path):
 # Worker count
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cores", [{0}, {0, 1}])
-def test_worker_count_follows_the_affinity(cores):
-    if not cores <= os.sched_getaffinity(0):
-        raise AssertionError(f"this machine does not offer cores {sorted(cores)}")
+@pytest.mark.parametrize("count", [1, 2])
+def test_worker_count_follows_the_affinity(count):
+    offered = sorted(os.sched_getaffinity(0))
+    if len(offered) < count:
+        raise AssertionError(f"this process may use {len(offered)} core, fewer than {count}")
+    cores = set(offered[:count])
     code = ("import os, sys; os.sched_setaffinity(0, %r); "
             "from tandem_wave.spice import Pool; print(Pool('b', 'i').jobs)" % (cores,))
     result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
