@@ -1135,7 +1135,44 @@ slew and 1 fF with a first step of 35 ps, at 177.875 ps, the third corner of
 the input ramp. The same runs passed with the ramp in 20, 10 or one segment,
 and all 60 passed at 40 steps an edge. The corners that resolve the input
 make the run depend on how the step meets them, so the finer rule for the
-multi-input cells must be tried against this failure too.
+multi-input cells must be tried against this failure too. Probes on the sources
+of *9c3cc96* tried three candidates on both trials, the kit grid of
+sg13g2_a21oi_2 B1 at tt against its 1 ps runs and the 60 outer-load runs of
+sg13g2_buf_8 at tt, as the following table gives. Each time is one pass of the
+294 points on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - sg13g2_a21oi_2 B1, points past the bound
+     - sg13g2_buf_8 outer runs failing
+     - Time (s)
+   * - 40 corners, output slew over 40 (this release)
+     - 2 (worst 1.62 times)
+     - 0
+     - 40.0
+   * - Two corners, the shorter of ramp and output slew over 40
+     - 2 (worst 1.97 times)
+     - not tried
+     - 40.6
+   * - Two corners, the shorter of ramp and output slew over 60
+     - 0
+     - 0
+     - 63.7
+   * - 10 corners, output slew over 60
+     - 0
+     - 0
+     - 46.7
+   * - 20 corners, output slew over 60
+     - 0
+     - 0
+     - 48.4
+
+Ten corners with 60 steps an edge passed both at 17% more time than this
+release's rule on that pin. It was not tried on the other cells or against
+the 1 ps runs of sg13g2_inv_1, so it is a candidate for the multi-input cells,
+not a result.
 
 Every ``tandem-wave lib`` runs the four corners and the centre of each table
 again, both input edges, at a maximum step of 1 ps or half the point's own
