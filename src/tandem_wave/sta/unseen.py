@@ -10,7 +10,8 @@ from pathlib import Path
 from .. import measure
 from ..cells import State, get_cell, subckt_ports
 from ..liberty import writer
-from ..liberty.arcs import MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, thresholds
+from ..liberty.arcs import (MAX_STEP, SETTLE_BAND, T0, TAIL_WINDOW, TSTEP, ramp_corners,
+                            thresholds)
 from ..playback import ccs
 from ..spice import SimulationError, render, run_settled_points
 from . import opensta
@@ -158,7 +159,7 @@ def spice_job(conventions, plan, kind, items):
         ramp, _ = ramp_and_reference(case.slew, rising, header)
         v0, v1 = (0.0, vdd) if rising else (vdd, 0.0)
         points.append({"c1": case.c1, "r": case.r, "c2": case.c2,
-                       "pwl": [(0.0, v0), (T0, v0), (T0 + ramp, v1)],
+                       "pwl": ramp_corners(v0, v1, ramp, segments=1),
                        "vfinal": vdd if edge == "rise" else 0.0, "tend": T0 + ramp,
                        "file": f"p{k}.dat", "tmax": T0 + ramp + TAIL_WINDOW,
                        "maxstep": MAX_STEP})
@@ -307,14 +308,14 @@ def playback_job(conventions, plan, items):
         vectors = {edge: ccs.read_vectors(plan.liberty, cell_name, pin, edge, plan.group_when)
                    for edge in EDGES}
         # one surface for each slew and edge, played into every load of it
-        surfaces, results, statics = {}, {}, {}
+        surfaces, results, cache = {}, {}, {}
         name = f"playback_{cell_name}_{pin}_{corner_name}"
         for k, (case, edge) in enumerate(items):
             rising, key = edge == "rise", (case.slew, edge)
             if key not in surfaces:
                 try:
                     surfaces[key] = ccs.prepare(vectors, case.slew, corner, rising, folder,
-                                                f"{name}_{len(surfaces)}", statics)
+                                                f"{name}_{len(surfaces)}", cache)
                 except ccs.CcsMiss as miss:
                     surfaces[key] = miss
             if isinstance(surfaces[key], ccs.CcsMiss):
