@@ -271,6 +271,23 @@ def test_jobs_must_be_a_positive_integer(jobs):
         options.jobs_count(jobs)
 
 
+@pytest.mark.parametrize("rounds", ["5", "-1", "two", "1.5", ""])
+def test_rounds_must_be_an_integer_from_zero_to_four(rounds):
+    with pytest.raises(options.InputError,
+                       match=f"^--rounds takes an integer from 0 to 4, not '{rounds}'$"):
+        options.rounds_count(rounds, 4)
+
+
+def test_rounds_count_takes_zero_and_four():
+    assert options.rounds_count("0", 4) == 0
+    assert options.rounds_count("4", 4) == 4
+
+
+def test_lib_refuses_five_rounds(work):
+    result = run_command(work, "lib", "--refine", "--rounds", "5")
+    assert_refused(result, work, "--rounds takes an integer from 0 to 4, not '5'")
+
+
 def test_jobs_count_takes_one_and_more():
     assert options.jobs_count("1") == 1
     assert options.jobs_count("12") == 12

@@ -253,7 +253,7 @@ def test_a_cached_point_is_not_run_again(monkeypatch, kit_conventions):
         return [{"delay": p.slew + p.load * 1e3, "slew": p.slew, "energy": 0.0,
                  "reference_time": 0.0, "receiver": [0.0, 0.0], "pin_capacitance": 0.0,
                  "ccs_time": [], "ccs_current": [], "ccs_charge_error": 0.0,
-                 "ccs_charge": 0.0} for p in points]
+                 "ccs_charge": 0.0, "ccs_charge_to_end": 0.0} for p in points]
 
     monkeypatch.setattr(arcs, "measure_points", measure_points)
     cache = {}
@@ -278,7 +278,8 @@ def test_a_point_measured_without_vectors_is_run_again_for_them(monkeypatch, kit
         runs.append(with_ccs)
         return [{"delay": 1e-11, "slew": 1e-11, "energy": 0.0, "reference_time": 0.0,
                  "receiver": [0.0, 0.0], "pin_capacitance": 0.0, "ccs_time": [],
-                 "ccs_current": [], "ccs_charge_error": 0.0, "ccs_charge": 0.0} for p in points]
+                 "ccs_current": [], "ccs_charge_error": 0.0, "ccs_charge": 0.0,
+                 "ccs_charge_to_end": 0.0} for p in points]
 
     monkeypatch.setattr(arcs, "measure_points", measure_points)
     cache = {}
@@ -368,3 +369,27 @@ def test_the_last_round_splits_both_intervals_of_a_missing_centre(monkeypatch, k
     assert index_1 == pytest.approx(sorted(slews + [(slews[4] + slews[5]) / 2]))
     assert index_2 == pytest.approx(sorted(loads + grid.midpoints(loads)))
     assert report["converged"] and report["rounds"] == 1
+
+
+def test_no_rounds_measures_the_kit_grid_and_keeps_it(monkeypatch, kit_conventions):
+    slews, loads = grid.kit_grid(kit_conventions, "tt", "sg13g2_inv_1")
+    low, high = slews[4] * 1e-9, slews[5] * 1e-9
+    monkeypatch.setattr(grid, "characterise_pin",
+                        lambda pool, conventions, corner, cell, pin, s, c, **kw:
+                        plane_tables(s, c))
+    monkeypatch.setattr(grid, "playback_compare",
+                        lambda pool, conventions, corner, base, probe, task: np.array(
+                            [[2.0 if s not in base["slews"] and wide_interval(
+                                s, base["slews"], low, high) else 0.1
+                              for c in probe["loads"]] for s in probe["slews"]]))
+    index_1, index_2, report = grid.refine_pin(None, kit_conventions, "tt", "sg13g2_inv_1",
+                                               "A", log=lambda t: None, rounds=0)
+    assert (index_1, index_2) == (slews, loads)
+    assert report["rounds"] == 0 and not report["converged"]
+    assert report["worst_centre_ratio"] == 2.0 and report["misses"] == len(loads) - 1
+
+
+@pytest.mark.parametrize("rounds", [-1, 5])
+def test_rounds_outside_zero_to_four_are_refused(rounds, kit_conventions):
+    with pytest.raises(grid.GridError, match=f"0 to 4 rounds, not {rounds}"):
+        grid.refine_pin(None, kit_conventions, "tt", "sg13g2_inv_1", "A", rounds=rounds)

@@ -282,6 +282,22 @@ def test_ccs_span_opens_on_a_dip_just_past_half_a_percent():
     assert measure.ccs_span(time, current, volts, 0.0, volts[-1])[0] == 4
 
 
+@pytest.mark.parametrize("dip", [0.49, 0.51])
+def test_charge_to_the_end_holds_a_dip_on_either_side_of_the_start(dip):
+    # the vector opens before the dip only when it passes 0.5% of the peak, while the
+    # charge from the first sample to the vector's end holds it either way
+    time = np.arange(12) * PS
+    current = np.array([0, 0, -dip, -0.3, 0, 1, 40, 100, 60, 20, 2, 0], float) * 1e-6
+    volts = np.concatenate([[0.0], np.cumsum(current[1:] * PS / 1e-15)])
+    vector = measure.ccs_vector(time, current, volts, 0.0, volts[-1], 1e-15)
+    start, end = measure.ccs_span(time, current, volts, 0.0, volts[-1])
+    assert start == (1 if dip > 0.5 else 4)
+    by_hand = sum((current[k] + current[k + 1]) / 2 * PS for k in range(end))
+    assert vector["charge_to_end"] == pytest.approx(by_hand, rel=1e-12)
+    assert vector["charge_to_end"] - vector["charge"] == pytest.approx(
+        0.0 if dip > 0.5 else -(dip + 0.3) * 1e-6 * PS, abs=1e-24)
+
+
 def test_ccs_span_without_current_raises():
     with pytest.raises(MeasurementError, match="never flows"):
         measure.ccs_span(SPAN_TIME, np.zeros(SPAN_TIME.size), SPAN_VOLTS, 0.0, VDD)

@@ -44,6 +44,39 @@ def test_step_of_an_edge_without_slew_is_refused(slew):
         arcs.edge_step(slew)
 
 
+def test_a_delay_shorter_than_half_the_slew_sets_the_step():
+    # 100 ps of delay over 30 steps against a 400 ps slew over 60
+    assert arcs.point_step(400 * PS, 100 * PS) == pytest.approx(100 * PS / arcs.DELAY_STEPS)
+    assert arcs.point_step(400 * PS, -100 * PS) == pytest.approx(100 * PS / arcs.DELAY_STEPS)
+    assert arcs.point_step(100 * PS, 400 * PS) == pytest.approx(arcs.edge_step(100 * PS))
+
+
+def test_delay_term_just_past_half_the_slew_on_either_side():
+    slew = 300 * PS
+    edge = arcs.edge_step(slew)
+    even = edge * arcs.DELAY_STEPS
+    assert arcs.point_step(slew, even * 1.001) == pytest.approx(edge, rel=1e-12)
+    assert arcs.point_step(slew, even * 0.999) < edge
+
+
+def test_delay_term_stops_at_the_span_of_the_sample_floor():
+    span = arcs.SAMPLE_FLOOR / arcs.SAMPLE_TOLERANCE
+    slew = 4 * span
+    assert arcs.point_step(slew, 0.0) == pytest.approx(span / arcs.DELAY_STEPS)
+    assert arcs.point_step(slew, span * 0.999) == pytest.approx(span / arcs.DELAY_STEPS)
+    assert arcs.point_step(slew, span * 1.001) > span / arcs.DELAY_STEPS
+
+
+def test_delay_term_keeps_the_finest_limit():
+    assert arcs.point_step(1 * PS, 1 * PS) == arcs.MIN_STEP
+
+
+@pytest.mark.parametrize("delay", [math.nan, math.inf])
+def test_step_of_a_garbled_delay_is_refused(delay):
+    with pytest.raises(CharacterisationError, match="no time step"):
+        arcs.point_step(100 * PS, delay)
+
+
 # ------------------------------------------------------------------------------
 # Outer loads and the chord between them
 # ------------------------------------------------------------------------------
@@ -107,6 +140,48 @@ def test_inner_points_start_from_the_chord_over_the_margin(monkeypatch, kit_conv
                                             rel=1e-12)
 
 
+def measured_with_failures(monkeypatch, kit_conventions, failures, error):
+    """_measure of one point whose first failures runs raise error: the steps it ran at."""
+    steps = []
+
+    def fake_run(pool, conventions, corner, cell, pin, points, task):
+        return [{} for _ in points]
+
+    def fake_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
+        steps.append(point.max_step)
+        if len(steps) <= failures:
+            raise error("output crosses 99.9% of its swing again")
+        return {"slew": point.max_step * arcs.STEPS_PER_EDGE, "delay": 1.0}
+
+    monkeypatch.setattr(arcs, "run_points", fake_run)
+    monkeypatch.setattr(arcs, "measure_point", fake_point)
+    points = row_points([1 * FF])
+    points[0].max_step = 8 * PS
+    results = [None]
+    arcs._measure(None, kit_conventions, "tt", get_cell("sg13g2_inv_1"), "A", points, [0],
+                  results, "test", True)
+    return steps, results
+
+
+@pytest.mark.parametrize("error", [measure.TurnBackError, measure.ChargeError])
+def test_a_turn_back_or_charge_miss_runs_again_at_half_the_step(monkeypatch, kit_conventions,
+                                                                error):
+    steps, results = measured_with_failures(monkeypatch, kit_conventions, 2, error)
+    assert steps == [8 * PS, 4 * PS, 2 * PS]
+    assert results[0] is not None
+
+
+def test_a_turn_back_at_every_halving_stops_the_build(monkeypatch, kit_conventions):
+    with pytest.raises(CharacterisationError, match="again"):
+        measured_with_failures(monkeypatch, kit_conventions, arcs.STEP_HALVINGS + 1,
+                               measure.TurnBackError)
+
+
+def test_another_measurement_error_is_not_run_again(monkeypatch, kit_conventions):
+    with pytest.raises(CharacterisationError, match="again"):
+        measured_with_failures(monkeypatch, kit_conventions, 1, measure.MeasurementError)
+
+
 # ------------------------------------------------------------------------------
 # Settle check
 # ------------------------------------------------------------------------------
@@ -134,7 +209,7 @@ def test_settled_run_passes(rising):
 def test_output_that_turns_back_across_a_level_fails(rising):
     time, voltage = tail(rising, back_at=0.8e-9)
     start, final = (0.0, 1.2) if rising else (1.2, 0.0)
-    with pytest.raises(measure.MeasurementError, match="again"):
+    with pytest.raises(measure.TurnBackError, match="again"):
         measure.check_settled(time, voltage, start, final, [0.5])
 
 
@@ -221,4 +296,12 @@ def test_sample_finds_a_table_entry_moved_past_its_bound(tmp_path, kit_conventio
     table = data["states"][0]["fall"]
     table["delay"][1][1] *= 1.003
     with pytest.raises(CharacterisationError, match="fall delay at slew 3e-10 s"):
+        arcs.sample_check(pool, kit_conventions, "tt", data)
+
+
+def test_sample_finds_a_charge_to_the_end_moved_past_its_bound(tmp_path, kit_conventions):
+    pool, data = small_pin(tmp_path, kit_conventions)
+    entry = data["states"][0]["rise"]["ccs"][0][1]
+    entry["charge_to_end"] *= 1.0011
+    with pytest.raises(CharacterisationError, match="rise CCS charge at slew"):
         arcs.sample_check(pool, kit_conventions, "tt", data)

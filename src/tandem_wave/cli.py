@@ -13,7 +13,7 @@ from .kit import KitError
 from .liberty import arcs, grid, writer
 from .measure import MeasurementError
 from .options import (JOBS_HELP, InputError, characterised_cells, check_names, corner_list,
-                      jobs_count, stored_corners)
+                      jobs_count, rounds_count, stored_corners)
 from .pending import Pending, PendingError
 from .spice import Pool, SimulationError, require_ngspice
 
@@ -158,7 +158,8 @@ def command_lib(args):
             for cell_name in cells:
                 for related in get_cell(cell_name).related:
                     index_1, index_2, report = grid.refine_pin(pool, conventions, corner,
-                                                               cell_name, related.pin, log)
+                                                               cell_name, related.pin, log,
+                                                               args.rounds)
                     grid.write_grid(cell_name, corner, related.pin, index_1, index_2, report)
     characterise(conventions, pool, build, cells, corners, pending, log)
     write_libraries(conventions, build, cells, corners, pending, log)
@@ -190,6 +191,10 @@ def parser():
     lib = commands.add_parser("lib", help="characterise and write the Liberty library")
     lib.add_argument("--refine", action="store_true",
                      help="refine the indices into liberty/grids first")
+    lib.add_argument("--rounds", metavar="N", default=str(grid.MAX_ROUNDS),
+                     help=f"with --refine, rounds of midpoints at most, 0 to "
+                          f"{grid.MAX_ROUNDS}, where 0 measures the kit's grid and keeps it "
+                          f"(default: {grid.MAX_ROUNDS})")
     lib.add_argument("--write-only", action="store_true",
                      help="rewrite the libraries from the results stored in the build folder")
     lib.add_argument("--cells", nargs="*", metavar="CELL",
@@ -231,6 +236,8 @@ def main(argv=None):
     try:
         if getattr(args, "jobs", None) is not None:
             args.jobs = jobs_count(args.jobs)
+        if getattr(args, "rounds", None) is not None:
+            args.rounds = rounds_count(args.rounds, grid.MAX_ROUNDS)
         return args.run(args)
     except (InputError, KitError, SimulationError, MeasurementError, PendingError,
             arcs.CharacterisationError, grid.GridError, writer.WriterError) as error:

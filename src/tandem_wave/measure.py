@@ -21,6 +21,10 @@ class ChargeError(MeasurementError):
     pass
 
 
+class TurnBackError(MeasurementError):
+    pass
+
+
 def require_finite(what, *arrays):
     for array in arrays:
         if not np.all(np.isfinite(np.asarray(array, float))):
@@ -101,7 +105,7 @@ def check_settled(time, value, v_start, v_final, fractions):
         first = int(np.argmax(past))
         back = np.flatnonzero(~past[first:])
         if back.size:
-            raise MeasurementError(
+            raise TurnBackError(
                 f"output crosses {fraction:.1%} of its swing again at "
                 f"{time[first + back[0]]:.6g} s after passing it at {time[first]:.6g} s")
 
@@ -284,6 +288,7 @@ def ccs_vector(time, current, v_out, v_start, v_final, capacitance):
     check_vector_charge(t, i, capacitance, v_start, v_out[end])
     picked_t, picked_i, charge_error, peak_error = resample_vector(t, i)
     return {"time": picked_t, "current": picked_i, "charge": float(np.trapezoid(i, t)),
+            "charge_to_end": float(np.trapezoid(current[:end + 1], time[:end + 1])),
             "charge_error": charge_error,
             "peak_error": peak_error, "v_begin": float(v_start),
             "v_end": float(v_out[end])}

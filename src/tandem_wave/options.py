@@ -30,6 +30,16 @@ def jobs_count(text):
     return jobs
 
 
+def rounds_count(text, most):
+    try:
+        rounds = int(text)
+    except ValueError:
+        rounds = -1
+    if not 0 <= rounds <= most:
+        raise InputError(f"--rounds takes an integer from 0 to {most}, not '{text}'")
+    return rounds
+
+
 def stored_corners(conventions):
     """Corners of an earlier run's kit.json, in the order of the limits file."""
     return [name for name in kit.read_corners()[0] if name in conventions["corners"]]

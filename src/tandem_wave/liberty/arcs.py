@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,11 +21,12 @@ TSTEP = 1e-12
 MAX_STEP = 5e-12              # s, the gate's and the timed paths' fixed step
 POINTS_PER_DECK = (8, 64)     # fewest and most points a deck
 STEP_HALVINGS = 4
-STEPS_PER_EDGE = 40
+STEPS_PER_EDGE = 60
 STEP_MARGIN = 1.25
+DELAY_STEPS = 30
 EDGE_MAX_STEP = 50e-12
 MIN_STEP = 0.2e-12
-RAMP_SEGMENTS = 40
+RAMP_SEGMENTS = 10
 SAMPLE_STEP = 1e-12
 SAMPLE_TOLERANCE = 0.001
 SAMPLE_FLOOR = 0.05e-12
@@ -225,6 +227,7 @@ def measure_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
         result["ccs_current"] = vector["current"].tolist()
         result["ccs_charge_error"] = vector["charge_error"]
         result["ccs_charge"] = vector["charge"]
+        result["ccs_charge_to_end"] = vector["charge_to_end"]
 
     supply = -vdd * wave["i(vdd)"]
     energy = measure.integrate(time, supply)
@@ -249,6 +252,20 @@ def edge_step(slew):
     if not slew > 0:
         raise CharacterisationError(f"edge of slew {slew:.4g} s has no time step")
     return min(max(slew / STEPS_PER_EDGE, MIN_STEP), EDGE_MAX_STEP)
+
+
+def point_step(slew, delay):
+    """Maximum time step for a point of the given output slew and delay.
+
+    A slow input into a light load gives a delay far shorter than the output slew, and
+    the step that resolves the slew moves that delay by up to 0.1% (sg13g2_a21oi_2 B1 at
+    ff, 2.507 ns, 1 fF: 76.73 ps at 4.2 ps against 76.80 ps at 1 ps), so the delay is
+    resolved too, down to the span whose 0.1% is the sample's 0.05 ps floor.
+    """
+    if not math.isfinite(delay):
+        raise CharacterisationError(f"point of delay {delay:.4g} s has no time step")
+    span = max(abs(delay), SAMPLE_FLOOR / SAMPLE_TOLERANCE)
+    return max(min(edge_step(slew), span / DELAY_STEPS), MIN_STEP)
 
 
 def outer_loads(points):
@@ -278,7 +295,8 @@ def measure_points(pool, conventions, corner_name, cell, pin, points, task, with
     input ramp. The loads between them start from the straight line between the two
     measured slews, divided by STEP_MARGIN, because output slew bends away from that
     line in either direction by up to about 20%. A point whose measured slew asks for
-    a finer step runs again at it, and a CCS charge miss runs again with half the step.
+    a finer step runs again at it, and a CCS charge miss or an output that turns back
+    across a measured level runs again with half the step.
     """
     corner = conventions["corners"][corner_name]
     header = corner["header"]
@@ -325,7 +343,7 @@ def _measure(pool, conventions, corner_name, cell, pin, points, indices, results
             try:
                 result = measure_point(point, wave, related.states[point.state], corner,
                                        header, cell, pin, with_ccs)
-            except measure.ChargeError as error:
+            except (measure.ChargeError, measure.TurnBackError) as error:
                 if attempt >= STEP_HALVINGS:
                     raise CharacterisationError(f"{where}: {error}") from None
                 point.max_step /= 2
@@ -333,7 +351,7 @@ def _measure(pool, conventions, corner_name, cell, pin, points, indices, results
                 continue
             except measure.MeasurementError as error:
                 raise CharacterisationError(f"{where}: {error}") from None
-            fine = edge_step(result["slew"])
+            fine = point_step(result["slew"], result["delay"])
             if fine < point.max_step * 0.999 and not point.edge_checked:
                 point.max_step = fine
                 point.edge_checked = True
@@ -401,7 +419,8 @@ def characterise_pin(pool, conventions, corner_name, cell_name, pin, slews, load
             slot["ccs"][i][j] = {"reference_time": result["reference_time"],
                                  "time": result["ccs_time"], "current": result["ccs_current"],
                                  "charge_error": result["ccs_charge_error"],
-                                 "charge": result["ccs_charge"]}
+                                 "charge": result["ccs_charge"],
+                                 "charge_to_end": result["ccs_charge_to_end"]}
     return {"cell": cell_name, "pin": pin, "corner": corner_name, "slews": list(slews),
             "loads": list(loads), "states": states}
 
@@ -451,8 +470,9 @@ def sample_check(pool, conventions, corner_name, data, task="sample"):
                 point = Point(state_index, input_rising, slews[i], loads[j],
                               (state_index, input_rising, i, j), edge_checked=True)
                 edge = "rise" if point.output_rising(state.sense) else "fall"
-                slew = data["states"][state_index][edge]["slew"][i][j]
-                point.max_step = min(SAMPLE_STEP, edge_step(slew) / 2)
+                table = data["states"][state_index][edge]
+                own = point_step(table["slew"][i][j], table["delay"][i][j])
+                point.max_step = min(SAMPLE_STEP, own / 2)
                 points.append(point)
     results = [None] * len(points)
     _measure(pool, conventions, corner_name, cell, pin, points, range(len(points)), results,
@@ -466,8 +486,12 @@ def sample_check(pool, conventions, corner_name, data, task="sample"):
         table = data["states"][point.state][edge]
         pairs = [("delay", result["delay"], table["delay"][i][j], SAMPLE_FLOOR),
                  ("slew", result["slew"], table["slew"][i][j], SAMPLE_FLOOR)]
+        # the charge runs from the start of the run, because the vector's own start
+        # moves by hundreds of ps where the current coupled by the input edge lies near
+        # 0.5% of the peak, which is no matter of the step
         if table["ccs"][i][j] is not None:
-            pairs.append(("CCS charge", result["ccs_charge"], table["ccs"][i][j]["charge"], 0.0))
+            pairs.append(("CCS charge", result["ccs_charge_to_end"],
+                          table["ccs"][i][j]["charge_to_end"], 0.0))
         for name, fine, stored, floor in pairs:
             bound = max(SAMPLE_TOLERANCE * abs(fine), floor)
             worst = max(worst, abs(stored - fine) / bound)

@@ -208,9 +208,13 @@ def add_midpoints(index, scores, limit=MAX_POINTS):
     return sorted(set(index) | set(chosen))
 
 
-def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
+def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print, rounds=None):
     """Add midpoints where bilinear interpolation or the CCS playback misses 1.5% and
-    0.6 ps against the transistor run at a probe point."""
+    0.6 ps against the transistor run at a probe point, for at most rounds rounds
+    (MAX_ROUNDS by default, 0 to measure the kit's grid alone)."""
+    rounds = MAX_ROUNDS if rounds is None else rounds
+    if not 0 <= rounds <= MAX_ROUNDS:
+        raise GridError(f"refinement takes 0 to {MAX_ROUNDS} rounds, not {rounds}")
     header = conventions["corners"][corner_name]["header"]
     t_unit, c_unit = time_scale(header), cap_scale(header)
     index_1, index_2 = kit_grid(conventions, corner_name, cell_name)
@@ -221,7 +225,7 @@ def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
         pool, conventions, corner_name, cell_name, pin, [x * t_unit for x in s],
         [x * c_unit for x in c], with_ccs=True, task="refine", cache=cache)
     report = {"rounds": 0}
-    for round_number in range(1, MAX_ROUNDS + 2):
+    for round_number in range(1, rounds + 2):
         slews, loads = [x * t_unit for x in index_1], [x * c_unit for x in index_2]
         base = run(index_1, index_2)
         centre_s, centre_c = midpoints(index_1), midpoints(index_2)
@@ -254,12 +258,12 @@ def refine_pin(pool, conventions, corner_name, cell_name, pin, log=print):
         if missed == 0:
             report["converged"] = True
             return index_1, index_2, report
-        if round_number > MAX_ROUNDS:
+        if round_number > rounds:
             break
         slew_score, load_score = candidates(centre, ratios["along_slew"], ratios["along_load"],
                                             len(index_1) >= MAX_POINTS,
                                             len(index_2) >= MAX_POINTS,
-                                            last=round_number == MAX_ROUNDS)
+                                            last=round_number == rounds)
         new_1 = add_midpoints(index_1, slew_score)
         new_2 = add_midpoints(index_2, load_score)
         if new_1 == index_1 and new_2 == index_2:
