@@ -1085,21 +1085,24 @@ corners, the side inputs and the two sources that set the settle flag, with
 no ``reset``. On sg13g2_inv_1 at ss the 450 points of the 15 by 15 grid gave
 the same delays and slews to the last digit with and without the reset (a probe
 while *5026ea0* was made, at the old step). The
-input ramp is written with 40 equal segments, because ngspice places a time
+input ramp is written with 10 equal segments, because ngspice places a time
 point at every corner of a pwl source, so the input edge is resolved whatever
 the maximum step.
 
-The maximum step is the output slew over 40, held between 0.2 ps and 50 ps.
-The lightest and the heaviest load of each slew row run first from the input
-ramp's time, and again where their measured slew asks for a finer step. The
-loads between them start from the straight line between those two slews in
-load, divided by 1.25, because on sg13g2_inv_1 at ss that line lies up to 20%
-above and 36% below the measured slews. A point whose measured slew
-still asks for a finer step runs again at it. A run stops once the output is
-within 0.1% of the swing of its final rail after the input ramp has ended,
-which is the last level that a measurement reads (the end of the CCS vector),
-and a run whose output crosses a measured level again after passing it is an
-error.
+The maximum step is the output slew over 60, held between 0.2 ps and 50 ps,
+and no longer than the delay over 30 where the delay is shorter than half the
+slew, down to 50 ps of delay (the span whose 0.1% is the sample's 0.05 ps
+floor). The lightest and the heaviest load of each slew row run first from the
+input ramp's time, and again where their measured slew and delay ask for a
+finer step. The loads between them start from the straight line between those
+two slews in load, divided by 1.25, because on sg13g2_inv_1 at ss that line
+lies up to 20% above and 36% below the measured slews. A point whose measured
+figures still ask for a finer step runs again at it. A run stops once the
+output is within 0.1% of the swing of its final rail after the input ramp has
+ended, which is the last level that a measurement reads (the end of the CCS
+vector). A run whose output crosses a measured level again after passing it
+runs again at half its step, at most four times, and then stops the build, as
+a CCS charge miss does.
 
 Right after a corner of the input ramp ngspice can take steps far below the
 resolution that ``wrdata`` prints, so several rows print one time. A transient
@@ -1117,70 +1120,94 @@ it. The rule above missed at none of the 450 points (probes while *5026ea0*
 was made), nor at any of the 98 points of the kit grid of sg13g2_buf_8 at tt
 or of sg13g2_inv_1 at ff against 1 ps runs of the same points (probes on *dff7c37*).
 
-The rule does not yet hold for every cell. In a trial with sg13g2_a21oi_2
-marked built in a copy of *dff7c37*, the sample below stopped the build at
-pin B1, state A1&!A2, at tt, the slowest slew and 1 fF: 116.34 ps against
-116.15 ps, 0.16%. That delay settles slowly with the step (116.32, 116.23,
-116.17 and 116.15 ps at 8, 4, 2 and 1 ps), so the rule's 7.2 ps step, from a
-288 ps output slew, is too coarse for it. On the kit's grid of that pin at tt,
-against every point at 1 ps, 2 of 294 points missed at 40 steps an edge (worst
-1.62 times the bound) and none at 60 or 80. The multi-input cells need a
-finer rule before they are built. On sg13g2_inv_1 at ss, 80 steps an edge took
-45% more time than 40 in one pass with known slews (probes while *5026ea0* was
-made), and 60 was not timed. A plain 60 steps an edge is not that rule: in a
-trial on the sources of *24d0ba5*, ``tandem-wave lib`` at 60 stopped on
-sg13g2_buf_8 at tt with ngspice's "Timestep too small". Run one at a time, 11
-of the 60 outer-load runs of that table failed so, for example at a 1.263 ns
-slew and 1 fF with a first step of 35 ps, at 177.875 ps, the third corner of
-the input ramp. The same runs passed with the ramp in 20, 10 or one segment,
-and all 60 passed at 40 steps an edge. The corners that resolve the input
-make the run depend on how the step meets them, so the finer rule for the
-multi-input cells must be tried against this failure too. Probes on the sources
-of *9c3cc96* tried three candidates on both trials, the kit grid of
-sg13g2_a21oi_2 B1 at tt against its 1 ps runs and the 60 outer-load runs of
-sg13g2_buf_8 at tt, as the following table gives. Each time is one pass of the
-294 points on one core.
+The rule of *5026ea0*, 40 steps an edge and a 40-segment ramp, did not hold
+for the multi-input cells. In a trial with sg13g2_a21oi_2 marked built in a
+copy of *dff7c37*, the sample below stopped the build at pin B1, state
+A1&!A2, at tt, the slowest slew and 1 fF: 116.34 ps against 116.15 ps, 0.16%.
+At 60 steps an edge that trial passed, but ``tandem-wave lib`` stopped on
+sg13g2_buf_8 at tt with ngspice's "Timestep too small" at the third corner of
+the 40-segment ramp (11 of 60 outer-load runs), which 20, 10 or one segment
+avoided. With 10 segments and 60 steps an edge, a trial of the five cells
+on the sources of *f194336* with the multi-input cells marked built stopped
+twice more. On sg13g2_mux2_1 S at ss (640.8 ps, 1 fF, a 17.8 ps first step)
+the output crossed 99.9% of its swing again 1.8 ps after passing it, at a
+corner of the ramp, while the same point ran at 8, 4 or 1 ps with a monotonic
+tail, so such a run now goes again at half the step. On sg13g2_a21oi_2 B1 at
+ff (state A1&!A2, 2.507 ns, 1 fF) the delay was 76.73 ps at the rule's 4.2 ps
+step against 76.80 ps at 1 ps and 76.81 ps at 0.25 ps, while the slew of
+249.7 ps was resolved, so the step now also follows a short delay. The
+following table sets the adopted rule against runs of every point at 1 ps or
+half the point's own step (``benchmarks/step_rule.py`` on the sources of
+*f194336*, one worker on one pinned core a pin, CCS charge counted from the
+start of the run as the sample counts it).
 
 .. list-table::
    :header-rows: 1
 
-   * - Rule
-     - sg13g2_a21oi_2 B1, points past the bound
-     - sg13g2_buf_8 outer runs failing
-     - Time (s)
-   * - 40 corners, output slew over 40 (this release)
-     - 2 (worst 1.62 times)
-     - 0
-     - 40.0
-   * - Two corners, the shorter of ramp and output slew over 40
-     - 2 (worst 1.97 times)
-     - not tried
-     - 40.6
-   * - Two corners, the shorter of ramp and output slew over 60
-     - 0
-     - 0
-     - 63.7
-   * - 10 corners, output slew over 60
-     - 0
-     - 0
-     - 46.7
-   * - 20 corners, output slew over 60
-     - 0
-     - 0
-     - 48.4
+   * - Pin
+     - Grid, states
+     - Points, both edges
+     - Worst share of the bound
+     - Core-s of the rule
+     - Core-s at 40 steps and 40 segments
+   * - sg13g2_inv_1 A at ss
+     - committed 15 by 15, 1
+     - 450
+     - 0.30 (slew, 1885 ps, 1 fF)
+     - 37.9
+     - 28.1
+   * - sg13g2_buf_8 A at tt
+     - committed 15 by 12, 1
+     - 360
+     - 0.41 (delay, 1885 ps, 2400 fF)
+     - 81.6
+     - 63.5
+   * - sg13g2_a21oi_2 B1 at tt
+     - kit 7 by 7, 3
+     - 294
+     - 0.56 (delay, A1&!A2, 1263 ps, 1 fF)
+     - 41.4
+     - 51.2
+   * - sg13g2_a21oi_2 B1 at ff
+     - kit 7 by 7, 3
+     - 294
+     - 0.56 (delay, A1&!A2, 640.8 ps, 1 fF)
+     - 51.4
+     - not run
+   * - sg13g2_mux2_1 S at ss
+     - kit 7 by 7, 2
+     - 196
+     - 0.78 (delay, A0&!A1, 1263 ps, 300 fF)
+     - 78.0
+     - 75.5
+   * - sg13g2_xnor2_1 B at ff
+     - kit 7 by 7, 2
+     - 196
+     - 0.38 (CCS charge, A, 18.6 ps, 108 fF)
+     - 51.5
+     - 58.2
 
-Ten corners with 60 steps an edge passed both at 17% more time than this
-release's rule on that pin. It was not tried on the other cells or against
-the 1 ps runs of sg13g2_inv_1, so it is a candidate for the multi-input cells,
-not a result.
+No point of the six pins passed its bound. The last column is the rule of
+*5026ea0* on the sources of *affd3d6*, one pass a pin in the same hour, and
+both columns ran beside other work on the machine, so their ratios hold to
+about 10%. Against the same 1 ps runs that rule passed all but three points,
+two of sg13g2_a21oi_2 B1 at tt (1.62 times the bound) and one of sg13g2_buf_8
+at tt, whose CCS charge at 951.9 ps and 1 fF counted from the vector's own
+start moved with the step as the start above does.
 
 Every ``tandem-wave lib`` runs the four corners and the centre of each table
 again, both input edges, at a maximum step of 1 ps or half the point's own
 step where that is finer, and each delay, slew and CCS charge (the raw current
-integrated over the vector's span) must agree within 0.1% or 0.05 ps. A
-point that misses stops the build. On *5026ea0* the worst sampled figure
-used 61% of its bound (sg13g2_inv_1 at ff), and the sample took 2 to 5 s a
-table on 2 cores.
+integrated from the start of the run to the end of the vector) must agree
+within 0.1% or 0.05 ps. A point that misses stops the build. The charge runs
+from the start of the run because the vector's own start can move by hundreds
+of ps without any fault of the step. Where the current that the input edge
+couples onto the output lies near 0.5% of the peak, the vector opens either
+before it or after it (sg13g2_a21oi_2 A2 at ff, 329.4 ps, 129.6 fF: at
+22.8 ps at steps of 2.5 ps and more, at 270.6 ps at 2 ps and less, 0.14% of
+the vector's charge). On the five-cell trial of *f194336* the worst sampled
+figure used 81% of its bound (sg13g2_xnor2_1 A at ss), and the sample took
+2 to 17 s a table on 6 workers.
 
 The following table gives the core-seconds an edge run of the switching pin
 of each cell at ss, from ``benchmarks/grid_point.py`` with one worker, on the
@@ -1419,6 +1446,24 @@ of CI, so those cells cannot join CI on the committed code without a cheaper
 edge run or fewer edge runs a table. The ``make test`` of *3322d73* failed
 at its end only because the committed Liberty sample still held the tables of
 the old step, which *bc4ed57* replaced.
+
+A trial on the sources of *f194336*, with sg13g2_a21oi_2, sg13g2_mux2_1 and
+sg13g2_xnor2_1 marked built and their rows taken out of the pending list in a
+copy, measured what the kit's 7 by 7 grids give. ``tandem-wave lib`` of the
+five cells at three corners took 14 min 31 s on 6 workers (``taskset -c
+2-7``) and 41 core-minutes, about 36 of them for the three new cells, and
+``tandem-wave gates`` took 280 s and 16.7 core-minutes. Those grids are far
+too coarse for the new cells. Every arc of the three cells at every corner
+missed the unseen-points gate (24 of 24, worst 248% in slew through OpenSTA,
+sg13g2_xnor2_1 A at ff, 2.86 fF, 1587 ps), while sg13g2_inv_1 and
+sg13g2_buf_8 passed on their refined grids. signoff's check between grid
+points missed 11 of its tables, all of the new cells (worst -16.2% in delay,
+sg13g2_a21oi_2 B1 at ff), and refinement measured the kit grids of the eight
+pins at tt at 11.0 to 14.5 times its bound (``tandem-wave lib --refine
+--rounds 0`` on *f194336*, 2 workers). Refined grids of about 15 by 12 hold 3.7 times the
+points, which puts the arc runs of the three cells alone near 67 minutes of
+``.ci/run`` on 2 cores, past its 60-minute limit, so the cells stay out of
+this release and their rows in ``signoff/pending`` give these figures.
 
 ``make run`` on 4 cores (``taskset -c 2-5``), from a fresh clone of *3322d73*
 with an empty HOME, took 264 s with a peak resident set of 204 MB and left

@@ -405,7 +405,11 @@ read once more, with the figures measured on the first two cells.
        beside the code of *98b3160*, the gate's profile, ``.ci/run`` on 2
        cores, and the budget table with its forecast (datasheet, sections 8.1
        to 8.3). The forecast for six cells is 84 minutes, so it stands in
-       ``signoff/pending`` with the rows of the four cells not built yet.
+       ``signoff/pending`` with the rows of the four cells not built yet. A
+       trial of the three multi-input cells on the kit's grids (*f194336*,
+       datasheet section 8.3) took 36 core-minutes of arc runs and missed the
+       unseen-points gate at every arc, so their refined grids would put the
+       arc runs alone near 67 minutes on 2 cores.
    * - D2
      - sg13g2_buf_8 at ss, falling output, a pi load of R = 3 R_fixture and
        C2 = 0.3 C_max: the playback's slew lagged by up to 7.8% past 60% of
