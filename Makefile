@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: run refine test install rewrite gates replay ibis study coefficients study-check record
+.PHONY: run refine test install rewrite gates replay ibis study coefficients study-check record ccomp
 
 # the copy's own sources come first, so a fault planted in a copy is what runs
 TANDEM := PYTHONPATH=src $(BIN)/python -m tandem_wave.cli
@@ -36,6 +36,8 @@ run: install
 	$(TANDEM) lib $(JOBS_FLAG)
 	$(TANDEM) ibis $(JOBS_FLAG)
 	$(TANDEM) study --record $(JOBS_FLAG)
+	$(TANDEM) study --whole $(JOBS_FLAG)
+	PYTHONPATH=src $(BIN)/python -m tandem_wave.study.ccomp_sweep $(JOBS_FLAG)
 
 refine: install
 	$(TANDEM) lib --refine $(JOBS_FLAG)
@@ -76,6 +78,10 @@ study: coefficients study-check
 
 record: install
 	$(TANDEM) study --record $(JOBS_FLAG)
+
+# C_comp sensitivity of the single and dual waveform methods, from the .ibs files
+ccomp: install
+	PYTHONPATH=src $(BIN)/python -m tandem_wave.study.ccomp_sweep $(JOBS_FLAG)
 
 # ------------------------------------------------------------------------------
 # Test: unit tests, library on committed indices, own gates, IBIS files, the

@@ -4,6 +4,7 @@
 
 import csv
 import io
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,20 @@ METHOD_NAMES   = {("single", "opposing"): "single_waveform",
 
 class StudyError(RuntimeError):
     pass
+
+
+@dataclass(eq=False)
+class Subject:
+    """One cell at one point: its model, where its coefficients are stored, its loads."""
+    cell: str
+    point: dict
+    model: object
+    path: Path
+    loads: tuple = ()
+    name: str = ""
+
+    def __post_init__(self):
+        self.name = self.name or self.cell
 
 
 # ------------------------------------------------------------------------------
@@ -97,27 +112,33 @@ def calibrate_ramp(conventions, model, column, point, edge, smoothed, folder, na
 def coefficient_stage(pool, conventions, build, cells, log):
     """Solve and calibrate every method of each cell, and store the coefficients."""
     point = get_point(conventions, check_point(conventions))
-    models = {cell: die.read_model(build, point["name"], cell) for cell in cells}
-    jobs = [(cell, edge, smoothed) for cell in cells for edge in study_loads.EDGES
+    subjects = [Subject(cell, point, die.read_model(build, point["name"], cell),
+                        coefficients_path(build, cell, point["name"])) for cell in cells]
+    return solve_subjects(pool, conventions, subjects, log)
+
+
+def solve_subjects(pool, conventions, subjects, log):
+    jobs = [(subject, edge, smoothed) for subject in subjects for edge in study_loads.EDGES
             for smoothed in RAMP_METHODS.values()]
 
     def run(job, folder):
-        cell, edge, smoothed = job
-        return calibrate_ramp(conventions, models[cell], CHECK_COLUMN, point, edge, smoothed,
-                              folder, f"calibrate_{cell}_{edge}_{int(smoothed)}")
+        subject, edge, smoothed = job
+        return calibrate_ramp(conventions, subject.model, CHECK_COLUMN, subject.point, edge,
+                              smoothed, folder,
+                              f"calibrate_{subject.cell}_{edge}_{int(smoothed)}")
 
     ramps = pool.map(run, jobs)
     written = []
-    for cell in cells:
-        path = coefficients_path(build, cell, point["name"])
+    for subject in subjects:
+        path = Path(subject.path)
         if path.exists():
             path.unlink()
-        solved = solve.solve_all(models[cell], CHECK_COLUMN)
-        mine = [c for job, c in zip(jobs, ramps) if job[0] == cell]
+        solved = solve.solve_all(subject.model, CHECK_COLUMN)
+        mine = [c for job, c in zip(jobs, ramps) if job[0] is subject]
         solve.write_coefficients(path, mine + solved)
         for coefficients in solved:
             if coefficients.held:
-                log(f"{cell} {method_name(coefficients)} {coefficients.edge}: "
+                log(f"{subject.name} {method_name(coefficients)} {coefficients.edge}: "
                     f"{coefficients.held} points held")
         written.append(path)
     return written
@@ -126,62 +147,96 @@ def coefficient_stage(pool, conventions, build, cells, log):
 def playback_stage(pool, conventions, build, cells):
     """Every stored method and the transistor netlist on the check loads."""
     point = get_point(conventions, check_point(conventions))
-    plans = []
+    subjects = []
     for cell in cells:
         model = die.read_model(build, point["name"], cell)
         c_max = study_loads.max_capacitance(conventions, point["corner"], cell)
         loads = study_loads.check_loads(model.r_load, c_max)
-        stored = solve.read_coefficients(coefficients_path(build, cell, point["name"]))
-        plans.append((cell, model, loads, stored))
+        subjects.append(Subject(cell, point, model, coefficients_path(build, cell, point["name"]),
+                                tuple(loads)))
+    rows, _ = play_subjects(pool, conventions, subjects)
+    return rows
 
+
+def play_subjects(pool, conventions, subjects):
+    """Rows of every stored method on each subject's loads, and the transistor figures
+    keyed by (cell, point name) and then by (edge, load label)."""
     jobs = []
-    for cell, model, loads, stored in plans:
-        jobs.append(("direct", cell, None, None, loads))
-        for coefficients in stored:
-            jobs.append(("model", cell, model, coefficients, loads))
+    for subject in subjects:
+        jobs += [("direct", subject, load) for load in subject.loads]
+        jobs += [("model", subject, coefficients)
+                 for coefficients in solve.read_coefficients(subject.path)]
 
     def run(job, folder):
-        kind, cell, model, coefficients, loads = job
-        vdd = point["vdd"]
+        kind, subject, item = job
         if kind == "direct":
-            waves = study_loads.direct_runs(conventions, cell, point, loads, folder,
-                                            f"direct_{cell}")
-            return {key: die.delay_and_slew(wave) for key, wave in waves.items()}
-        label = f"{method_name(coefficients)}_{coefficients.edge}"
-        measured = {}
-        for index, load in enumerate(loads):
-            try:
-                wave = die.play(point, model, CHECK_COLUMN, coefficients.edge,
-                                coefficients.time, coefficients.a, coefficients.b,
-                                {load.label: load.lines(vdd)}, folder,
-                                conventions["paths"]["spiceinit"],
-                                f"play_{cell}_{label}_{index}")[load.label]
-                measured[(coefficients.edge, load.label)] = die.delay_and_slew(wave)
-            except die.PlaybackMiss as miss:
-                measured[(coefficients.edge, load.label)] = miss
-        return measured
+            return direct_figures(conventions, subject, item, folder)
+        return model_figures(conventions, subject, item, folder)
 
     results = pool.map(run, jobs)
-    direct = {job[1]: result for job, result in zip(jobs, results) if job[0] == "direct"}
+    direct = {}
+    for (kind, subject, _), result in zip(jobs, results):
+        if kind == "direct":
+            direct.setdefault((subject.cell, subject.point["name"]), {}).update(result)
     rows = []
-    for job, result in zip(jobs, results):
-        kind, cell, _, coefficients, loads = job
+    for (kind, subject, coefficients), result in zip(jobs, results):
         if kind == "direct":
             continue
-        for load in loads:
+        spice = direct[(subject.cell, subject.point["name"])]
+        for load in subject.loads:
             key = (coefficients.edge, load.label)
-            rows.append(finding(cell, point["name"], load.label, coefficients,
-                                direct[cell][key], result[key]))
-    return sorted(rows, key=lambda row: [row[k] for k in KEY])
+            rows.append(finding(subject.cell, subject.point["name"], load.label, coefficients,
+                                spice[key], result[key]))
+    return sorted(rows, key=lambda row: [row[k] for k in KEY]), direct
+
+
+def direct_figures(conventions, subject, load, folder):
+    """Both edges of one load on the transistor netlist. A transistor run that never
+    crosses a threshold is a run error, never a miss."""
+    index = subject.loads.index(load)
+    waves = study_loads.direct_runs(conventions, subject.cell, subject.point, [load], folder,
+                                    f"direct_{subject.cell}_{index}")
+    figures = {}
+    for key, wave in waves.items():
+        try:
+            figures[key] = die.delay_and_slew(wave)
+        except die.PlaybackMiss as miss:
+            raise StudyError(f"{subject.name} into {load.label}, {key[0]}: the transistor run "
+                             f"gives {miss}") from None
+    return figures
+
+
+def model_figures(conventions, subject, coefficients, folder):
+    """One coefficient set played into each load; a miss stands in for its figures."""
+    point, cell = subject.point, subject.cell
+    label = f"{method_name(coefficients)}_{coefficients.edge}"
+    measured = {}
+    for index, load in enumerate(subject.loads):
+        key = (coefficients.edge, load.label)
+        try:
+            wave = die.play(point, subject.model, CHECK_COLUMN, coefficients.edge,
+                            coefficients.time, coefficients.a, coefficients.b,
+                            {load.label: load.lines(point["vdd"])}, folder,
+                            conventions["paths"]["spiceinit"],
+                            f"play_{cell}_{label}_{index}")[load.label]
+            measured[key] = die.delay_and_slew(wave)
+        except die.PlaybackMiss as miss:
+            measured[key] = miss
+    return measured
 
 
 def finding(cell, point_name, load_label, coefficients, spice, model):
     """One row; a model that fails on the load is a miss with its reason, no figure."""
-    row = {"cell": cell, "point": point_name, "load": load_label,
-           "edge": coefficients.edge, "method": method_name(coefficients),
-           "fixture": coefficients.fixture, "held": coefficients.held}
-    if isinstance(model, die.PlaybackMiss):
-        row["result"] = f"miss: {model.reason}"
+    return case_row(cell, point_name, load_label, coefficients.edge, method_name(coefficients),
+                    coefficients.fixture, coefficients.held, spice, model)
+
+
+def case_row(cell, point_name, load_label, edge, method, fixture, held, spice, model):
+    row = {"cell": cell, "point": point_name, "load": load_label, "edge": edge,
+           "method": method, "fixture": fixture, "held": held}
+    if isinstance(model, Exception):
+        reason = getattr(model, "reason", "") or " ".join(str(model).split())
+        row["result"] = f"miss: {reason}"
         for quantity, transistor in zip(("delay", "slew"), spice):
             row[f"{quantity}_spice_ps"] = transistor * 1e12
             for suffix in ("model_ps", "error_ps", "error_pct"):

@@ -25,12 +25,12 @@ On a fresh machine with the tools above, the two commands below are the whole se
 
 ```
 make run     # characterise on the committed indices, write the Liberty and the IBIS
-             # files, record the study's check set
+             # files, record the study's check set, then the whole study and the C_comp sweep
 make test    # unit tests, the library on the committed indices, the accuracy gates,
              # the IBIS files, the study's reproduction check, signoff run
 ```
 
-`make run` rewrites the record `reports/findings.csv`, and `make refine` rewrites the committed indices in `liberty/grids/`, so `git status` shows any result that differs from the committed one. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`make run` rewrites the records `reports/findings.csv`, `reports/study.csv` and `reports/ccomp_sensitivity.csv` with their figures, and `make refine` rewrites the committed indices in `liberty/grids/`, so `git status` shows any result that differs from the committed one. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread, and no process of `make run` grew past 243 MB.
 
@@ -48,6 +48,8 @@ The other targets of the Makefile run one stage each, as the following table sho
 | `make study-check` | `tandem-wave study --check` | replays the check set and compares it with `reports/findings.csv` |
 | `make study` | | `coefficients`, then `study-check` |
 | `make record` | `tandem-wave study --record` | solves, replays and writes `reports/findings.csv` anew |
+| | `tandem-wave study --whole` | the whole study: six cells, nine study points, nine loads, five IBIS-style methods and the CCS model against the transistor netlist, written to `reports/study.csv` with histograms under `build/study/plots/` |
+| `make ccomp` | `python -m tandem_wave.study.ccomp_sweep` | C_comp scaled by 0.5, 0.8, 1.25 and 2 in the single and dual waveform methods, written to `build/study/ccomp/` and summarised in `reports/ccomp_sensitivity.csv` |
 
 `make ibis` writes `build/ibis/CELL.ibs` (typ, min and max columns) and `build/ibis/POINT/CELL.ibs` (one study point as the typ column) for every cell, and draws the I-V tables and waveforms of each column under `build/ibis/plots/`. `make test` runs `signoff run signoff/tandem_wave.toml` on what it has just built. Before it, signoff's model checks run on the candidate libraries (`-D libs=build/lib/candidate`) only when `signoff/pending` holds an `arc:CELL/PIN/CORNER` row, because only then does the written library leave an arc out.
 
