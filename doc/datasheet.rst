@@ -1465,10 +1465,13 @@ points, which puts the arc runs of the three cells alone near 67 minutes of
 ``.ci/run`` on 2 cores, past its 60-minute limit, so the cells stay out of
 this release and their rows in ``signoff/pending`` give these figures.
 
-``make run`` on 4 cores (``taskset -c 2-5``), from a fresh clone of *3322d73*
-with an empty HOME, took 264 s with a peak resident set of 204 MB and left
-17.6 MB under ``build/``. The findings it recorded were byte for byte the
-committed ones.
+``make run`` on 8 cores (``taskset -c 0-7``), from a fresh clone of *30a7e96*
+with an empty HOME, took 20 min 22 s with a peak resident set of 279 MB and
+left 34 MB under ``build/``, within the 30 minutes that the budget gives it
+on 8 cores. Of that, the whole study took 572 s and the C_comp sweep 396 s
+(sections 9 and 10). The check set's findings it recorded were byte for byte
+the committed ones. On *3322d73*, before the whole study, the same target
+took 264 s on 4 cores.
 
 Refinement runs apart from CI, by ``make refine``. Its forecast for six cells
 comes from a profile of the refinement of sg13g2_mux2_1 S at ss (two side
@@ -1486,3 +1489,300 @@ core-hours, and the two built cells 2.5 more (the run of *bc4ed57* in section
 on 8 cores. The forecast takes every new state at the cost of a state of
 sg13g2_mux2_1 S, which overstates the cheaper cells in their edge runs, a
 quarter of the time.
+
+9 The study
+===========
+
+The study plays four driver models back in ngspice on loads that no fit saw
+and sets each beside a direct transistor run of the same cell, study point,
+load and input ramp. It covers the six cells through their IBIS switching
+input and side state, the nine study points (the three process and VDD pairs
+at -40, 25 and 125 C), the nine loads of each cell (0.09, 0.44 and 0.72
+C_max; pi loads of 0.1 C_max, 0.3, 1 or 3 R_fixture and 0.3 C_max; 0.5, 1 and
+2 R_fixture to VDD/2) and both output edges. The IBIS-style methods are those
+of section 7, each read from the point's own ``.ibs`` file. The CCS model is
+the switching arc of each cell at the capture slew and the next slew index,
+over the kit's load index, characterised at that point and written to
+``build/study/POINT/ccs.lib``, then played back by the CCS playback of section
+5 at the capture slew. A point without its own file is refused. Delay runs
+from the input's 50% crossing to 50% of the output's actual swing, and slew
+from 20% to 80% of it. ``tandem-wave study --whole`` (``make run``) writes
+every case to ``reports/study.csv`` with the command and commit that made it,
+and draws histograms of delay and slew error per method, one panel per
+corner and per temperature, under ``build/study/plots/``. Four of them are
+copied to ``reports/``.
+
+The following table gives the share of delay and slew figures within 5% of
+the transistor run, per method, over all cases and per corner and
+temperature (``make run`` on a fresh clone of *30a7e96*, 5,832 cases, no
+playback without a figure). Delays into the resistor to mid-rail are left out
+of the shares, because the cell can switch there while its input still
+crosses the threshold, so that delay can be under 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - All
+     - tt
+     - ss
+     - ff
+     - -40 C
+     - 25 C
+     - 125 C
+   * - ccs
+     - 80.0%
+     - 80.0%
+     - 80.0%
+     - 80.0%
+     - 80.0%
+     - 80.0%
+     - 80.0%
+   * - dual_waveform
+     - 89.5%
+     - 90.0%
+     - 94.1%
+     - 84.4%
+     - 90.9%
+     - 89.1%
+     - 88.5%
+   * - single_waveform
+     - 77.8%
+     - 78.5%
+     - 79.8%
+     - 75.2%
+     - 77.0%
+     - 77.8%
+     - 78.7%
+   * - ramp
+     - 64.6%
+     - 65.6%
+     - 69.4%
+     - 58.7%
+     - 63.5%
+     - 64.1%
+     - 66.1%
+   * - smoothed_ramp
+     - 64.6%
+     - 65.7%
+     - 69.4%
+     - 58.5%
+     - 63.5%
+     - 63.9%
+     - 66.3%
+   * - single_waveform_other_fixture
+     - 46.5%
+     - 45.2%
+     - 47.4%
+     - 46.9%
+     - 45.6%
+     - 46.7%
+     - 47.2%
+
+The load class decides more than the temperature, as the following table
+shows for the same run. Each entry is the share within 5% and the worst error
+in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Capacitance, delay
+     - Capacitance, slew
+     - Pi, delay
+     - Pi, slew
+     - Mid-rail, slew
+   * - ccs
+     - 100%, +0.3
+     - 100%, +0.9
+     - 100%, +1.6
+     - 100%, +4.0
+     - 0%, +780.0
+   * - dual_waveform
+     - 100%, +1.6
+     - 99%, -5.5
+     - 100%, -1.4
+     - 100%, -4.6
+     - 48%, +24.0
+   * - single_waveform
+     - 94%, -7.8
+     - 100%, -5.3
+     - 93%, -7.3
+     - 100%, -4.5
+     - 2%, -71.2
+   * - ramp
+     - 66%, -12.8
+     - 94%, -9.9
+     - 62%, -12.0
+     - 95%, -9.8
+     - 6%, -69.7
+   * - smoothed_ramp
+     - 66%, -12.7
+     - 94%, -9.8
+     - 62%, -11.9
+     - 95%, -9.7
+     - 6%, -69.7
+   * - single_waveform_other_fixture
+     - 28%, -60.3
+     - 89%, -10.7
+     - 10%, -53.4
+     - 95%, -8.6
+     - 10%, -66.2
+
+On capacitive and RC loads the CCS model holds every figure within 5% at all
+nine points, -40 C and 125 C included, and the dual waveform comes next. Into
+the resistor to mid-rail the dual waveform is the only model that holds about
+half of the slews (its delays there lie within 12.7 ps, median +1.0 ps), and
+the CCS playback fails: every slew is off, up to +780% (sg13g2_ebufn_2 at
+ff_m40C, 2 R_fixture, falling), and its delays run early by a median of
+10.6 ps and up to 181.8 ps. The playback leaves its starting level before the
+edge. Its rows before the input's start hold the starting state's static
+curve, but the first sliced rows, from the input's start until the loads
+leave the rail, see only loads at the rail with almost no current and join
+them to the final rail's zero, so a pin held off the rail by the resistor
+finds almost no current there (sg13g2_inv_1 at tt_25C, 1 R_fixture, rising:
+4.7 to 8.3 uA against the 150 uA of the starting curve at 0.185 V, from
+-79.5 to -18 ps). Two fills of those rows from the starting curve were tried
+on the sources of *a3e5477* and not taken: over the whole sliced window they
+moved the capacitive delays by up to 1.9 ps, and restricted to the rows
+before any load leaves the rail they halved the mid-rail slews against the
+transistor run. The CCS figures into the resistor to mid-rail therefore
+measure this limit of the playback, not of the vectors.
+
+Reference documents temper the 5% aim. The reply in Re: Rising Waveform
+Loading Effects (point 3) doubts that a fixed 5% match between a SPICE model
+and a behavioural model can be reached for many devices, and no method here
+kept every figure within 5%. The whole study took 572 s and 3,339 core-s of
+``make run`` on 8 cores.
+
+10 C_comp sensitivity
+=====================
+
+IBIS: Issues with Interpolation (the section on de-embedding and its Point to
+Remember) predicts that a model built with a wrong die capacitance still
+reproduces the conditions it was measured under, because de-embedding folds
+the error into a(t) and b(t), and grows wrong on loads away from them. The
+sweep scales C_comp by 0.5, 0.8, 1.25 and 2 in both the de-embedding and the
+playback of the single waveform (from the opposing fixture) and the dual
+waveform, for the six cells at the typ, min and max columns, each read from
+its point's own file, beside the unscaled model. The loads run from the
+fixture outward, R_fixture to ground and to VDD with 0, 0.01, 0.03, 0.1 and
+0.3 C_max beside the pin, and on through the nine study loads, both edges.
+
+Each load is placed by the ratio of its time constant to the fixture's,
+R_fixture times C_comp (unscaled). The following table defines the load's
+time constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Time constant
+   * - R_fixture to a rail with C beside the pin
+     - R_fixture (C_comp + C)
+   * - Capacitance C
+     - R_fixture (C_comp + C)
+   * - Pi load C1, R, C2
+     - R_fixture (C_comp + C1) + R C2
+   * - R to VDD/2
+     - R C_comp
+
+A scaled case holds where its delay and slew lie within 1 percentage point
+of the unscaled model's, as shares of the transistor figure. Delay is not
+judged where the swing ends short of a rail (a resistor to mid-rail, or
+R_fixture to the rail that the edge ends at), because the transistor delay
+there can be under 1 ps or negative. The span of a scale is the range of the
+ratio around the model's own fixture over which every load holds. The
+figures below come from ``make run`` on a fresh clone of *30a7e96* (6,840
+cases, none without figures, 396 s on 8 cores), whose summary is
+``reports/ccomp_sensitivity.csv`` and whose plots are
+``reports/ccomp_single_waveform.png`` and ``reports/ccomp_dual_waveform.png``.
+
+The first half of the prediction holds. At every scale each model reproduces
+its own fixture: 36 of 36 single-waveform and 72 of 72 dual-waveform cases of
+each scale lie within 1 point of the unscaled model (sg13g2_inv_1 at typ,
+single waveform, falling into R_fixture to VDD: 50.88, 50.92 and 51.01 ps at
+0.5, 1 and 2 times C_comp, against 50.91 ps on the transistors). A second
+simulation of the fixture with the committed sample of sg13g2_inv_1 departs
+from the fixture waveform by 0.10% to 0.12% of the swing at every scale,
+against 5.7% when C_comp is doubled in the playback alone.
+
+The second half holds only near the fixture. The following table gives, per
+method and scale, the share of the other cases that hold in each band of the
+ratio and the median of each cell column's worst shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method, scale
+     - Ratio 1, other loads
+     - 1 to 10
+     - 10 to 40
+     - Above 40
+     - Median worst shift (points)
+   * - single, 0.5
+     - 31%
+     - 36%
+     - 26%
+     - 66%
+     - 3.3
+   * - single, 0.8
+     - 79%
+     - 63%
+     - 71%
+     - 95%
+     - 1.3
+   * - single, 1.25
+     - 65%
+     - 58%
+     - 57%
+     - 90%
+     - 1.7
+   * - single, 2
+     - 32%
+     - 18%
+     - 5%
+     - 21%
+     - 6.9
+   * - dual, 0.5
+     - 47%
+     - 10%
+     - 20%
+     - 71%
+     - 5.6
+   * - dual, 0.8
+     - 67%
+     - 45%
+     - 70%
+     - 94%
+     - 2.4
+   * - dual, 1.25
+     - 61%
+     - 43%
+     - 55%
+     - 89%
+     - 3.0
+   * - dual, 2
+     - 14%
+     - 4%
+     - 1%
+     - 22%
+     - 11.9
+
+The median span is the fixture's own ratio alone for every method and scale
+(0.5 to 1 for the dual waveform at 0.8 and 1.25), and no span at 0.5 or 2
+reaches past a ratio of 1. The error does not grow steadily with the ratio.
+It peaks between ratios of 2 and 40 (2 R_fixture to mid-rail, R_fixture with
+0.01 to 0.1 C_max, 0.09 C_max), where C_comp is still a large share of the
+pin's capacitance, and falls back under 1 point on most loads above 40, where
+the load swamps it (sg13g2_inv_1 at typ, single waveform at twice C_comp,
+rising: 0.09 C_max at a ratio of 16 moves the slew by 5.3 points, 0.72 C_max
+at 121 by 0.6). The pi load of 3 R_fixture rises again near a ratio of 200,
+because its Elmore constant counts C2 behind the resistor while the pin sees
+only C1. Loads at the fixture's own ratio do not hold either: the other
+fixture and 1 R_fixture to mid-rail already fail at twice C_comp. The largest
+shift is 25.6 points, sg13g2_ebufn_2 at min, single waveform at twice C_comp,
+2 R_fixture to mid-rail, rising slew. The prediction therefore holds on the
+fixture itself and fails on every other class of load within a ratio of
+about 2. A C_comp 20% off (0.8 or 1.25) already moves 29% to 57% of the
+loads between ratios of 1 and 40 by more than a point.

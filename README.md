@@ -1,6 +1,6 @@
 # tandem-wave
 
-tandem-wave characterises sg13g2_stdcell cells of the ihp-sg13g2 kit in ngspice and writes two models of each output driver from the same transistor netlists: a CCS/NLDM Liberty library, which is signed off, and IBIS-style driver tables, which are a study. The Liberty library is judged by its own CCS playback and by OpenSTA on loads that no grid point holds, each against a direct transistor run. The IBIS-style models are played back on a check set of unseen loads (sg13g2_inv_1 and sg13g2_buf_8 at typ).
+tandem-wave characterises sg13g2_stdcell cells of the ihp-sg13g2 kit in ngspice and writes two models of each output driver from the same transistor netlists: a CCS/NLDM Liberty library, which is signed off, and IBIS-style driver tables, which are a study. The Liberty library is judged by its own CCS playback and by OpenSTA on loads that no grid point holds, each against a direct transistor run. The IBIS-style models and the CCS model of each study point are played back by `make run` on nine unseen loads of all six cells at the nine study points, and CI replays a check set of them (sg13g2_inv_1 and sg13g2_buf_8 at typ).
 
 This release characterises sg13g2_inv_1 and sg13g2_buf_8 at tt, ss and ff for the Liberty library, and writes IBIS driver tables of all six cells of the set (sg13g2_inv_1, sg13g2_buf_8, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_ebufn_2) at the typ, min and max columns and at the nine study points. What is not built yet is listed in `signoff/pending`. The figures of the library and of the study are in `doc/datasheet.rst`.
 
@@ -32,7 +32,7 @@ make test    # unit tests, the library on the committed indices, the accuracy ga
 
 `make run` rewrites the records `reports/findings.csv`, `reports/study.csv` and `reports/ccomp_sensitivity.csv` with their figures, and `make refine` rewrites the committed indices in `liberty/grids/`, so `git status` shows any result that differs from the committed one. Only a last line of `SIGNOFF PASS` from `make test` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread, and no process of `make run` grew past 243 MB.
+Every target takes `JOBS=N`, the number of ngspice runs at a time. Without it a command takes every core that the process may use, so `taskset -c 0-3 make run` runs four. Each ngspice run uses one thread, and no process of `make run` grew past 279 MB.
 
 The other targets of the Makefile run one stage each, as the following table shows. The command-line tool is `.venv/bin/tandem-wave` once `make install` has run, and `.venv/bin/tandem-wave COMMAND --help` lists each command's options with their valid values.
 
@@ -61,7 +61,7 @@ The figures below were measured on an 8-core machine, from a fresh clone with an
 
 | Command | Cores | Time | Disk under `build/` |
 |---|---|---|---|
-| `make run` | 4 | 4 min 24 s | 18 MB |
+| `make run` | 8 | 20 min 22 s | 34 MB |
 | `tandem-wave lib --refine --corners C`, one process a corner | 2 a corner | 22 to 27 min | 4 MB a corner |
 | `.ci/run` (`make test`) | 2 | 11 min 12 s | 19 MB |
 
