@@ -1649,6 +1649,43 @@ before any load leaves the rail they halved the mid-rail slews against the
 transistor run. The CCS figures into the resistor to mid-rail therefore
 measure this limit of the playback, not of the vectors.
 
+Where the other methods fail follows the load class more than the cell, as
+the following table gives for the figures past 5% (delays into the resistor
+to mid-rail left out). Each histogram and plot of the study says in its title
+that the models were played back in ngspice, not in a board simulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Figures past 5%, by load class
+     - Worst figure
+   * - dual_waveform
+     - 168 mid-rail slews, 2 capacitance slews
+     - slew +24.0%, sg13g2_a21oi_2 at ff_125C, 2 R_fixture to mid-rail, rising
+   * - single_waveform
+     - 316 mid-rail slews, 22 pi delays, 20 capacitance delays, 1 capacitance slew
+     - slew -71.2%, sg13g2_ebufn_2 at ss_m40C, 0.5 R_fixture to mid-rail, rising
+   * - ramp and smoothed_ramp
+     - 304 mid-rail slews, 124 pi delays, 111 capacitance delays, 19 capacitance
+       slews
+     - slew -69.7%, sg13g2_inv_1 at ss_m40C, 0.5 R_fixture to mid-rail, falling
+   * - single_waveform_other_fixture
+     - 290 mid-rail slews, 290 pi delays, 234 capacitance delays, 36 capacitance
+       slews
+     - slew -66.2%, sg13g2_mux2_1 at ss_m40C, 1 R_fixture to mid-rail, falling
+   * - ccs
+     - 324 mid-rail slews
+     - slew +780.0%, sg13g2_ebufn_2 at ff_m40C, 2 R_fixture to mid-rail,
+       falling
+
+The ramps carry no shape of the driver's edge and miss most on delays into
+capacitive and RC loads. The single waveform taken into the fixture that does
+not oppose the edge misses on every class. Into the resistor to mid-rail the
+pin swings only part of the way, and every method but the dual waveform
+misses most of those slews. Beyond the CCS playback's, whose cause is given
+above, the causes behind these counts were not measured case by case.
+
 Reference documents temper the 5% aim. The reply in Re: Rising Waveform
 Loading Effects (point 3) doubts that a fixed 5% match between a SPICE model
 and a behavioural model can be reached for many devices, and no method here

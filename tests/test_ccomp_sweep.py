@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 import pytest
+from PIL import Image
 
 from synthetic import REPOSITORY
 from tandem_wave.ibis import ibs, points, solve
@@ -284,3 +285,5 @@ def test_plot_of_a_method_is_written(tmp_path):
     rows = summary_rows(0.5e-12, 3e-12)
     path = sweep.plot_method(rows, "single_waveform", tmp_path / "plots" / "single.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with Image.open(path) as image:
+        assert "played back in ngspice, not in a board simulator" in image.text["Title"]

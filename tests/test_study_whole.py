@@ -358,6 +358,7 @@ def test_histograms_are_written(tmp_path):
         with Image.open(path) as image:
             assert image.size == (1200, 700)
             assert image.text["Software"] == "tandem-wave study --whole"
+            assert "played back in ngspice, not in a board simulator" in image.text["Title"]
 
 
 def test_panel_text_counts_misses_and_left_out_delays():

@@ -29,6 +29,7 @@ from ..records import write_rows  # noqa: E402
 from ..spice import Pool, SimulationError, require_ngspice, spice_number  # noqa: E402
 from . import check  # noqa: E402
 from . import loads as study_loads  # noqa: E402
+from .whole import PLAYED  # noqa: E402
 
 SCALES         = (0.5, 0.8, 1.25, 2.0)
 UNSCALED       = 1.0
@@ -462,7 +463,8 @@ def plot_method(rows, method, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     heading = (f"{method}: C_comp scaled in de-embedding and playback, "
-               f"{len({(row['cell'], row['column']) for row in chosen})} cell columns")
+               f"{len({(row['cell'], row['column']) for row in chosen})} cell columns\n"
+               f"{PLAYED}")
     with plt.rc_context(FONTS):
         figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE, layout="constrained")
         colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]

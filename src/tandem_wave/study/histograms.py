@@ -53,9 +53,10 @@ def plot_method(rows, points, method, quantity, path, run):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with plt.rc_context(FONTS):
-        figure = draw(chosen, points, quantity, label, unit, f"{heading}\n{run}")
+        figure = draw(chosen, points, quantity, label, unit,
+                      f"{heading}\n{whole.PLAYED}, {run}")
         figure.savefig(path, dpi=DPI, metadata={"Software": GENERATOR,
-                                                "Title": f"{heading} ({run})"})
+                                                "Title": f"{heading} ({whole.PLAYED}, {run})"})
     plt.close(figure)
     return path
 

@@ -21,6 +21,7 @@ from .check import MEASURED, StudyError, Subject
 RECORD        = Path("reports/study.csv")
 COLUMNS       = check.COLUMNS + ["command", "commit"]
 WITHIN        = 5.0         # percent
+PLAYED        = "models played back in ngspice, not in a board simulator"
 CCS_METHOD    = "ccs"
 NOT_APPLIED   = "-"
 UNKNOWN       = "unknown"
