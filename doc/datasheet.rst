@@ -1690,7 +1690,11 @@ Reference documents temper the 5% aim. The reply in Re: Rising Waveform
 Loading Effects (point 3) doubts that a fixed 5% match between a SPICE model
 and a behavioural model can be reached for many devices, and no method here
 kept every figure within 5%. The whole study took 572 s and 3,339 core-s of
-``make run`` on 8 cores.
+``make run`` on 8 cores. Run again on a fresh clone of *b9c4e44*, whose plots
+state the ngspice playback in their titles, it gave every figure of the
+record unchanged in 793 s and 3,631 core-s on 6 cores (``taskset -c 2-7``,
+one timed run of the whole process), and the committed record and plots are
+those of that run.
 
 10 C_comp sensitivity
 =====================
@@ -1733,7 +1737,8 @@ ratio around the model's own fixture over which every load holds. The
 figures below come from ``make run`` on a fresh clone of *30a7e96* (6,840
 cases, none without figures, 396 s on 8 cores), whose summary is
 ``reports/ccomp_sensitivity.csv`` and whose plots are
-``reports/ccomp_single_waveform.png`` and ``reports/ccomp_dual_waveform.png``.
+``reports/ccomp_single_waveform.png`` and ``reports/ccomp_dual_waveform.png``
+(drawn again on *b9c4e44* with the same figures, 470 s on 6 cores).
 
 The first half of the prediction holds. At every scale each model reproduces
 its own fixture: 36 of 36 single-waveform and 72 of 72 dual-waveform cases of
