@@ -225,6 +225,25 @@ def test_a_miss_is_a_row_without_figures_and_fails_its_span():
     assert sweep.deviation(alone) is None
 
 
+@pytest.mark.parametrize("crossing", [True, False])
+def test_a_transistor_run_without_a_crossing_stops_the_sweep(monkeypatch, crossing):
+    load = loads.Load("C=0.44Cmax", "capacitance", 0.44, c1=10e-15)
+    time = np.linspace(0.0, 1e-9, 101)
+    moving = {"time": time, "voltage": 1.2 * time / 1e-9, "initial": 0.0, "final": 1.2}
+    stuck = dict(moving, voltage=np.zeros(time.size))
+    waves = {("rising", load.label): moving, ("falling", load.label): stuck}
+    if crossing:
+        waves[("falling", load.label)] = dict(moving, initial=1.2, final=0.0,
+                                              voltage=1.2 - moving["voltage"])
+    monkeypatch.setattr(sweep.study_loads, "direct_runs", lambda *args: waves)
+    if crossing:
+        found = sweep.run_direct({}, case(), load, None)
+        assert found["rising"] == pytest.approx((0.5e-9, 0.6e-9))
+        return
+    with pytest.raises(sweep.SweepError, match="into C=0.44Cmax, falling: the transistor run"):
+        sweep.run_direct({}, case(), load, None)
+
+
 def test_partial_swing_leaves_the_delay_out():
     load = sweep.FixtureLoad("fix vdd C=0Cmax", "vdd", 0.0, R_FIXTURE)
     row = sweep.row_of(case(), 2.0, "dual_waveform", 1.0, load, "rising",

@@ -10,7 +10,7 @@ import pytest
 from synthetic import conventions as synthetic_conventions
 from tandem_wave.ibis import solve
 from tandem_wave.playback import die
-from tandem_wave.study import check, loads
+from tandem_wave.study import check, loads, whole
 from tandem_wave.study.check import StudyError
 from tandem_wave.study.loads import LoadError
 
@@ -177,10 +177,9 @@ def test_garbled_findings_fail(tmp_path, damage):
 
 def test_share_within_counts_a_miss_as_outside():
     found = rows()
-    assert check.share_within(found, "dual_waveform") == pytest.approx(0.75)
+    assert whole.share(found) == pytest.approx(0.75)
     missed = copy.deepcopy(found)
     missed[1] = check.finding("sg13g2_inv_1", "tt_25C", "pi R=1Rf", coefficients(),
                               (100e-12, 80e-12), die.PlaybackMiss("no convergence", ""))
-    assert check.share_within(missed, "dual_waveform") == pytest.approx(0.25)
-    with pytest.raises(StudyError, match="no findings"):
-        check.share_within(found, "ramp")
+    assert whole.share(missed) == pytest.approx(0.25)
+    assert whole.share([]) is None

@@ -268,16 +268,19 @@ def plan(conventions, build, cells):
 
 
 def run_direct(conventions, case, load, folder):
+    """Both edges of one load on the transistor netlist. A transistor run that fails or
+    never crosses a threshold stops the sweep, as in the whole study, because every row
+    of the load is judged against it."""
     cell, point = case["cell"], case["point"]
     name = f"direct_{cell}_{point['name']}"
+    waves = study_loads.direct_runs(conventions, cell, point, [load], folder, name)
     results = {}
-    try:
-        waves = study_loads.direct_runs(conventions, cell, point, [load], folder, name)
-    except SimulationError as error:
-        reason = f"error: {' '.join(str(error).split())}"
-        return {edge: reason for edge in study_loads.EDGES}
     for edge in study_loads.EDGES:
-        results[edge] = measure_case(lambda: waves[(edge, load.label)])
+        try:
+            results[edge] = die.delay_and_slew(waves[(edge, load.label)])
+        except die.PlaybackMiss as miss:
+            raise SweepError(f"{cell} at {point['name']} into {load.label}, {edge}: the "
+                             f"transistor run gives {miss.reason}") from None
     return results
 
 
@@ -346,9 +349,6 @@ def row_of(case, scale, method, ratio, load, edge, spice, model, unscaled):
         for suffix in ("spice_ps", "model_ps", "error_ps", "error_pct", "unscaled_ps",
                        "shift_ps", "shift_points"):
             row[f"{quantity}_{suffix}"] = ""
-    if isinstance(spice, str):
-        row["result"] = f"direct {spice}"
-        return row
     if isinstance(model, str):
         row["result"] = model
         for quantity, transistor in zip(QUANTITIES, spice):

@@ -345,17 +345,5 @@ def print_rows(rows, say):
             "is given")
 
 
-def share_within(rows, method, percent=5.0):
-    """Share of a method's delay and slew figures within percent of the transistor's."""
-    chosen = [row for row in rows if row["method"] == method]
-    if not chosen:
-        raise StudyError(f"no findings of method {method}")
-
-    # a miss counts as outside, never as a figure within
-    figures = [row["result"] == MEASURED and abs(row[f"{q}_error_pct"]) <= percent
-               for row in chosen for q in ("delay", "slew")]
-    return sum(figures) / len(figures)
-
-
 ERRORS = (StudyError, die.PlaybackError, solve.SolveError, study_loads.LoadError,
           SimulationError)

@@ -54,10 +54,12 @@ def command_study(args):
         rows = check.playback_stage(pool, conventions, build, cells)
         check.print_rows(rows, say)
         say()
-        say("share of delay and slew figures within 5% of the transistor netlist "
-            "(playback in ngspice, not a board simulator)")
+        say("share of delay and slew figures within 5% of the transistor netlist, delays "
+            "into the resistor to mid-rail left out (playback in ngspice, not a board "
+            "simulator)")
         for method in sorted({row["method"] for row in rows}):
-            say(f"  {method:<30} {check.share_within(rows, method):6.1%}")
+            chosen = [row for row in rows if row["method"] == method]
+            say(f"  {method:<30} {whole.share(chosen):6.1%}")
 
         if args.stage == "record":
             path = check.write_findings(findings, rows)
