@@ -11,7 +11,7 @@ from tandem_wave import measure
 from tandem_wave.cells import get_cell
 from tandem_wave.liberty import arcs
 from tandem_wave.liberty.arcs import CharacterisationError, Point
-from tandem_wave.spice import Pool
+from tandem_wave.spice import Pool, SimulationError
 
 PS = 1e-12
 FF = 1e-15
@@ -132,12 +132,98 @@ def test_inner_points_start_from_the_chord_over_the_margin(monkeypatch, kit_conv
             results[k] = {"slew": measured.get(points[k].load, 0.0)}
 
     monkeypatch.setattr(arcs, "_measure", fake_measure)
+    monkeypatch.setattr(arcs, "coarse_first", lambda *args: [])
     points = row_points(loads)
     arcs.measure_points(None, kit_conventions, "tt", get_cell("sg13g2_inv_1"), "A", points,
                         "test")
     chord = 20 * PS + (820 - 20) * PS * 0.25
     assert started[6 * FF] == pytest.approx(arcs.edge_step(chord / arcs.STEP_MARGIN),
                                             rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Coarse first run of a fast row's heaviest load
+# ------------------------------------------------------------------------------
+
+def coarse_rows(monkeypatch, kit_conventions, loads, ramp_steps, measured=None, error=None):
+    """coarse_first over one row a ramp step: the points it ran and the steps after it."""
+    ran = []
+
+    def fake_run(pool, conventions, corner, cell, pin, points, task):
+        if error is SimulationError:
+            raise SimulationError("ngspice stopped")
+        ran.extend((p.slew, p.load, p.max_step, task) for p in points)
+        return [{} for _ in points]
+
+    def fake_point(point, wave, state, corner, header, cell, pin, with_ccs=True):
+        assert not with_ccs
+        if error is not None:
+            raise error("no crossing")
+        return dict(measured)
+
+    monkeypatch.setattr(arcs, "run_points", fake_run)
+    monkeypatch.setattr(arcs, "measure_point", fake_point)
+    slews = [100 * PS * (k + 1) for k in range(len(ramp_steps))]
+    points = row_points(loads, slews=slews)
+    for point in points:
+        point.max_step = ramp_steps[slews.index(point.slew)]
+    _, _, rows = arcs.outer_loads(points)
+    raised = arcs.coarse_first(None, kit_conventions, "tt", get_cell("sg13g2_inv_1"), "A",
+                               points, rows, "test")
+    return points, ran, raised
+
+
+@pytest.mark.parametrize("loads", [[1 * FF, 6 * FF, 300 * FF], [300 * FF, 6 * FF, 1 * FF]])
+def test_a_fast_rows_heaviest_load_starts_from_its_coarse_run(monkeypatch, kit_conventions,
+                                                               loads):
+    limit = arcs.EDGE_MAX_STEP / arcs.COARSE_RATIO
+    points, ran, raised = coarse_rows(monkeypatch, kit_conventions, loads, [0.5 * PS, 2 * limit],
+                                      measured={"slew": 2000 * PS, "delay": 1500 * PS})
+    # only the fast row's 300 fF point ran, at the largest step
+    assert ran == [(100 * PS, 300 * FF, arcs.EDGE_MAX_STEP, "test_coarse")]
+    heavy = [p for p in points if p.slew == 100 * PS and p.load == 300 * FF][0]
+    assert raised == [points.index(heavy)]
+    assert heavy.max_step == pytest.approx(arcs.edge_step(2000 * PS / arcs.STEP_MARGIN),
+                                           rel=1e-12)
+    assert heavy.max_step == pytest.approx(2000 * PS / arcs.STEP_MARGIN / arcs.STEPS_PER_EDGE)
+    others = [p.max_step for p in points if p is not heavy]
+    assert sorted(set(others)) == [0.5 * PS, 2 * limit]
+
+
+def test_the_coarse_estimate_takes_a_short_delay_too(monkeypatch, kit_conventions):
+    points, _, _ = coarse_rows(monkeypatch, kit_conventions, [1 * FF, 300 * FF], [0.5 * PS],
+                               measured={"slew": 2000 * PS, "delay": 300 * PS})
+    assert points[1].max_step == pytest.approx(300 * PS / arcs.STEP_MARGIN / arcs.DELAY_STEPS)
+
+
+def test_a_ramp_step_just_past_the_coarse_limit_on_either_side(monkeypatch, kit_conventions):
+    limit = arcs.EDGE_MAX_STEP / arcs.COARSE_RATIO
+    _, ran, _ = coarse_rows(monkeypatch, kit_conventions, [1 * FF, 300 * FF],
+                            [limit * 0.999, limit * 1.001],
+                            measured={"slew": 2000 * PS, "delay": 1500 * PS})
+    assert [entry[0] for entry in ran] == [100 * PS]
+
+
+def test_a_coarse_estimate_never_makes_the_first_step_finer(monkeypatch, kit_conventions):
+    points, ran, raised = coarse_rows(monkeypatch, kit_conventions, [1 * FF, 300 * FF],
+                                      [0.5 * PS], measured={"slew": 10 * PS, "delay": 20 * PS})
+    assert len(ran) == 1 and raised == []
+    assert points[1].max_step == 0.5 * PS
+
+
+@pytest.mark.parametrize("measured", [{"slew": math.nan, "delay": 1000 * PS},
+                                      {"slew": 2000 * PS, "delay": math.inf}])
+def test_a_garbled_coarse_figure_leaves_the_ramp_step(monkeypatch, kit_conventions, measured):
+    points, _, raised = coarse_rows(monkeypatch, kit_conventions, [1 * FF, 300 * FF],
+                                    [0.5 * PS], measured=measured)
+    assert raised == [] and points[1].max_step == 0.5 * PS
+
+
+@pytest.mark.parametrize("error", [measure.MeasurementError, SimulationError])
+def test_a_coarse_run_that_fails_leaves_the_ramp_step(monkeypatch, kit_conventions, error):
+    points, _, raised = coarse_rows(monkeypatch, kit_conventions, [1 * FF, 300 * FF],
+                                    [0.5 * PS], error=error)
+    assert raised == [] and points[1].max_step == 0.5 * PS
 
 
 def measured_with_failures(monkeypatch, kit_conventions, failures, error):

@@ -11,7 +11,7 @@ import numpy as np
 
 from .. import measure
 from ..cells import get_cell, subckt_ports
-from ..spice import read_values, render, run_deck, run_settled_points
+from ..spice import SimulationError, read_values, render, run_deck, run_settled_points
 
 MIN_LOAD = 1e-15
 T0 = 20e-12
@@ -27,6 +27,7 @@ DELAY_STEPS = 30
 EDGE_MAX_STEP = 50e-12
 MIN_STEP = 0.2e-12
 RAMP_SEGMENTS = 10
+COARSE_RATIO = 4               # a heavy load first runs coarse below EDGE_MAX_STEP over this
 SAMPLE_STEP = 1e-12
 SAMPLE_TOLERANCE = 0.001
 SAMPLE_FLOOR = 0.05e-12
@@ -292,7 +293,7 @@ def measure_points(pool, conventions, corner_name, cell, pin, points, task, with
     """Run and measure points with a maximum step that follows the output edge.
 
     The lightest and heaviest load of each slew row run first, from a step set by the
-    input ramp. The loads between them start from the straight line between the two
+    input ramp, or for the heaviest load of a fast row from a coarse run (coarse_first). The loads between them start from the straight line between the two
     measured slews, divided by STEP_MARGIN, because output slew bends away from that
     line in either direction by up to about 20%. A point whose measured slew asks for
     a finer step runs again at it, and a CCS charge miss or an output that turns back
@@ -308,6 +309,7 @@ def measure_points(pool, conventions, corner_name, cell, pin, points, task, with
         point = points[k]
         _, ramp = point_params(point, related.states[point.state], corner, header, pin)
         point.max_step = edge_step(ramp)
+    coarse_first(pool, conventions, corner_name, cell, pin, points, rows, task)
     _measure(pool, conventions, corner_name, cell, pin, points, outer, results, task,
              with_ccs)
 
@@ -322,6 +324,47 @@ def measure_points(pool, conventions, corner_name, cell, pin, points, task, with
     _measure(pool, conventions, corner_name, cell, pin, points, inner, results, task,
              with_ccs)
     return results
+
+
+def coarse_first(pool, conventions, corner_name, cell, pin, points, rows, task):
+    """Start the heaviest load of a fast row from a run at the largest step.
+
+    A heavy load's output edge is far slower than a fast input ramp, so a run at the
+    ramp's step spends most of its time points on the long output edge and tail, and
+    its result stands because it is finer than the rule asks (sg13g2_mux2_1 S at ss,
+    18.6 ps, 300 fF). Where the ramp's step is under EDGE_MAX_STEP / COARSE_RATIO, the
+    heaviest load first runs at EDGE_MAX_STEP without its vectors, and its measured
+    slew and delay over STEP_MARGIN give its first real step, never finer than the
+    ramp's. That first step is then checked against the measured slew as any other, so
+    the estimate moves only the cost. A coarse run that cannot be measured leaves the
+    ramp's step.
+    """
+    corner = conventions["corners"][corner_name]
+    header = corner["header"]
+    related = cell.related_pin(pin)
+    heaviest = [max(members, key=lambda k: points[k].load) for members in rows.values()]
+    chosen = [k for k in heaviest if points[k].max_step < EDGE_MAX_STEP / COARSE_RATIO]
+    if not chosen:
+        return []
+    trial = [Point(points[k].state, points[k].input_rising, points[k].slew, points[k].load,
+                   points[k].key, EDGE_MAX_STEP) for k in chosen]
+    try:
+        waves = run_points(pool, conventions, corner_name, cell, pin, trial, f"{task}_coarse")
+    except SimulationError:
+        return []
+    raised = []
+    for k, point, wave in zip(chosen, trial, waves):
+        try:
+            result = measure_point(point, wave, related.states[point.state], corner, header,
+                                   cell, pin, with_ccs=False)
+            estimate = point_step(result["slew"] / STEP_MARGIN,
+                                  result["delay"] / STEP_MARGIN)
+        except (measure.MeasurementError, CharacterisationError):
+            continue
+        if estimate > points[k].max_step:
+            points[k].max_step = estimate
+            raised.append(k)
+    return raised
 
 
 def _measure(pool, conventions, corner_name, cell, pin, points, indices, results, task,

@@ -99,8 +99,16 @@ def misses(simulated, interpolated, percent=REFINE_PERCENT, picoseconds=REFINE_P
 
 
 def midpoints(index):
+    """Centres of the intervals, halfway in log, because the kit's indices grow by ratios
+    (each slew about twice the last, the first load interval a factor of 10 to 23) and
+    delay and slew bend most near the lightest load and the fastest slew, where an
+    interval halved in value keeps most of its bend (sg13g2_inv_1 at ff: nine loads
+    between 1 and 23.4 fF at equal spacing still missed in the first)."""
     index = np.asarray(index, float)
-    return list((index[:-1] + index[1:]) / 2)
+    if index.size < 2 or not np.all(np.isfinite(index)) or not np.all(index > 0):
+        raise GridError(f"an index needs two or more positive values for its centres in "
+                        f"log, not {index.tolist()}")
+    return list(np.sqrt(index[:-1] * index[1:]))
 
 
 def _interpolate(base, slews, loads, state, edge, quantity, at_slews, at_loads):
@@ -172,7 +180,8 @@ def candidates(centre, along_slew, along_load, slew_full=False, load_full=False,
     """Scores of the slew and load intervals whose centres miss.
 
     along_slew holds the slew midpoints on every grid load and along_load the load
-    midpoints on every grid slew. They only decide which axis a missing centre splits: the
+    midpoints on every grid slew. They decide which axis a missing centre splits and
+    how strongly that interval claims a point (_score): the
     axis whose edges miss, both where both miss, else the one closer to missing, or the
     other one when that axis already holds its last point. In the last round (last) a
     missing centre splits both axes where they have room, because no later round can
@@ -193,10 +202,20 @@ def candidates(centre, along_slew, along_load, slew_full=False, load_full=False,
                 to_slew = True
             to_load = not to_slew
         if to_slew:
-            slew_score[i] = max(slew_score[i], centre[i, j])
+            slew_score[i] = max(slew_score[i], _score(slew_side, centre[i, j]))
         if to_load:
-            load_score[j] = max(load_score[j], centre[i, j])
+            load_score[j] = max(load_score[j], _score(load_side, centre[i, j]))
     return slew_score, load_score
+
+
+def _score(side, centre):
+    """An interval's claim on a point: the miss of its own edge probes, so that where an
+    axis is nearly full the interval whose edges miss most is split first, not the one
+    beside the worst centre (sg13g2_inv_1 at ff, where a light-load miss of the centres
+    at every slew filled the slew axis with rows whose slew edges missed by 1.03 to 1.3
+    while the fastest row's missed by 1.9); the centre's miss where its edges miss not at
+    all."""
+    return side if side > 0 else centre
 
 
 def add_midpoints(index, scores, limit=MAX_POINTS):
