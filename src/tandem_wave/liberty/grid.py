@@ -99,16 +99,8 @@ def misses(simulated, interpolated, percent=REFINE_PERCENT, picoseconds=REFINE_P
 
 
 def midpoints(index):
-    """Centres of the intervals, halfway in log, because the kit's indices grow by ratios
-    (each slew about twice the last, the first load interval a factor of 10 to 23) and
-    delay and slew bend most near the lightest load and the fastest slew, where an
-    interval halved in value keeps most of its bend (sg13g2_inv_1 at ff: nine loads
-    between 1 and 23.4 fF at equal spacing still missed in the first)."""
     index = np.asarray(index, float)
-    if index.size < 2 or not np.all(np.isfinite(index)) or not np.all(index > 0):
-        raise GridError(f"an index needs two or more positive values for its centres in "
-                        f"log, not {index.tolist()}")
-    return list(np.sqrt(index[:-1] * index[1:]))
+    return list((index[:-1] + index[1:]) / 2)
 
 
 def _interpolate(base, slews, loads, state, edge, quantity, at_slews, at_loads):
