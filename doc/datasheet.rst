@@ -95,27 +95,30 @@ point (0.001 pF) and scales the others by the cell's max_capacitance over the
 template's largest load. Each simulated point is a straight input ramp whose
 20% to 80% time is the slew index, driving the cell with an external
 capacitor equal to the load index. Runs use gear integration, trtol 0.15,
-reltol 1e-3, KLU and a 5 ps maximum step. A point whose output edge is fast
-runs again with a step of 1/25 of its slew, and a CCS vector whose charge
-misses C times its voltage change by more than 1% runs again with half the
-step. A CCS vector opens at the last sample before the magnitude of the
+reltol 1e-3, KLU and a maximum step that follows the output edge (section 8.1:
+the output slew over 60, and no more than the delay over 30 where the delay
+is shorter than half the slew), and a CCS vector whose charge misses C times its voltage change by
+more than 1% runs again with half the step. A CCS vector opens at the last sample before the magnitude of the
 current passes 0.5% of its peak, so the dip that the input edge couples onto
 the output stays in it, and it ends at the first sample past 99.9% of the
 swing. Its charge is checked against C times the change from the starting
 rail, where a reader integrates it from.
 
-The indices were refined by ``tandem-wave lib --refine`` (run *bc4ed57*, one
-process a corner with 2 workers each, 26, 27 and 22 minutes for tt, ss and ff
-on 6 of the 8 cores). Each round simulates the centre of every grid cell, the
-slew midpoints on every grid load and the load midpoints on every grid slew,
-and judges each of them twice against its own transistor run: by bilinear
+The indices were refined by ``tandem-wave lib --refine`` (sources of
+*a300a22*, one process a cell and corner beside each other on the 8 cores, 2
+workers for sg13g2_buf_8, 753 to 863 s, and 1 worker for sg13g2_inv_1, 1,552
+to 1,667 s). Each round simulates the centre of every grid cell, the slew
+midpoints on every grid load and the load midpoints on every grid slew, and
+judges each of them twice against its own transistor run: by bilinear
 interpolation of the tables, and by the CCS playback of the grid's vectors into
 a lumped load of the probe's capacitance at the probe's slew (section 5). A
 centre that misses 1.5% or 0.6 ps either way adds a midpoint to the axis whose
-edge probes miss, for at most four rounds and 15 points an axis. A point
-simulated in one round is kept for the next, so a probe that becomes a grid
-point is not run again. The table gives the indices that are committed and each
-table's worst centre, as a multiple of the bound, after its last round.
+edge probes miss, and each interval's claim on the points an axis has left is
+the miss of its own edge probes (design review P7), for at most four rounds and
+15 points an axis. A point simulated in one round is kept for the next, so a
+probe that becomes a grid point is not run again. The table gives the indices
+that are committed and each table's worst centre, as a multiple of the bound,
+after its last round.
 
 .. list-table::
    :header-rows: 1
@@ -127,29 +130,29 @@ table's worst centre, as a multiple of the bound, after its last round.
      - Worst, either way
      - Worst, playback
    * - sg13g2_inv_1, tt
-     - 15 by 14
+     - 15 by 15
      - 4
      - 2
-     - 1.01
-     - 1.01
+     - 1.06
+     - 1.06
    * - sg13g2_inv_1, ss
      - 15 by 15
      - 4
-     - 2
-     - 1.13
-     - 1.13
+     - 3
+     - 1.19
+     - 1.19
    * - sg13g2_inv_1, ff
      - 15 by 15
-     - 3, both axes full
-     - 21
-     - 2.10
-     - 1.96
+     - 4
+     - 0
+     - 0.98
+     - 0.90
    * - sg13g2_buf_8, tt
      - 15 by 12
      - 4
      - 0
-     - 0.98
-     - 0.98
+     - 0.97
+     - 0.97
    * - sg13g2_buf_8, ss
      - 15 by 12
      - 4
@@ -160,32 +163,39 @@ table's worst centre, as a multiple of the bound, after its last round.
      - 15 by 11
      - 4
      - 0
-     - 0.83
-     - 0.83
+     - 0.76
+     - 0.76
 
-Two of the six tables meet the bound at every centre. The row ``playback:ccs``
-of ``signoff/pending`` holds the four that miss, and signoff's check between
-grid points and the unseen-points gate both pass on these indices (``tandem-wave
-gates`` on the sources of *2ce727c*). The indices committed before, from run
-*f58ecb2*, met the bound at four tables (sg13g2_inv_1 missed at ss by 1.25
-times and at ff by 2.10 times), and a refinement on the sources of *677fde8*
-ended with three tables short of it. Between those runs and this one the
-playback came to hold the static curve (section 5), the arc runs took a step
-that follows the output edge (section 8.1), which moved the tables of
-sg13g2_inv_1 by up to 0.52% at the fastest slew, and the playback came to stop
-once the driver is static. Which change moved which table was not taken apart.
-The refinement's path depends on which axis each round charges, and a change
-that moves a centre's probes across 1 moves the rest of the path with it.
-
-sg13g2_inv_1 at ff misses with both axes full, its slew axis after the first
-two rounds. In the analysis of the indices of *f58ecb2*, whose ff grid held
-1.5741 ns where this one holds 0.79635 ns and is otherwise the same, the misses by bilinear interpolation lay in the lightest load interval
-(1 to 3.8 fF) at every slew, 0.8 to 1.9 ps, and were worst in the fastest slew
-interval (18.6 to 57.6 ps, 2.10 times), and by the playback they lay in that
-fastest interval alone (1.98 times, 4.4% early in delay at the lightest load),
-where the output edge overlaps the input and the coupled dip is deepest. The
-bound leaves the margin to the specification's 5% or 2 ps for the delay
-calculator and for the playback.
+Three of the six tables meet the bound at every centre, against two on the
+indices committed before (run *bc4ed57*), and the worst centre fell from 2.10
+to 1.62 times the bound. sg13g2_inv_1 at ff, which missed at 21 centres by up
+to 2.10 times with both axes full, now meets it: the fastest slew interval
+and the lightest load interval, where it missed, took their points once each
+interval claimed by its own edges. The row ``playback:ccs`` of
+``signoff/pending`` holds the three that miss. Probes of the committed indices,
+each centre and chosen grid points run afresh and played back (sources of
+*a300a22*, but of *d0123ce* for the centres of sg13g2_buf_8 at ss, whose
+indices did not change), place the misses as follows. Both tables of
+sg13g2_inv_1 miss between the slew indices 57.6 and 96.6 ps, an interval that
+did not split because the slew axis was full: at ss by the playback at loads
+of 1.7 to 4.5 fF, which between the two slews comes out early in delay and
+slow in slew (falling output, 77.1 ps, 3.1 fF: delay 58.33 ps against 59.08
+ps, slew 30.81 ps against 30.12 ps) while it plays both indices' own points
+within 0.45%; at tt by 1.01 times at two centres in the probe, one by the
+tables (rising delay, 1.7 fF) and one by the playback (8.0 fF), where the
+refinement's own last round, whose points ran with other neighbours, read
+1.06. On sg13g2_buf_8 at ss four of the five lie at 6.8 fF between slews of
+1.34 and 1.81 ns, where the playback misses the grid points themselves
+(falling slew at 1263 ps: 4.7% short at 1 fF, 2.6% at 12.6 fF), so no index
+could mend them (design review P8); the fifth is the tables' (1.10 times at
+251.7 ps and 6.8 fF). Against the indices of *bc4ed57*, sg13g2_inv_1 at ss and
+sg13g2_buf_8 at ss and ff kept theirs, sg13g2_inv_1 at tt gained one load
+(51.9 fF) and sg13g2_buf_8 at tt moved one slew (77.1 to 990.8 ps). On nearly
+the same indices the worst centre of sg13g2_inv_1 grew at ss (1.13 to 1.19)
+and at tt (1.01 to 1.06); the coarse first run of section 8.1 moves a point's
+figures within the sample's 0.1% or 0.05 ps, and a ratio this close to 1 can
+move with them, but which point moved these two was not traced. The bound leaves the margin to the specification's
+5% or 2 ps for the delay calculator and for the playback.
 
 3 Signoff verdict
 =================
@@ -1094,7 +1104,16 @@ and no longer than the delay over 30 where the delay is shorter than half the
 slew, down to 50 ps of delay (the span whose 0.1% is the sample's 0.05 ps
 floor). The lightest and the heaviest load of each slew row run first from the
 input ramp's time, and again where their measured slew and delay ask for a
-finer step. The loads between them start from the straight line between those
+finer step. The heaviest load of a row whose input ramp asks for a step under
+12.5 ps (a quarter of the largest step) first runs once at 50 ps without its
+vectors, and its measured slew and delay over 1.25 set its first step where
+that is coarser than the ramp's. Before, such a point ran at the ramp's step,
+and since a run finer than the rule asks is never run again, its result stood:
+on sg13g2_mux2_1 S at ss the runs of the fastest row (18.6 ps) averaged 1,833
+time points against 373 with the coarse run (one process, kit grid, sources
+of *d0123ce* and of this change). The estimate only moves the cost, because
+the step it sets is checked against the measured figures as any other, and a
+coarse run that cannot be measured leaves the ramp's step. The loads between them start from the straight line between those
 two slews in load, divided by 1.25, because on sg13g2_inv_1 at ss that line
 lies up to 20% above and 36% below the measured slews. A point whose measured
 figures still ask for a finer step runs again at it. A run stops once the
@@ -1137,9 +1156,14 @@ ff (state A1&!A2, 2.507 ns, 1 fF) the delay was 76.73 ps at the rule's 4.2 ps
 step against 76.80 ps at 1 ps and 76.81 ps at 0.25 ps, while the slew of
 249.7 ps was resolved, so the step now also follows a short delay. The
 following table sets the adopted rule against runs of every point at 1 ps or
-half the point's own step (``benchmarks/step_rule.py`` on the sources of
-*f194336*, one worker on one pinned core a pin, CCS charge counted from the
-start of the run as the sample counts it).
+half the point's own step (``benchmarks/step_rule.py``, one worker on one
+pinned core a pin, CCS charge counted from the start of the run as the sample
+counts it). The points, worst shares and the first column of core-seconds
+come from the sources of *a300a22*, which hold the coarse first run of a fast
+row's heaviest load, on the indices that its refinement committed (run
+2026-12-21 beside the refinement runs on other cores); the next column is the
+same rule without the coarse run, on the sources of *f194336* and the indices
+committed then.
 
 .. list-table::
    :header-rows: 1
@@ -1148,52 +1172,89 @@ start of the run as the sample counts it).
      - Grid, states
      - Points, both edges
      - Worst share of the bound
-     - Core-s of the rule
+     - Core-s of the rule, *a300a22*
+     - Core-s of the rule, *f194336*
      - Core-s at 40 steps and 40 segments
    * - sg13g2_inv_1 A at ss
      - committed 15 by 15, 1
      - 450
      - 0.30 (slew, 1885 ps, 1 fF)
+     - 27.6
      - 37.9
      - 28.1
    * - sg13g2_buf_8 A at tt
      - committed 15 by 12, 1
      - 360
      - 0.41 (delay, 1885 ps, 2400 fF)
+     - 65.5
      - 81.6
      - 63.5
    * - sg13g2_a21oi_2 B1 at tt
      - kit 7 by 7, 3
      - 294
      - 0.56 (delay, A1&!A2, 1263 ps, 1 fF)
+     - 34.6
      - 41.4
      - 51.2
    * - sg13g2_a21oi_2 B1 at ff
      - kit 7 by 7, 3
      - 294
      - 0.56 (delay, A1&!A2, 640.8 ps, 1 fF)
+     - 44.4
      - 51.4
      - not run
    * - sg13g2_mux2_1 S at ss
      - kit 7 by 7, 2
      - 196
      - 0.78 (delay, A0&!A1, 1263 ps, 300 fF)
+     - 56.6
      - 78.0
      - 75.5
    * - sg13g2_xnor2_1 B at ff
      - kit 7 by 7, 2
      - 196
      - 0.38 (CCS charge, A, 18.6 ps, 108 fF)
+     - 48.2
      - 51.5
      - 58.2
 
-No point of the six pins passed its bound. The last column is the rule of
-*5026ea0* on the sources of *affd3d6*, one pass a pin in the same hour, and
-both columns ran beside other work on the machine, so their ratios hold to
-about 10%. Against the same 1 ps runs that rule passed all but three points,
-two of sg13g2_a21oi_2 B1 at tt (1.62 times the bound) and one of sg13g2_buf_8
-at tt, whose CCS charge at 951.9 ps and 1 fF counted from the vector's own
-start moved with the step as the start above does.
+No point of the six pins passed its bound, on either set of sources. The
+last column is the rule of *5026ea0* on the sources of *affd3d6*, one pass a
+pin in the same hour as the *f194336* column, and all three columns ran beside
+other work on the machine, so their ratios hold to about 10%; the timed pairs
+below are the measure of the coarse run's gain. Against the same 1 ps runs the
+rule of *5026ea0* missed three points, two of sg13g2_a21oi_2 B1 at tt (1.62
+times the bound) and one of sg13g2_buf_8 at tt, whose CCS charge at 951.9 ps
+and 1 fF counted from the vector's own start moved with the step as the start
+above does.
+
+The coarse first run was timed as whole processes, ``benchmarks/grid_point.py``
+on the kit's 7 by 7 grid of each pin, the sources of *a300a22* and of
+*d0123ce* in turn, three of each on one pinned core (2026-12-21, beside other
+work on the other cores). The medians of core-seconds an edge run, as the
+benchmark prints them, and of the whole process's CPU time were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge run, *a300a22* (core-s)
+     - Edge run, *d0123ce* (core-s)
+     - Whole process, ratio of the pairs' CPU time (median)
+   * - sg13g2_mux2_1 S at ss
+     - 0.325
+     - 0.406
+     - 0.86
+   * - sg13g2_buf_8 A at tt
+     - 0.149
+     - 0.185
+     - 0.83
+   * - sg13g2_inv_1 A at ss
+     - 0.088
+     - 0.094
+     - 0.96
+
+Why sg13g2_inv_1 gains least was not taken apart.
 
 Every ``tandem-wave lib`` runs the four corners and the centre of each table
 again, both input edges, at a maximum step of 1 ps or half the point's own

@@ -61,7 +61,11 @@ row of ``signoff/pending`` that holds the part.
      - high
      - Freeze only after the lightest load's vector ends (see S2 for the
        input ramp).
-     - Not built yet (``playback:ccs``).
+     - Superseded by C1: the surface keeps its time axis until the heaviest
+       load's vector ends, and holds the static curve only from the moment
+       at which three or more moving loads lie within 1% of the curve they
+       pool to (P5);
+       ``tests/test_ccs_playback.py::test_playback_on_the_heaviest_grid_load_repeats_its_own_edge``.
    * - R5
      - The disable arc measured the decay of the fixture, not the driver's
        turn-off.
@@ -249,8 +253,8 @@ review of that change gave five cases.
        ``test_ccs_vector_with_a_dip_integrates_from_the_starting_rail``;
        ``tests/test_grid.py::test_playback_miss_just_past_one_and_a_half_percent``
        and ``test_playback_miss_just_past_0_6_ps``; the committed grids of
-       ``tandem-wave lib --refine``, which did not meet the bound at every
-       centre (row ``playback:ccs``).
+       ``tandem-wave lib --refine``, three of which do not meet the bound at
+       every centre (row ``playback:ccs``, design review P8).
    * - C3
      - Once the playback alone judged the pi loads, OpenSTA could be far off
        on them while CI stayed green.
@@ -507,3 +511,62 @@ read once more, with the figures measured on the first two cells.
        ``tests/cases/ccs_vector_step_at_repeated_time.csv`` refused in both
        signs, and time that falls refused.
 
+
+
+8 Findings while closing the refinement
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P7
+     - Each interval that a missing centre split took the centre's miss as its
+       claim on the axis, whichever edge probes had missed. On sg13g2_inv_1 at
+       ff the centres of the lightest load interval missed by 5 to 10 times at
+       every slew, and each slew interval whose edges missed at all took that
+       as its claim. In the second round the last two slew points went to two
+       rows whose slew edges missed by 1.03 and 1.32 (claims 6.81 and 6.13),
+       while the fastest row's slew edges missed by 1.92 (claim 3.91). The
+       table ended with both axes full and 21 centres above the bound, worst
+       2.10 times (a trace of the refinement on the sources of *d0123ce*,
+       which ended as the committed indices of *bc4ed57* did, with one slew
+       point elsewhere).
+     - high
+     - An interval's claim is the miss of its own edge probes, and the
+       centre's miss only where no edge probe of the interval misses at all,
+       so that an axis close to full takes the intervals whose own edges miss
+       most.
+     - ``tests/test_grid.py``: the claims of an interval whose edges miss, of
+       one whose edges both miss, of the closer axis in both orders, off a
+       full axis and in the last round; the refinement run of section 2 of
+       the datasheet.
+   * - P8
+     - Refinement cannot bring every table within 1.5% or 0.6 ps, because the
+       playback misses at light loads by more than that on the grid points
+       themselves. On sg13g2_buf_8 at ss, falling output, the playback of the
+       table's own vectors at the grid point of 1263 ps and 1 fF gave a slew
+       4.7% short (64.6 ps against 67.8 ps) and 2.6% at 12.6 fF; at 1418.55 ps
+       and 1 fF the played edge passed 5% of its swing 13.3 ps after the
+       vector and 80% 0.6 ps after it. While the input's coupled dip holds
+       every load within 2.5 mV of the starting rail, the loads sample
+       currents 20 times apart at almost the same voltage (at 161.7 ps, the
+       1 fF load's 0.6 uA at 1.0808 V beside the heaviest loads' 12 to 13 uA
+       at 1.0806 and 1.0809 V), because a current coupled through the output
+       stage's capacitance follows the pin's rate of change and not its
+       voltage, and one I-V curve a moment cannot hold both. Finer voltage
+       nodes within 0.3% of the rails and leaving out the loads whose vectors
+       have not begun changed the 5% time by less than 1.3 ps (probes on the
+       sources of this change).
+     - high
+     - Not mended. A model of the coupling (a capacitance from a copy of the
+       input ramp to the pin, taken out of the surface) would be a change of
+       the playback's design. The tables that miss stand in the row
+       ``playback:ccs`` with their figures.
+     - The refinement run of section 2 of the datasheet and the row
+       ``playback:ccs``.
