@@ -207,7 +207,7 @@ libraries are judged first by the model checks alone, so that the left-out
 table is still checked against ngspice and the kit. The figures below come
 from ``.ci/run`` on *f6cfb4a*, which still ran both (the whole run after
 ``tandem-wave ibis`` and the study's coefficients, as ``make test`` orders
-them), and run *f58ecb2* gave the same. No arc was left out, so both sets of
+them), and runs *f58ecb2* and *594b34b* gave the same. No arc was left out, so both sets of
 libraries held the same tables. In this release no arc is left out either, so
 ``make test`` runs the whole check alone.
 
@@ -393,8 +393,9 @@ gives the cell's own DC current, from the I-V sweep of the IBIS tables, within
 0.1% from 10% to 90% of VDD and within 1% at 97%.
 
 The table gives the worst error of each class in percent, delay and slew, on
-run *f6cfb4a*. A figure marked (2 ps) is within the 2 ps floor, and an
-asterisk marks a miss.
+``.ci/run`` of *594b34b* (the indices refined on *a300a22*; section 2). A
+figure marked (2 ps) is judged against the 2 ps floor, and an asterisk marks a
+miss.
 
 .. list-table::
    :header-rows: 1
@@ -407,45 +408,52 @@ asterisk marks a miss.
      - Verdict
    * - sg13g2_inv_1
      - tt
-     - 1.0 / 2.8 (2 ps)
-     - 0.8 / 3.6 (2 ps)
+     - 1.0 / 2.9 (2 ps)
+     - 0.9 / 3.6 (2 ps)
      - 0.4 / 1.5
      - pass, written
    * - sg13g2_inv_1
      - ss
-     - 0.9 / 1.1
-     - 1.2 (2 ps) / 1.7 (2 ps)
-     - 0.4 / 0.3
+     - 1.3 (2 ps) / 2.2 (2 ps)
+     - 1.2 (2 ps) / 2.0 (2 ps)
+     - 0.4 / 1.0
      - pass, written
    * - sg13g2_inv_1
      - ff
-     - 2.2 / 8.8 (2 ps)
-     - 3.0 (2 ps) / 6.7 (2 ps)
-     - 0.7 / 0.8
+     - 1.1 / 6.8 (2 ps)
+     - 0.7 / 6.5 (2 ps)
+     - 0.5 / 0.8
      - pass, written
    * - sg13g2_buf_8
      - tt
-     - 0.3 / 2.1 (2 ps)
-     - 0.9 / 3.6 (2 ps)
-     - 0.8 / 4.6
+     - 0.3 / 2.4 (2 ps)
+     - 1.1 / 3.7 (2 ps)
+     - 1.0 / 4.6
      - pass, written
    * - sg13g2_buf_8
      - ss
-     - 0.4 / 2.3 (2 ps)
-     - 1.2 / 4.0 (2 ps)
-     - 0.7 / 2.4
+     - 0.2 / 2.1 (2 ps)
+     - 1.3 / 4.0 (2 ps)
+     - 0.8 / 2.3
      - pass, written
    * - sg13g2_buf_8
      - ff
-     - 0.3 / 1.8 (2 ps)
-     - 0.6 (2 ps) / 3.1 (2 ps)
-     - 0.4 / 2.7
+     - 0.3 / 1.9 (2 ps)
+     - 0.7 (2 ps) / 2.8 (2 ps)
+     - 0.6 / 2.7
      - pass, written
 
 Every arc meets the bound at every corner and is written, and the playback
 holds all 192 pi figures. The closest is the pi load of R = 1 R_fixture and
 C2 = 0.6 C_max at the slow slew (2073 ps) of sg13g2_buf_8 at tt, 4.6% in slew
-(0.92 of its bound). There the input is still moving while the pin passes 80%
+(0.92 of its bound), as on run *f6cfb4a*, which judged earlier indices
+before the step rule of section 8.1. Against that run the largest moves were
+at sg13g2_inv_1: at ff the lumped slews fell from 8.8% to 6.8% through
+OpenSTA and from 6.7% to 6.5% through the playback, all within the 2 ps floor
+(0.63 ps at most), with the fast slew case now at 23.62 ps because the first
+slew interval ends at 38.1 ps; at ss, on the same indices, the lumped slew
+through OpenSTA rose from 1.1% to 2.2% and the pi slew from 0.3% to 1.0%,
+which of the changes between the two runs moved them was not taken apart. There the input is still moving while the pin passes 80%
 of its swing, so the static rows do not reach it, and the cubic between the
 heavy loads' samples and the rail cuts under the current as before. On
 *f58ecb2*, with the two pi loads of R = 0.3 and 1 R_fixture, the closest was
@@ -513,7 +521,9 @@ them is run on the 192 pi figures at every landing and printed beside the gate,
 and the region iteration of ccs_ceff is recomputed from the vectors with the
 far node following 2^(-t/RC), as OpenSTA 3.1.0's rampElmoreV has it, and with
 e^(-t/RC). The table gives each one's worst error over both cells and the
-three corners, and the count of figures within the bound (run *f6cfb4a*).
+three corners, and the count of figures within the bound (``.ci/run`` of
+*594b34b*; the figures of run *f6cfb4a*, on the indices before, lay within 2
+points and 2 counts of these, but for prima's worst delay, 206.8% then).
 
 .. list-table::
    :header-rows: 1
@@ -523,35 +533,35 @@ three corners, and the count of figures within the bound (run *f6cfb4a*).
      - Worst slew error (%)
      - Within the bound
    * - OpenSTA ccs_ceff
-     - 100.4 (inv_1, ff, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 102.3 (inv_1, ff, R = 1 R_fixture, C2 = 0.6 C_max)
      - 61.3 (inv_1, ff, R = 3 R_fixture)
-     - 58 of 192
+     - 59 of 192
    * - OpenSTA dmp_ceff_elmore
-     - 20.7 (inv_1, ff, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 21.1 (inv_1, ff, R = 1 R_fixture, C2 = 0.6 C_max)
      - 18.6 (inv_1, ff, the same load)
-     - 124 of 192
+     - 123 of 192
    * - OpenSTA dmp_ceff_two_pole
-     - 20.7 (inv_1, ff)
+     - 21.1 (inv_1, ff)
      - 18.6 (inv_1, ff)
-     - 124 of 192
+     - 123 of 192
    * - OpenSTA prima
-     - 206.8 (inv_1, ff, R = 3 R_fixture, a negative delay)
+     - 195.3 (inv_1, ff, R = 3 R_fixture, a negative delay)
      - 44.6 (buf_8, ff, R = 1 R_fixture, C2 = 0.6 C_max)
-     - 81 of 192
+     - 80 of 192
    * - OpenSTA arnoldi
-     - 86.5 (inv_1, tt, R = 1 R_fixture, C2 = 0.6 C_max)
-     - 85.1 (inv_1, ss, R = 3 R_fixture)
-     - 74 of 192
+     - 86.8 (inv_1, tt, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 85.2 (inv_1, ss, R = 3 R_fixture)
+     - 73 of 192
    * - ccs_ceff recomputed, 2^(-t/RC)
-     - 100.4 (inv_1, ff)
+     - 102.3 (inv_1, ff)
      - 61.3 (inv_1, ff)
-     - 58 of 192
+     - 59 of 192
    * - ccs_ceff recomputed, e^(-t/RC)
      - 12.7 (inv_1, ss, R = 1 R_fixture, C2 = 0.6 C_max)
      - 20.2 (buf_8, ff, R = 1 R_fixture, C2 = 0.6 C_max)
-     - 129 of 192
+     - 131 of 192
    * - CCS playback in ngspice
-     - 0.8 (buf_8, tt, R = 1 R_fixture, C2 = 0.6 C_max)
+     - 1.0 (buf_8, tt, R = 1 R_fixture, C2 = 0.6 C_max)
      - 4.6 (buf_8, tt, the same load)
      - 192 of 192
 
@@ -568,7 +578,8 @@ The timed-paths gate runs a chain of the two cells (in, buf_8, inv_1, inv_1,
 buf_8, inv_1, out, with two taps) with RC on every net through OpenSTA with
 ccs_ceff and through ngspice on the transistor netlists. All 18 paths (three
 endpoints, two edges, three corners) lie within the 10% bound. The worst is
-3.9% (ss, in to out, input rising) on run *f6cfb4a*, as on *f58ecb2*, against
+3.9% (ss, in to out, input rising) on ``.ci/run`` of *594b34b*, as on
+*f6cfb4a* and *f58ecb2*, against
 3.5% on *f945e5f*.
 Yosys maps the RTL of the same design with each written library to
 2 sg13g2_buf_8 and 5 sg13g2_inv_1. ABC refuses a library of fewer than three
@@ -1051,6 +1062,13 @@ points. A grid point holds a rising and a falling input edge.
        20 minutes 30 s in all; 19.6 MB under ``build/``
      - at most 45 minutes
      - *677fde8*, one run beside ``make run`` on four other cores
+   * - ``.ci/run`` on 2 cores (taskset -c 0,1), empty HOME, fresh clone
+     - 864 s for ``make test`` (1,202 unit tests 227 s, the gates 69 s, IBIS
+       files 84 s, study reproduction 17 s, signoff's four faults 119 s);
+       19.4 MB under ``build/``
+     - at most 45 minutes
+     - *594b34b*, one run beside benchmarks of one pinned core each on the
+       other six cores
 
 The ``.ci/run`` time grew from 157 s with the IBIS files, the study's check
 set and its two faults, the CCS playback and the calculators on the pi loads.
@@ -1507,6 +1525,17 @@ of CI, so those cells cannot join CI on the committed code without a cheaper
 edge run or fewer edge runs a table. The ``make test`` of *3322d73* failed
 at its end only because the committed Liberty sample still held the tables of
 the old step, which *bc4ed57* replaced.
+
+The coarse first run of a fast row's heaviest load (section 8.1, *a300a22*)
+cut the edge run to 0.80 of its time on sg13g2_mux2_1 S at ss and on
+sg13g2_buf_8 A at tt, and to 0.94 on sg13g2_inv_1 A at ss, in timed pairs on
+the kit's grids. Were every pin to gain as sg13g2_mux2_1 S did, the arc runs
+of the forecast above would fall by about 12 minutes, and the forecast for
+six cells to about 72 minutes, still past both the 45 minutes of the budget
+and the 60-minute limit of CI. Three runs of each switching pin at ss on
+these sources, while all eight cores were busy, gave medians of 0.073 to 0.345
+core-s an edge run, too loaded a machine to set beside the table of section
+8.1, so that table was not rewritten.
 
 A trial on the sources of *f194336*, with sg13g2_a21oi_2, sg13g2_mux2_1 and
 sg13g2_xnor2_1 marked built and their rows taken out of the pending list in a

@@ -63,7 +63,7 @@ The figures below were measured on an 8-core machine, from a fresh clone with an
 |---|---|---|---|
 | `make run` | 8 | 20 min 22 s | 34 MB |
 | `tandem-wave lib --refine --corners C`, one process a corner | 2 a corner | 22 to 27 min | 4 MB a corner |
-| `.ci/run` (`make test`) | 2 | 11 min 12 s | 19 MB |
+| `.ci/run` (`make test`) | 2 | 14 min 24 s | 19 MB |
 
 `make refine` is forecast at about 30 core-hours, some 4 hours on 8 cores, once the four cells not built yet join it (datasheet, section 8.3).
 
