@@ -293,9 +293,10 @@ def measure_points(pool, conventions, corner_name, cell, pin, points, task, with
     """Run and measure points with a maximum step that follows the output edge.
 
     The lightest and heaviest load of each slew row run first, from a step set by the
-    input ramp, or for the heaviest load of a fast row from a coarse run (coarse_first). The loads between them start from the straight line between the two
-    measured slews, divided by STEP_MARGIN, because output slew bends away from that
-    line in either direction by up to about 20%. A point whose measured slew asks for
+    input ramp, or for the heaviest load of a fast row from a coarse run (coarse_first).
+    The loads between them start from the straight line between the two measured
+    slews, divided by STEP_MARGIN, because output slew bends away from that line in
+    either direction by up to about 20%. A point whose measured slew asks for
     a finer step runs again at it, and a CCS charge miss or an output that turns back
     across a measured level runs again with half the step.
     """
