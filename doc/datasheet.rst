@@ -1274,6 +1274,21 @@ benchmark prints them, and of the whole process's CPU time were:
 
 Why sg13g2_inv_1 gains least was not taken apart.
 
+Two other ways to spend fewer time points were tried and not taken. ngspice
+sets no step from the truncation error of these decks at the default
+``chgtol`` (1e-14 C is far above the charge of a femtofarad load), so the
+maximum step alone sets the time points: with a 20 ps maximum step and trtol
+from 0.15 down to 0.02, at reltol 1e-3 or 1e-4, sg13g2_mux2_1 S at ss
+(2507 ps, 1 fF) ran 254 to 278 points and missed its slew by 2% to 3.3%
+(probes on the sources of *d0123ce*). With ``chgtol`` at 1e-20 the truncation
+error does set the step, and the points whose edge is far shorter than their
+input ramp were run so, at the ramp's step and trtol 0.005; one such point
+took 1.68 core-s against 2.72 within the sample's bound, but whole pins cost
+more (sg13g2_a21oi_2 B1 at tt 46.3 core-s against 34.6, sg13g2_inv_1 A at ss
+29.5 against 27.6 with its worst point at 0.81 of the sample's bound against
+0.30; single runs beside other work); where the cost went was not taken apart (probes on the sources of
+*2b34ad4*).
+
 Every ``tandem-wave lib`` runs the four corners and the centre of each table
 again, both input edges, at a maximum step of 1 ps or half the point's own
 step where that is finer, and each delay, slew and CCS charge (the raw current

@@ -544,8 +544,9 @@ read once more, with the figures measured on the first two cells.
        most.
      - ``tests/test_grid.py``: the claims of an interval whose edges miss, of
        one whose edges both miss, of the closer axis in both orders, off a
-       full axis and in the last round; the refinement run of section 2 of
-       the datasheet.
+       full axis and in the last round, and the larger of two centres' edge
+       misses in both orders; the refinement run of section 2 of the
+       datasheet.
    * - P8
      - Refinement cannot bring every table within 1.5% or 0.6 ps, because the
        playback misses at light loads by more than that on the grid points

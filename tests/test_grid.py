@@ -163,6 +163,18 @@ def test_candidates_both_axes_when_both_edges_miss():
     assert (slew_score[0], load_score[0]) == (1.2, 1.1)
 
 
+@pytest.mark.parametrize("edges", [(1.3, 2.4), (2.4, 1.3)])
+def test_an_interval_claims_the_largest_edge_miss_of_its_centres_in_both_orders(edges):
+    # two missing centres of one slew row, each charged to the slew axis by its own
+    # slew edges; the row claims the larger of the two edge misses, not a centre's miss
+    centre = np.array([[5.0, 3.0]])
+    along_slew = np.array([[edges[0], 0.2, edges[1]]])
+    along_load = np.array([[0.1, 0.1], [0.1, 0.1]])
+    slew_score, load_score = grid.candidates(centre, along_slew, along_load)
+    assert slew_score.tolist() == [2.4]
+    assert load_score.tolist() == [0.0, 0.0]
+
+
 def test_add_midpoints_takes_worst_first_up_to_the_limit():
     index = [0.0, 1.0, 2.0, 3.0]
     assert grid.add_midpoints(index, [1.2, 0.0, 3.0], limit=5) == [0.0, 1.0, 2.0, 2.5, 3.0]
