@@ -1129,7 +1129,7 @@ that is coarser than the ramp's. Before, such a point ran at the ramp's step,
 and since a run finer than the rule asks is never run again, its result stood:
 on sg13g2_mux2_1 S at ss the runs of the fastest row (18.6 ps) averaged 1,833
 time points against 373 with the coarse run (one process, kit grid, sources
-of *d0123ce* and of this change). The estimate only moves the cost, because
+of *d0123ce* and of *a300a22*). The estimate only moves the cost, because
 the step it sets is checked against the measured figures as any other, and a
 coarse run that cannot be measured leaves the ramp's step. The loads between them start from the straight line between those
 two slews in load, divided by 1.25, because on sg13g2_inv_1 at ss that line

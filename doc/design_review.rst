@@ -563,7 +563,7 @@ read once more, with the figures measured on the first two cells.
        voltage, and one I-V curve a moment cannot hold both. Finer voltage
        nodes within 0.3% of the rails and leaving out the loads whose vectors
        have not begun changed the 5% time by less than 1.3 ps (probes on the
-       sources of this change).
+       sources of *a300a22*).
      - high
      - Not mended. A model of the coupling (a capacitance from a copy of the
        input ramp to the pin, taken out of the surface) would be a change of
