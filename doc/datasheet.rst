@@ -1595,6 +1595,15 @@ on 8 cores. The forecast takes every new state at the cost of a state of
 sg13g2_mux2_1 S, which overstates the cheaper cells in their edge runs, a
 quarter of the time.
 
+The same refinement on the sources of *1f79e58* (the claims of design review
+P7 and the coarse first run; 4 workers on 4 cores, beside ``.ci/run`` on two
+others) took 19 min 14 s and 3,552 core-s, and ended again at 15 by 11 with 8
+centres above the bound, worst 2.41 times, all by the playback. After its
+third round it stood at 15 by 10 with 5 centres at 1.34 times; which of the
+fourth round's points moved which centre was not traced. On this one pin a
+multi-input cell's refined grid comes to 15 by 11 and does not meet the
+bound, so such a cell would bring tables of its own to ``playback:ccs``.
+
 9 The study
 ===========
 
