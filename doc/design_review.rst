@@ -558,16 +558,17 @@ read once more, with the figures measured on the first two cells.
        every load within 2.5 mV of the starting rail, the loads sample
        currents 20 times apart at almost the same voltage (at 161.7 ps, the
        1 fF load's 0.6 uA at 1.0808 V beside the heaviest loads' 12 to 13 uA
-       at 1.0806 and 1.0809 V), because a current coupled through the output
-       stage's capacitance follows the pin's rate of change and not its
-       voltage, and one I-V curve a moment cannot hold both. Finer voltage
+       at 1.0806 and 1.0809 V), as a current coupled through a capacitance
+       follows rates of change and not the pin's voltage, and one I-V curve a
+       moment cannot hold both. Finer voltage
        nodes within 0.3% of the rails and leaving out the loads whose vectors
        have not begun changed the 5% time by less than 1.3 ps (probes on the
        sources of *a300a22*).
      - high
-     - Not mended. A model of the coupling (a capacitance from a copy of the
-       input ramp to the pin, taken out of the surface) would be a change of
-       the playback's design. The tables that miss stand in the row
+     - Not mended. The library's vectors do not separate the coupled current
+       from the driver's (in sg13g2_buf_8 it comes through the internal stage,
+       whose node the library does not hold), so a model of it would be a
+       change of the playback's design. The tables that miss stand in the row
        ``playback:ccs`` with their figures.
      - The refinement run of section 2 of the datasheet and the row
        ``playback:ccs``.
