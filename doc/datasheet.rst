@@ -1604,6 +1604,50 @@ fourth round's points moved which centre was not traced. On this one pin a
 multi-input cell's refined grid comes to 15 by 11 and does not meet the
 bound, so such a cell would bring tables of its own to ``playback:ccs``.
 
+Four more multi-input pins were refined at ss on the sources of *4b94c9f*, one
+process a pin with 2 workers, beside each other on the 8 cores. The worst
+centre of each is the playback's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin at ss
+     - States
+     - Slews by loads
+     - Centres missing
+     - Worst
+     - Wall time, core-s
+   * - sg13g2_a21oi_2 A1
+     - 1
+     - 15 by 15
+     - 0
+     - 0.95
+     - 18 min 5 s, 1,990
+   * - sg13g2_a21oi_2 B1
+     - 3
+     - 15 by 15
+     - 14
+     - 2.01
+     - 51 min 33 s, 5,818
+   * - sg13g2_mux2_1 A0
+     - 2
+     - 15 by 11
+     - 8
+     - 2.04
+     - 31 min 35 s, 3,463
+   * - sg13g2_xnor2_1 A
+     - 2
+     - 15 by 15
+     - 4
+     - 1.39
+     - 39 min 23 s, 4,396
+
+With sg13g2_mux2_1 S above, one of five pins meets the bound, and the refined
+grids hold 165 to 225 points, 3.4 to 4.6 times the kit's 49. At these rates,
+about 1,900 core-s a side state, the 15 states of the three cells at three
+corners take some 24 core-hours of refinement, in line with the forecast
+above of about 27 core-hours for the 18 states not refined yet.
+
 9 The study
 ===========
 
