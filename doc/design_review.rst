@@ -539,13 +539,14 @@ read once more, with the figures measured on the first two cells.
        point elsewhere).
      - high
      - An interval's claim is the miss of its own edge probes, and the
-       centre's miss only where no edge probe of the interval misses at all,
+       centre's miss only where those probes show no error at all (ratio 0),
        so that an axis close to full takes the intervals whose own edges miss
        most.
      - ``tests/test_grid.py``: the claims of an interval whose edges miss, of
        one whose edges both miss, of the closer axis in both orders, off a
-       full axis and in the last round, and the larger of two centres' edge
-       misses in both orders; the refinement run of section 2 of the
+       full axis and in the last round, the larger of two centres' edge
+       misses in both orders, and a centre whose edges show no error; the
+       refinement run of section 2 of the
        datasheet.
    * - P8
      - Refinement cannot bring every table within 1.5% or 0.6 ps, because the

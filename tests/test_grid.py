@@ -175,6 +175,13 @@ def test_an_interval_claims_the_largest_edge_miss_of_its_centres_in_both_orders(
     assert load_score.tolist() == [0.0, 0.0]
 
 
+def test_a_centre_whose_edges_show_no_error_claims_with_its_own_miss():
+    centre = np.array([[1.4]])
+    slew_score, load_score = grid.candidates(centre, np.array([[0.0, 0.0]]),
+                                             np.array([[0.0], [0.0]]))
+    assert (slew_score[0], load_score[0]) == (1.4, 0.0)
+
+
 def test_add_midpoints_takes_worst_first_up_to_the_limit():
     index = [0.0, 1.0, 2.0, 3.0]
     assert grid.add_midpoints(index, [1.2, 0.0, 3.0], limit=5) == [0.0, 1.0, 2.0, 2.5, 3.0]

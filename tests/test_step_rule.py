@@ -226,6 +226,29 @@ def test_a_coarse_run_that_fails_leaves_the_ramp_step(monkeypatch, kit_conventio
     assert raised == [] and points[1].max_step == 0.5 * PS
 
 
+def test_outer_points_run_from_the_steps_that_the_coarse_run_set(monkeypatch, kit_conventions):
+    started = {}
+
+    def fake_coarse(pool, conventions, corner, cell, pin, points, rows, task):
+        heavy = max(range(len(points)), key=lambda k: points[k].load)
+        points[heavy].max_step = 7 * PS
+        return [heavy]
+
+    def fake_measure(pool, conventions, corner, cell, pin, points, indices, results, task,
+                     with_ccs):
+        for k in indices:
+            started.setdefault(points[k].load, points[k].max_step)
+            results[k] = {"slew": 100 * PS}
+
+    monkeypatch.setattr(arcs, "coarse_first", fake_coarse)
+    monkeypatch.setattr(arcs, "_measure", fake_measure)
+    points = row_points([1 * FF, 6 * FF, 300 * FF])
+    arcs.measure_points(None, kit_conventions, "tt", get_cell("sg13g2_inv_1"), "A", points,
+                        "test")
+    assert started[300 * FF] == 7 * PS
+    assert started[1 * FF] != 7 * PS
+
+
 def measured_with_failures(monkeypatch, kit_conventions, failures, error):
     """_measure of one point whose first failures runs raise error: the steps it ran at."""
     steps = []

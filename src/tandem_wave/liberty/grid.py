@@ -204,9 +204,10 @@ def _score(side, centre):
     """An interval's claim on a point: the miss of its own edge probes, so that where an
     axis is nearly full the interval whose edges miss most is split first, not the one
     beside the worst centre (sg13g2_inv_1 at ff, where a light-load miss of the centres
-    at every slew filled the slew axis with rows whose slew edges missed by 1.03 to 1.3
-    while the fastest row's missed by 1.9); the centre's miss where its edges miss not at
-    all."""
+    at every slew filled the slew axis with rows whose slew edges missed by 1.03 to 1.32
+    while the fastest row's missed by 1.92). Where the edge probes show no error at all
+    (a ratio of exactly 0), the centre's miss stands, so that a missing centre still
+    claims a point."""
     return side if side > 0 else centre
 
 
