@@ -8,7 +8,6 @@ figure below names the run that made it, by the commit it ran on. All runs
 were made on 2026-12-19 or 2026-12-20, on an 8-core machine unless the table
 says otherwise. The IBIS-style driver tables of all six cells are written
 (section 6), and their playback runs on the study's check set (section 7).
-The study over all loads, cells and points is not run yet.
 
 1 The library
 =============
@@ -63,6 +62,11 @@ byte-identical to those of *f58ecb2*.
 
 Corners come from the locked limits file, and the MOS models from the kit's
 ``cornerMOSlv.lib``.
+Every run uses the kit's schematic SPICE netlist of the cells
+(``sg13g2_stdcell.spice``), whose transistors carry their drain and source
+areas and perimeters but no wiring resistance or capacitance. No layout is
+extracted, so the library and the IBIS tables hold no layout parasitics, and
+every accuracy figure in this datasheet is against the schematic netlist.
 
 .. list-table::
    :header-rows: 1
@@ -640,6 +644,36 @@ pull-down tables. sg13g2_ebufn_2 is a 3-state model. Its off-state current
 clamp tables, each referred to zero at its own rail, and both are taken off
 the raw pull-up and pull-down tables.
 
+Every I-V table, C_comp and waveform of a cell is taken with one input
+switching and the other inputs tied, as the table below gives. The tables of
+a multi-input cell describe its driver under these conditions only, so a
+board simulation must drive the model as if through that input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Switching input
+     - Inputs tied
+   * - sg13g2_inv_1
+     - A
+     - -
+   * - sg13g2_buf_8
+     - A
+     - -
+   * - sg13g2_a21oi_2
+     - B1
+     - A1 = 0, A2 = 0
+   * - sg13g2_mux2_1
+     - A0
+     - S = 0, A1 = 0
+   * - sg13g2_xnor2_1
+     - A
+     - B = 1
+   * - sg13g2_ebufn_2
+     - A
+     - TE_B = 0 (driver on), TE_B = 1 and A = 0 (off state)
+
 C_comp comes from an AC analysis of the pin at 100 MHz with the driver high
 (pin at VDD), low (pin at 0 V) and, for sg13g2_ebufn_2, off (pin at VDD/2).
 The mean of high and low is written. On sg13g2_inv_1 at typ the AC values
@@ -931,9 +965,9 @@ input is still crossing the inverter's threshold, so its rising delay is only
 0.76 ps on the transistor netlist, and percent errors of delay are not given
 for that class. Every method but the dual waveform gives that load a slew
 20% to 54% shorter than the transistor netlist, and the dual waveform lies
-within 10%. These are findings on
-two cells at one point. They gate nothing, and the study over all loads,
-cells and the nine points is not run yet (``signoff/pending``).
+within 10%. These are findings on two cells at one point, and they gate
+nothing. The study over all six cells, the nine points and the nine loads is
+given in section 9.
 
 CI replays the check set on every landing (``make study``) and compares each
 delay and slew error with the record, within 0.5 ps or 1% of the transistor

@@ -1,6 +1,6 @@
 # tandem-wave
 
-tandem-wave characterises sg13g2_stdcell cells of the ihp-sg13g2 kit in ngspice and writes two models of each output driver from the same transistor netlists: a CCS/NLDM Liberty library, which is signed off, and IBIS-style driver tables, which are a study. The Liberty library is judged by its own CCS playback and by OpenSTA on loads that no grid point holds, each against a direct transistor run. The IBIS-style models and the CCS model of each study point are played back by `make run` on nine unseen loads of all six cells at the nine study points, and CI replays a check set of them (sg13g2_inv_1 and sg13g2_buf_8 at typ).
+tandem-wave characterises sg13g2_stdcell cells of the ihp-sg13g2 kit in ngspice and writes two models of each output driver from the kit's schematic transistor netlists, which hold no layout parasitics: a CCS/NLDM Liberty library, which is signed off, and IBIS-style driver tables, which are a study. The Liberty library is judged by its own CCS playback and by OpenSTA on loads that no grid point holds, each against a direct transistor run. The IBIS-style models and the CCS model of each study point are played back by `make run` on nine unseen loads of all six cells at the nine study points, and CI replays a check set of them (sg13g2_inv_1 and sg13g2_buf_8 at typ).
 
 This release characterises sg13g2_inv_1 and sg13g2_buf_8 at tt, ss and ff for the Liberty library, and writes IBIS driver tables of all six cells of the set (sg13g2_inv_1, sg13g2_buf_8, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_ebufn_2) at the typ, min and max columns and at the nine study points. What is not built yet is listed in `signoff/pending`. The figures of the library and of the study are in `doc/datasheet.rst`.
 
