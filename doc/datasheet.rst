@@ -62,11 +62,6 @@ byte-identical to those of *f58ecb2*.
 
 Corners come from the locked limits file, and the MOS models from the kit's
 ``cornerMOSlv.lib``.
-Every run uses the kit's schematic SPICE netlist of the cells
-(``sg13g2_stdcell.spice``), whose transistors carry their drain and source
-areas and perimeters but no wiring resistance or capacitance. No layout is
-extracted, so the library and the IBIS tables hold no layout parasitics, and
-every accuracy figure in this datasheet is against the schematic netlist.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +86,12 @@ every accuracy figure in this datasheet is against the schematic netlist.
      - 1.32
      - -40
      - sg13g2_stdcell_fast_1p32V_m40C
+
+Every run uses the kit's schematic SPICE netlist of the cells
+(``sg13g2_stdcell.spice``), whose transistors carry their drain and source
+areas and perimeters but no wiring resistance or capacitance. No layout is
+extracted, so the library and the IBIS tables hold no layout parasitics, and
+every accuracy figure in this datasheet is against the schematic netlist.
 
 Thresholds (50% delay, 20% and 80% slew), slew_derate_from_library (1),
 units (ns, pF, uA, V, kohm, pW) and the template indices are read from each
@@ -644,10 +645,11 @@ pull-down tables. sg13g2_ebufn_2 is a 3-state model. Its off-state current
 clamp tables, each referred to zero at its own rail, and both are taken off
 the raw pull-up and pull-down tables.
 
-Every I-V table, C_comp and waveform of a cell is taken with one input
-switching and the other inputs tied, as the table below gives. The tables of
-a multi-input cell describe its driver under these conditions only, so a
-board simulation must drive the model as if through that input.
+The driver of each cell is set high, low and switching through one input,
+with the other inputs tied as the table below gives, for the I-V tables,
+C_comp and the waveforms alike. The tables of a multi-input cell describe its
+driver under these conditions only, so a board simulation must drive the
+model as if through that input.
 
 .. list-table::
    :header-rows: 1
